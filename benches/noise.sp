@@ -1,0 +1,52 @@
+thetamix ssb noise figure estimate
+.include cells/core.spice
+.include cells/thetamix.spice
+
+.param prf_dbm=-40
+.param vrf={sqrt(8*100*1e-3*pwr(10, prf_dbm/10))/2}
+.param flo=5.1e9 frf=5.4e9
+.param tlo={1/flo} tedge=50p
+
+xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n iref thetamix
+vdd vdd 0 {vdd}
+iiref vdd iref 100u
+
+* rf: one source drives both sides in antiphase, so .noise has a single input
+vrf_p rfs_p 0 dc 0 ac 0.5 sin(0 {vrf} {frf})
+erf_n rfs_n 0 rfs_p 0 -1
+rrf_p rfs_p rf_p 50
+rrf_n rfs_n rf_n 50
+
+* lo runs in the transient and rests at balance (its t = 0 value) in .ac and .noise
+vlo_p los_p 0 pwl(0 0 {tedge/2} 0.3 {tlo/2-tedge/2} 0.3 {tlo/2+tedge/2} -0.3 {tlo-tedge/2} -0.3 {tlo} 0) r=0
+vlo_n los_n 0 pwl(0 0 {tedge/2} -0.3 {tlo/2-tedge/2} -0.3 {tlo/2+tedge/2} 0.3 {tlo-tedge/2} 0.3 {tlo} 0) r=0
+rlo_p los_p lo_p 50
+rlo_n los_n lo_n 50
+
+rif if_p if_n 1k
+cif_p if_p 0 0.3p
+cif_n if_n 0 0.3p
+
+.control
+set num_threads=1
+
+* rf pins to t, quad at balance
+ac lin 13 4.8e9 5.4e9
+write noise_ac.raw v(rf_p) v(rf_n) v(xdut.xcore.t_p) v(xdut.xcore.t_n)
+
+* rf stage at signal and image frequencies, output at t
+noise v(xdut.xcore.t_p, xdut.xcore.t_n) vrf_p lin 13 4.8e9 5.4e9 1
+setplot noise1
+write noise_rf.raw all
+
+* if side, output at the buffer
+noise v(if_p, if_n) vrf_p lin 3 2.9e8 3.1e8 1
+setplot noise3
+write noise_if.raw all
+
+* conversion gain for referring the rf stage to if
+save v(rf_p) v(rf_n) v(if_p) v(if_n)
+tran 2p 33.34n 0 2p
+write noise_conversion.raw v(rf_p) v(rf_n) v(if_p) v(if_n)
+.endc
+.end

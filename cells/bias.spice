@@ -1,0 +1,67 @@
+* bias network: mirrors, rf and lo bias, switch-current servo
+.subckt bias vdd vss iref rf_p rf_n rfi_p rfi_n g_p g_n lo_p lo_n lg_p lg_n out_p out_n vbld vtail
+
+* m1 gate bias: iref into a 1/30 replica of m1
+xmref iref iref vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1
+xrgb vgrf iref vss rppd w=0.5u l=2u
+xcgrf vgrf vss cap_cmim w=20u l=20u
+xrg_p vgrf g_p vss rppd w=0.5u l=19u
+xrg_n vgrf g_n vss rppd w=0.5u l=19u
+
+* rf dc blocks, 2 pF
+xcb_p rf_p rfi_p cap_cmim w=36u l=36u
+xcb_n rf_n rfi_n cap_cmim w=36u l=36u
+
+* iref copy into the pmos mirror
+xmc1 pd iref vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1
+xmpd pd pd vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
+
+* long-channel nmos master for the tails
+xmpt vtail pd vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
+xmnt vtail vtail vss vss sg13_lv_nmos w=10u l=0.5u ng=2
+xcvt vtail vss cap_cmim w=20u l=20u
+
+* reference drop: iref copy through ten load strips
+xmrs ref vtail vss vss sg13_lv_nmos w=10u l=0.5u ng=2
+xrs1 vdd rs1 vss rppd w=2u l=2.43u
+xrs2 rs1 rs2 vss rppd w=2u l=2.43u
+xrs3 rs2 rs3 vss rppd w=2u l=2.43u
+xrs4 rs3 rs4 vss rppd w=2u l=2.43u
+xrs5 rs4 rs5 vss rppd w=2u l=2.43u
+xrs6 rs5 rs6 vss rppd w=2u l=2.43u
+xrs7 rs6 rs7 vss rppd w=2u l=2.43u
+xrs8 rs7 rs8 vss rppd w=2u l=2.43u
+xrs9 rs8 rs9 vss rppd w=2u l=2.43u
+xrs10 rs9 ref vss rppd w=2u l=2.43u
+
+* lo bias: switch replica on a tail replica, fed by a resistor from vdd
+* vlo sits within 0.1 V of vdd at slow_cold, so a pmos source has no headroom here
+xrlot vdd vlo vss rppd w=1u l=7.5u
+xmlo vlo vlo tlo vss sg13_lv_nmos w=3u l=0.13u ng=1
+xrtlo tlo vss vss rppd w=0.5u l=9.5u
+xcvlo vlo vss cap_cmim w=20u l=20u
+
+* lo couplings
+xclo_p lo_p lg_p cap_cmim w=18u l=18u
+xclo_n lo_n lg_n cap_cmim w=18u l=18u
+xrlo_p vlo lg_p vss rppd w=0.5u l=10u
+xrlo_n vlo lg_n vss rppd w=0.5u l=10u
+
+* servo sense of the load common mode
+xrsn_p out_p cm vss rppd w=0.5u l=38u
+xrsn_n out_n cm vss rppd w=0.5u l=38u
+
+* servo amplifier: nmos pair, current-mirror output into vbld
+xmst stail vtail vss vss sg13_lv_nmos w=4u l=0.5u ng=1
+xmsa da cm stail vss sg13_lv_nmos w=4u l=0.5u ng=1
+xmsb db ref stail vss sg13_lv_nmos w=4u l=0.5u ng=1
+xmpa da da vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
+xmpb db db vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
+xmpa2 vbld da vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
+xmpb2 dc db vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
+xmnc dc dc vss vss sg13_lv_nmos w=2u l=0.5u ng=1
+xmnc2 vbld dc vss vss sg13_lv_nmos w=2u l=0.5u ng=1
+
+* dominant pole and rf ground of the bleed gates
+xcbld vdd vbld cap_cmim w=40u l=40u
+.ends bias

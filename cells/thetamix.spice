@@ -1,0 +1,19 @@
+* thetamix top level
+.subckt thetamix vdd vss rf_p rf_n lo_p lo_n if_p if_n iref
+xcore vdd vss g_p g_n s_p s_n lg_p lg_n vbld out_p out_n core
+xbias vdd vss iref rf_p rf_n rfi_p rfi_n g_p g_n lo_p lo_n lg_p lg_n out_p out_n vbld vtail bias
+xifbuf vdd vss out_p out_n vtail if_p if_n ifbuf
+
+* lumped gate and source inductors, q of 10
+xlg_p rfi_p g_p inductor ind=3.6n
+xlg_n rfi_n g_n inductor ind=3.6n
+xls_p s_p vss inductor ind=0.4n
+xls_n s_n vss inductor ind=0.4n
+
+* estimated wire loads
+cw_outp out_p vss 10f
+cw_outn out_n vss 10f
+cw_gp g_p vss 10f
+cw_gn g_n vss 10f
+cw_vbld vbld vss 5f
+.ends thetamix

@@ -1,0 +1,1 @@
+"""Measurements of thetamix from ngspice raw files and Touchstone files."""

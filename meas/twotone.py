@@ -1,0 +1,67 @@
+"""Input third-order intercept from a two-tone record."""
+
+import argparse
+import math
+
+from meas import cli, conversion, rawfile, tone
+
+
+class TwoToneError(ValueError):
+    """Tones that cannot give an intercept."""
+
+
+def iip3(input_dbm, fundamentals, products):
+    """Worst IIP3 in dBm, and the IIP3 of each product as {product frequency: dBm}.
+
+    input_dbm is the input power of each tone. fundamentals and products map an output
+    frequency to its peak amplitude, in any order. Each third-order product is paired with
+    the fundamental nearest to it in frequency (2f1 - f2 with f1, 2f2 - f1 with f2).
+    """
+    if not fundamentals or not products:
+        raise TwoToneError("both fundamentals and third-order products are needed")
+    for role, tones in (("fundamental", fundamentals), ("product", products)):
+        for freq, level in tones.items():
+            if not (math.isfinite(level) and level > 0):
+                raise TwoToneError(f"{role} at {freq:.6g} Hz has amplitude {level}, not a positive number")
+
+    each = {}
+    for freq, level in products.items():
+        distances = sorted((abs(freq - other), other) for other in fundamentals)
+        if len(distances) > 1 and distances[0][0] == distances[1][0]:
+            raise TwoToneError(f"product at {freq:.6g} Hz is as near to two fundamentals")
+        partner = distances[0][1]
+        each[freq] = input_dbm + 10 * math.log10(fundamentals[partner] / level)
+    return min(each.values()), each
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m meas.twotone", description=__doc__)
+    parser.add_argument("raw")
+    parser.add_argument("--pin", type=float, required=True, help="input power of each tone in dBm")
+    parser.add_argument("--f1", type=float, default=5.400e9, help="hertz (default 5.400e9)")
+    parser.add_argument("--f2", type=float, default=5.410e9, help="hertz (default 5.410e9)")
+    parser.add_argument("--lo", type=float, default=5.1e9, help="hertz (default 5.1e9)")
+    cli.add_window(parser, periods=1, period=100e-9)
+    args = parser.parse_args(argv)
+
+    path = cli.locate(args.raw)
+    vectors = rawfile.read(path)
+    time = rawfile.vector(vectors, "time", path)
+    wave = conversion.differential(vectors, "v(if_p)", "v(if_n)", path)
+
+    lower = abs(2 * args.f1 - args.f2 - args.lo)
+    upper = abs(2 * args.f2 - args.f1 - args.lo)
+    levels = {}
+    for freq in (abs(args.f1 - args.lo), abs(args.f2 - args.lo), lower, upper):
+        try:
+            levels[freq] = tone.amplitude(time, wave, freq, args.start, args.period, args.periods)
+        except tone.RecordError as error:
+            raise tone.RecordError(f"{path}: {error}") from None
+
+    fundamentals = {freq: levels[freq] for freq in (abs(args.f1 - args.lo), abs(args.f2 - args.lo))}
+    worst, each = iip3(args.pin, fundamentals, {lower: levels[lower], upper: levels[upper]})
+    cli.report({"iip3_dbm": worst, "iip3_lower_dbm": each[lower], "iip3_upper_dbm": each[upper]})
+
+
+if __name__ == "__main__":
+    cli.run(main)
