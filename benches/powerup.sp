@@ -25,6 +25,7 @@ meas tran vdd_end avg v(vdd) from=2.9u to=3u
 let out_cm = (v(xdut.out_p)+v(xdut.out_n))/2
 meas tran out_end avg out_cm from=2.9u to=3u
 meas tran ref_end avg v(xdut.xbias.ref) from=2.9u to=3u
+meas tran vbld_end avg v(xdut.vbld) from=2.9u to=3u
 let drop = vdd_end - out_end
 let reference = vdd_end - ref_end
 let error = 100*abs(drop - reference)/reference

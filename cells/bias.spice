@@ -35,10 +35,11 @@ xrs9 rs8 rs9 vss rppd w=2u l=2.43u
 xrs10 rs9 ref vss rppd w=2u l=2.43u
 
 * lo bias: switch replica on a tail replica, fed by a resistor from vdd
-* vlo sits within 0.1 V of vdd at slow_cold, so a pmos source has no headroom here
-xrlot vdd vlo vss rppd w=1u l=7.5u
+* vlo sits within 0.1 V of vdd at slow_cold, so a pmos source has no headroom here;
+* 1.1 kohm over 6.3 kohm keeps vds - vdsat of m1 at 0.1 V there
+xrlot vdd vlo vss rppd w=1u l=4u
 xmlo vlo vlo tlo vss sg13_lv_nmos w=3u l=0.13u ng=1
-xrtlo tlo vss vss rppd w=0.5u l=9.5u
+xrtlo tlo vss vss rppd w=0.5u l=12u
 xcvlo vlo vss cap_cmim w=20u l=20u
 
 * lo couplings
@@ -52,16 +53,17 @@ xrsn_p out_p cm vss rppd w=0.5u l=38u
 xrsn_n out_n cm vss rppd w=0.5u l=38u
 
 * servo amplifier: nmos pair, current-mirror output into vbld
+* 1 um mirrors: vbld sits far from the mirror diodes, so channel-length modulation sets the offset
 xmst stail vtail vss vss sg13_lv_nmos w=4u l=0.5u ng=1
 xmsa da cm stail vss sg13_lv_nmos w=4u l=0.5u ng=1
 xmsb db ref stail vss sg13_lv_nmos w=4u l=0.5u ng=1
-xmpa da da vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
-xmpb db db vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
-xmpa2 vbld da vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
-xmpb2 dc db vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
-xmnc dc dc vss vss sg13_lv_nmos w=2u l=0.5u ng=1
-xmnc2 vbld dc vss vss sg13_lv_nmos w=2u l=0.5u ng=1
+xmpa da da vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+xmpb db db vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+xmpa2 vbld da vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+xmpb2 dc db vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+xmnc dc dc vss vss sg13_lv_nmos w=4u l=1u ng=1
+xmnc2 vbld dc vss vss sg13_lv_nmos w=4u l=1u ng=1
 
 * dominant pole and rf ground of the bleed gates
-xcbld vdd vbld cap_cmim w=40u l=40u
+xcbld vdd vbld cap_cmim w=50u l=50u
 .ends bias
