@@ -6,8 +6,10 @@ xbleed vdd vbld t_p t_n bleed
 xload vdd vss out_p out_n load
 
 * estimated wire loads, removed once the core is drawn
+* 15 fF on the tails, which join m1, two switches and a bleed drain
 cw_tp t_p vss 15f
 cw_tn t_n vss 15f
+* 10 fF on the outputs and the lo gates
 cw_outp out_p vss 10f
 cw_outn out_n vss 10f
 cw_lgp lg_p vss 10f

@@ -1,9 +1,9 @@
 * transconductor pair with pcsnim cex
 .subckt gm g_p g_n s_p s_n t_p t_n vss
-* 18 x 5 um at 33 uA/um for 3 mA: gm/id 8.5 at vds 0.3 V (gm/id sweep)
+* 18 x 5 um: 35 uA/um gives gm/id 8.5 at vds 0.3 V for 3 mA (gm/id sweep)
 xm1 t_p g_p s_p vss sg13_lv_nmos w=90u l=0.13u ng=18
 xm2 t_n g_n s_n vss sg13_lv_nmos w=90u l=0.13u ng=18
-* cex tops up cgs (about 0.13 pF) to ct = 0.23 pF
+* 8 um square, 0.1 pF: tops up cgs (about 0.13 pF) to ct = 0.23 pF
 xcex1 g_p s_p cap_cmim w=8u l=8u
 xcex2 g_n s_n cap_cmim w=8u l=8u
 .ends gm

@@ -2,16 +2,18 @@
 .subckt ifbuf vdd vss out_p out_n vtail if_p if_n
 
 * ac coupling, about 3 ns: a shorter one lets the bias resistors dominate the if noise
+* 0.5 pF, 15 times the follower's input load
 xcc_p out_p fg_p cap_cmim w=18u l=18u
 xcc_n out_n fg_n cap_cmim w=18u l=18u
+* 6 kohm to vdd, 17 times the load resistor
 xrb_p vdd fg_p vss rppd w=0.5u l=11.3u
 xrb_n vdd fg_n vss rppd w=0.5u l=11.3u
 
-* followers, 1.2 mA a side
+* followers, 1.2 mA a side: gm of 10 mS into 500 ohm and 0.3 pF
 xmf_p vdd fg_p if_p vss sg13_lv_nmos w=40u l=0.13u ng=8
 xmf_n vdd fg_n if_n vss sg13_lv_nmos w=40u l=0.13u ng=8
 
-* mirror tails, 12 times the master
+* mirror tails, 12 times the master, long for matching and output resistance
 xmt_p if_p vtail vss vss sg13_lv_nmos w=120u l=0.5u ng=24
 xmt_n if_n vtail vss vss sg13_lv_nmos w=120u l=0.5u ng=24
 .ends ifbuf
