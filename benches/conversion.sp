@@ -4,8 +4,7 @@ thetamix conversion gain, -40 dBm
 
 .param prf_dbm=-40
 .param vrf={sqrt(8*100*1e-3*pwr(10, prf_dbm/10))/2}
-.param flo=5.1e9 frf=5.4e9
-.param tlo={1/flo} tedge=50p lo_amp=0.3
+.param frf=5.4e9
 
 xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n iref thetamix
 vdd vdd 0 {vdd}
@@ -17,17 +16,7 @@ vrf_n rfs_n 0 sin(0 {-vrf} {frf})
 rrf_p rfs_p rf_p 50
 rrf_n rfs_n rf_n 50
 
-* lo: 0.6 V p-p trapezoids from 50 ohm, 40 ps 10-90 %, starting at the crossing
-vlo_p los_p 0 pwl(0 0 {tedge/2} {lo_amp} {tlo/2-tedge/2} {lo_amp} {tlo/2+tedge/2} {-lo_amp} {tlo-tedge/2} {-lo_amp} {tlo} 0) r=0
-vlo_n los_n 0 pwl(0 0 {tedge/2} {-lo_amp} {tlo/2-tedge/2} {-lo_amp} {tlo/2+tedge/2} {lo_amp} {tlo-tedge/2} {lo_amp} {tlo} 0) r=0
-rlo_p los_p lo_p 50
-rlo_n los_n lo_n 50
-
-* 1 kohm differential, 0.3 pF a side
-rif if_p if_n 1k
-cif_p if_p 0 0.3p
-cif_n if_n 0 0.3p
-
+.include benches/lo_drive.inc
 
 .control
 set num_threads=1

@@ -6,3 +6,6 @@
 - A `noise` sweep of one point gives scalars, and no integrated plot.
 - `@n....[cjosbot]` and `[cjosbotd]` give the zero-bias junction capacitances of the kit's transistors; with no as or ad given, M1 has 18.2 and 16.8 fF (`make devices`).
 - rppd makes the full 4kTR noise (ratio 1.0007) and has a temperature coefficient of 62 ppm/K at 1 mA (`make devices`).
+- A `save` list set before a transient also holds for a later `ac` or `noise` in the same deck, and `noise` then stops with "no data saved for Noise analysis". The noise bench runs its .ac and .noise analyses before it sets the transient's save list.
+- signoff runs a post command through bash, so vector names with parentheses and glob patterns in its arguments must be quoted.
+- A vector made by `let` from device quantities is written to the raw file with `dims=1` beside its type; meas/rawfile.py reads that as an ordinary vector.
