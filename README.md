@@ -61,7 +61,7 @@ The project needs these tools on the machine: ngspice 45 with the OSDI models of
 | Folder | Contents |
 |---|---|
 | cells/ | one subcircuit a block: gm, quad, bleed, load, bias, ifbuf, inductor (lumped Lg and Ls, Q of 10 at 5.4 GHz), and the levels core and thetamix |
-| benches/ | ngspice decks, one a bench, named as the rows name them; gmid.sp and devices.sp for the make targets |
+| benches/ | ngspice decks, one a bench, named as the rows name them; lo_drive.inc, the LO drive and IF load that the running-LO benches share; gmid.sp and devices.sp for the make targets |
 | meas/ | measurement code (numpy, scipy, scikit-rf) used by the benches' post scripts |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | pytest tests of meas/, with the inputs they use in tests/cases/ |
