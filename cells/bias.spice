@@ -1,11 +1,18 @@
 * bias network: mirrors, rf and lo bias, switch-current servo
 .subckt bias vdd vss iref rf_p rf_n rfi_p rfi_n g_p g_n lo_p lo_n lg_p lg_n out_p out_n vbld vtail
 
+* reference: iref into a long diode, copied once into the pmos master
+* 0.5 um devices hold the copies to about 1 % at 30 samples
+xmir iref iref vss vss sg13_lv_nmos w=10u l=0.5u ng=2
+xmc1 pd iref vss vss sg13_lv_nmos w=10u l=0.5u ng=2
+
 * m1 gate bias
-* iref diode at m1's density; 2.5 um rather than 3 um makes up for m1's higher vds
-xmref iref iref vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1
-* 1 kohm and 0.6 pF filter the diode's noise before the gate resistors
-xrgb vgrf iref vss rppd w=0.5u l=2u
+* 3.5 master units, 350 uA into two of m1's own 5 um fingers: 1/9 of m1, so about 3.1 mA at equal vds
+* (m1 sits at a lower vds and takes 2.6 mA at typ; the gate bias no longer rides on iref itself)
+xmpr vrep pd vdd vdd sg13_lv_pmos w=28u l=0.5u ng=7
+xmref vrep vrep vss vss sg13_lv_nmos w=10u l=0.13u ng=2
+* 1 kohm and 0.6 pF filter the replica's noise before the gate resistors
+xrgb vgrf vrep vss rppd w=0.5u l=2u
 xcgrf vgrf vss cap_cmim w=20u l=20u
 * 10 kohm gate feeds, far above the 50 ohm source at the gate
 xrg_p vgrf g_p vss rppd w=0.5u l=19u
@@ -15,9 +22,6 @@ xrg_n vgrf g_n vss rppd w=0.5u l=19u
 xcb_p rf_p rfi_p cap_cmim w=36u l=36u
 xcb_n rf_n rfi_n cap_cmim w=36u l=36u
 
-* iref copy into the pmos mirror
-* same device as the iref diode, so 100 uA
-xmc1 pd iref vss vss sg13_lv_nmos w=2.5u l=0.13u ng=1
 * long pmos master for matching
 xmpd pd pd vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2
 
@@ -44,14 +48,36 @@ xrs8 rs7 rs8 vss rppd w=2u l=2.43u
 xrs9 rs8 rs9 vss rppd w=2u l=2.43u
 xrs10 rs9 ref vss rppd w=2u l=2.43u
 
-* lo bias: switch replica on a tail replica, fed by a resistor from vdd
-* vlo sits within 0.1 V of vdd at slow_cold, so a pmos source has no headroom here
-* 1.1 kohm feed: keeps vds - vdsat of m1 at 0.1 V at slow_cold
-xrlot vdd vlo vss rppd w=1u l=4u
+* lo bias: vlo = vdd - 18 strips at 1/10 of the load current + vgs of a switch replica
+* ten strips stand for the load drop and eight for the switch vds at balance; with the replica's
+* lower vgs that vds is 0.42 V at typ, so the switches stay out of triode at the crest of a 3 dB
+* larger lo while m1 keeps 0.1 V of vds - vdsat at slow_cold
+* 50 uA replica feed; near triode where vdd - vlo falls under 0.15 V (21 uA at slow_cold),
+* which lowers vlo by a few tens of mV
+xmpl vlo pd vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
 * one 3 um finger, as the switches' fingers
 xmlo vlo vlo tlo vss sg13_lv_nmos w=3u l=0.13u ng=1
-* 6.3 kohm tail replica
-xrtlo tlo vss vss rppd w=0.5u l=12u
+* the load's own 350 ohm strip, 18 in series
+xrl1 vdd rl1 vss rppd w=2u l=2.43u
+xrl2 rl1 rl2 vss rppd w=2u l=2.43u
+xrl3 rl2 rl3 vss rppd w=2u l=2.43u
+xrl4 rl3 rl4 vss rppd w=2u l=2.43u
+xrl5 rl4 rl5 vss rppd w=2u l=2.43u
+xrl6 rl5 rl6 vss rppd w=2u l=2.43u
+xrl7 rl6 rl7 vss rppd w=2u l=2.43u
+xrl8 rl7 rl8 vss rppd w=2u l=2.43u
+xrl9 rl8 rl9 vss rppd w=2u l=2.43u
+xrl10 rl9 rl10 vss rppd w=2u l=2.43u
+xrl11 rl10 rl11 vss rppd w=2u l=2.43u
+xrl12 rl11 rl12 vss rppd w=2u l=2.43u
+xrl13 rl12 rl13 vss rppd w=2u l=2.43u
+xrl14 rl13 rl14 vss rppd w=2u l=2.43u
+xrl15 rl14 rl15 vss rppd w=2u l=2.43u
+xrl16 rl15 rl16 vss rppd w=2u l=2.43u
+xrl17 rl16 rl17 vss rppd w=2u l=2.43u
+xrl18 rl17 tlo vss rppd w=2u l=2.43u
+* 1.5 master units: 100 uA through the string and 50 uA from the replica
+xmls tlo vtail vss vss sg13_lv_nmos w=15u l=0.5u ng=3
 * 0.6 pF ac ground of the lo bias
 xcvlo vlo vss cap_cmim w=20u l=20u
 
@@ -79,8 +105,9 @@ xmpa da da vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 xmpb db db vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 xmpa2 vbld da vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 xmpb2 dc db vdd vdd sg13_lv_pmos w=8u l=1u ng=2
-xmnc dc dc vss vss sg13_lv_nmos w=4u l=1u ng=1
-xmnc2 vbld dc vss vss sg13_lv_nmos w=4u l=1u ng=1
+* output sink 16 um: vdsat about 0.13 V, so vbld can fall to 0.25 V at slow_hot before it leaves saturation
+xmnc dc dc vss vss sg13_lv_nmos w=16u l=1u ng=4
+xmnc2 vbld dc vss vss sg13_lv_nmos w=16u l=1u ng=4
 
 * 3.8 pF: dominant pole of the servo and rf ground of the bleed gates
 xcbld vdd vbld cap_cmim w=50u l=50u

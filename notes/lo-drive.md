@@ -11,3 +11,24 @@ Run: `signoff sim signoff/thetamix.toml conversion --corner CORNER --at lo_amp=.
 | 0.424 V (+3 dB) | 9.48 dB | 8.53 dB | 10.15 dB |
 
 The gain peaks near 0.25 V. Above it the on switch goes into triode at the LO crest and lets IF current from the other pair back into the tail, so +3 dB costs 1.8 dB at slow_cold. The cause is the headroom left for the switches at 1.08 V once M1 has its 0.1 V margin (see the note on M1 headroom). This is open in the design review table.
+
+## Gain at fast_hot with the LO 3 dB up
+
+Failure: with the fifth corner (ff, 1.08 V, 85 C) the row conversion_lo_drive read 7.74 dB at lo_amp = 0.424 V, against its 8 dB floor (first cut, schematic, `signoff run signoff/thetamix.toml --only spec`). With the t-node wiring estimate raised from 15 to 30 fF, the figure was 7.43 dB.
+
+Cause: the first LO bias held vlo at about 1.0 to 1.1 V at every corner, through a 1.1 kohm feed and a 6.3 kohm tail replica. The on switch leaves saturation at the LO crest once vlo + A - VTH rises above the output, where A is about 0.88 lo_amp at the gate. At ff the threshold is lowest, and at 1.08 V the output is lowest, so there the t nodes were switched through the triode switch into the outputs at 5.1 GHz, and acted as a switched capacitor of about 650 ohm across the IF.
+
+Fix: vlo now follows what the switches need rather than a fixed drop from vdd. A string of the load's own rppd strip carries 100 uA from vdd, and a one-finger replica of the switches sits on top of it, so vlo = vdd - N strips + VGS(switch). Ten strips stand for the load drop (the servo holds the load to the ten-strip reference), and the rest set the switch VDS at balance. The string's strips track the load's resistance corner, and the replica tracks the switches' threshold. The count N trades the switch headroom at the LO crest against M1's 0.1 V margin at slow_cold.
+
+Each attempt below ran the conversion bench at lo_amp = 0.212, 0.3 and 0.424 V with 30 fF on each t node (schematic, `signoff sim signoff/thetamix.toml conversion --corner C --at lo_amp=0.212,0.3,0.424`, scratch copy of the cells with the estimate).
+
+| Attempt | M1 margin at slow_cold | slow_hot at 0.424 V | fast_hot at 0.424 V | Least gain at 0.212 V |
+|---|---|---|---|---|
+| first cut, 1.1 kohm over 6.3 kohm | 103 mV | 8.53 dB | 7.43 dB | 9.70 dB (slow_hot) |
+| string of 21 strips | 72 mV | 8.89 dB | 9.11 dB | 9.59 dB (slow_hot) |
+| string of 20 strips | 82 mV | 8.79 dB | 8.94 dB | 9.58 dB (slow_hot) |
+| string of 18 strips (kept) | 101 mV | 8.57 dB | 8.59 dB | 9.55 dB (slow_hot) |
+
+Each strip fewer raises the M1 margin at slow_cold by about 10 mV and costs about 0.12 dB at the hot corners with the LO 3 dB up. Eighteen strips keep both. The switch VDS at balance is then 0.42 V at typ. With the string at 18 strips every corner holds at least 8.57 dB over the three LO levels, and the typ gain at nominal LO is 11.51 dB.
+
+The replica's 50 uA pmos feed enters triode at slow_cold, where vlo sits 0.09 V below vdd, and gives only 21 uA there. This lowers vlo by a few tens of mV, and the margins in the table include it.
