@@ -27,16 +27,16 @@ $(VENV)/installed: requirements.txt
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-# every configuration, whole
-signoff: setup
+# every configuration, whole, on the drawn core
+signoff: setup layout
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 # the mixer converting at the typical corner
-convert: setup
+convert: setup layout
 	signoff sim signoff/thetamix.toml conversion --corner typ
 
 # one bench at one corner while designing: make sim BENCH=noise CORNER=slow_hot
-sim: setup
+sim: setup layout
 	signoff sim signoff/thetamix.toml $(BENCH) --corner $(CORNER)
 
 ci: test signoff
@@ -58,6 +58,35 @@ devices:
 	cd build/devices && PDK=ihp-sg13g2 ngspice -b devices.sp > devices.log 2>&1
 	@! grep -i "error" build/devices/devices.log
 	@grep " = " build/devices/devices.log | grep -v "^Doing"
+
+# the drawn core from the kit's pcells, with sizes read from the cells' netlists
+CORE_CELLS := $(addprefix cells/,core.spice gm.spice quad.spice bleed.spice load.spice)
+.PHONY: layout layout-png
+
+layout: build/gds/core.gds
+
+build/gds/core.gds: layout/core.py $(CORE_CELLS) $(VENV)/installed
+	$(PYTHON) layout/core.py $@
+
+layout-png: build/gds/core.gds
+	$(PYTHON) layout/plot.py $< doc/core.png
+
+# each block's shortest benches once at the crossings of the corner ranges, into notes/crossings.md.
+# signoff exits 1 when a row misses, which the notes record, and 2 when it cannot run
+.PHONY: crossings records
+
+crossings: setup layout
+	$(PYTHON) -m meas.crossings config build/crossings/crossings.toml
+	signoff run build/crossings/crossings.toml -j 3 --out build/signoff/crossings || test $$? -eq 1
+	$(PYTHON) -m meas.crossings notes build/signoff/crossings notes/crossings.md --config build/crossings/crossings.toml --command "make crossings"
+
+# one-off mismatch records (30 samples, schematic), run outside CI, into notes/mismatch-records.md.
+# the notes are written even when a run fails, and say what is missing
+records: setup
+	$(PYTHON) -m meas.records config build/records/records.toml
+	status=0; \
+	signoff sim build/records/records.toml pairs offset powerup --schematic --samples 30 -j 3 --out build/records/run || status=$$?; \
+	$(PYTHON) -m meas.records notes build/records/run notes/mismatch-records.md --command "make records" && exit $$status
 
 clean:
 	rm -rf build .pytest_cache

@@ -1,5 +1,4 @@
 thetamix gain compression at -20 dBm
-.include cells/core.spice
 .include cells/thetamix.spice
 
 .param prf_dbm=-20
@@ -18,15 +17,28 @@ rrf_n rfs_n rf_n 50
 
 .include benches/lo_drive.inc
 
+* switch-current probes: one 3 um finger for each switch, held by e sources at the real
+* switch's terminal voltages, since the extracted core renames its devices; each switch has 8
+ep3_d p3_d 0 xdut.out_p 0 1
+ep3_g p3_g 0 xdut.lg_p 0 1
+ep4_d p4_d 0 xdut.out_n 0 1
+ep4_g p4_g 0 xdut.lg_n 0 1
+ept_p pt_p 0 xdut.xcore.t_p 0 1
+ept_n pt_n 0 xdut.xcore.t_n 0 1
+xprobe3 p3_d p3_g pt_p 0 sg13_lv_nmos w=3u l=0.13u ng=1
+xprobe4 p4_d p4_g pt_p 0 sg13_lv_nmos w=3u l=0.13u ng=1
+xprobe5 p4_d p3_g pt_n 0 sg13_lv_nmos w=3u l=0.13u ng=1
+xprobe6 p3_d p4_g pt_n 0 sg13_lv_nmos w=3u l=0.13u ng=1
+
 .control
 set num_threads=1
 
 * -20 dBm first, with the current of each switch pair: the kit's transistor
 * currents read zero or stale after a reset, so the probed run comes before it
-save v(rf_p) v(rf_n) v(if_p) v(if_n) @n.xdut.xcore.xquad.xm3.nsg13_lv_nmos[ids] @n.xdut.xcore.xquad.xm4.nsg13_lv_nmos[ids] @n.xdut.xcore.xquad.xm5.nsg13_lv_nmos[ids] @n.xdut.xcore.xquad.xm6.nsg13_lv_nmos[ids]
+save v(rf_p) v(rf_n) v(if_p) v(if_n) @n.xprobe3.nsg13_lv_nmos[ids] @n.xprobe4.nsg13_lv_nmos[ids] @n.xprobe5.nsg13_lv_nmos[ids] @n.xprobe6.nsg13_lv_nmos[ids]
 tran 2p 33.34n 0 2p
-let i_pair_p = @n.xdut.xcore.xquad.xm3.nsg13_lv_nmos[ids] + @n.xdut.xcore.xquad.xm4.nsg13_lv_nmos[ids]
-let i_pair_n = @n.xdut.xcore.xquad.xm5.nsg13_lv_nmos[ids] + @n.xdut.xcore.xquad.xm6.nsg13_lv_nmos[ids]
+let i_pair_p = 8*(@n.xprobe3.nsg13_lv_nmos[ids] + @n.xprobe4.nsg13_lv_nmos[ids])
+let i_pair_n = 8*(@n.xprobe5.nsg13_lv_nmos[ids] + @n.xprobe6.nsg13_lv_nmos[ids])
 write compression_hi.raw v(rf_p) v(rf_n) v(if_p) v(if_n) i_pair_p i_pair_n
 
 alterparam prf_dbm=-40

@@ -1,5 +1,4 @@
 thetamix conversion gain, -40 dBm
-.include cells/core.spice
 .include cells/thetamix.spice
 
 .param prf_dbm=-40
@@ -18,13 +17,24 @@ rrf_n rfs_n rf_n 50
 
 .include benches/lo_drive.inc
 
+* vdsat probes: one finger of m1 and one of a switch, held by e sources at the real
+* finger's terminal voltages, since the extracted core renames its devices
+ep1_d p1_d 0 xdut.xcore.t_p 0 1
+ep1_g p1_g 0 xdut.g_p 0 1
+ep1_s p1_s 0 xdut.s_p 0 1
+xprobe_m1 p1_d p1_g p1_s 0 sg13_lv_nmos w=5u l=0.13u ng=1
+ep3_d p3_d 0 xdut.out_p 0 1
+ep3_g p3_g 0 xdut.lg_p 0 1
+ep3_s p3_s 0 xdut.xcore.t_p 0 1
+xprobe_sw p3_d p3_g p3_s 0 sg13_lv_nmos w=3u l=0.13u ng=1
+
 .control
 set num_threads=1
 
 * headroom at balance: vds less vdsat of m1, a switch and a buffer tail
 op
-let m1_margin_mv = 1e3*(v(xdut.xcore.t_p) - v(xdut.s_p) - @n.xdut.xcore.xgm.xm1.nsg13_lv_nmos[vdss])
-let switch_margin_mv = 1e3*(v(xdut.out_p) - v(xdut.xcore.t_p) - @n.xdut.xcore.xquad.xm3.nsg13_lv_nmos[vdss])
+let m1_margin_mv = 1e3*(v(xdut.xcore.t_p) - v(xdut.s_p) - @n.xprobe_m1.nsg13_lv_nmos[vdss])
+let switch_margin_mv = 1e3*(v(xdut.out_p) - v(xdut.xcore.t_p) - @n.xprobe_sw.nsg13_lv_nmos[vdss])
 let tail_margin_mv = 1e3*(v(if_p) - @n.xdut.xifbuf.xmt_p.nsg13_lv_nmos[vdss])
 echo "m1_margin_mv = $&m1_margin_mv"
 echo "switch_margin_mv = $&switch_margin_mv"

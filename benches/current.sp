@@ -1,5 +1,4 @@
 thetamix supply current, lo running
-.include cells/core.spice
 .include cells/thetamix.spice
 
 xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n iref thetamix

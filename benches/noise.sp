@@ -1,5 +1,4 @@
 thetamix ssb noise figure estimate
-.include cells/core.spice
 .include cells/thetamix.spice
 
 .param prf_dbm=-40

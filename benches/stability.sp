@@ -1,5 +1,4 @@
 thetamix servo loop gain, loop broken at vbld
-.include cells/core.spice
 
 * the top level as in thetamix, with the servo output (vbld_amp) parted from the bleed gates (vbld)
 xcore vdd 0 g_p g_n s_p s_n lg_p lg_n vbld out_p out_n core

@@ -85,6 +85,10 @@ xcvlo vlo vss cap_cmim w=20u l=20u
 * 0.5 pF, about seven times the switch gate load
 xclo_p lo_p lg_p cap_cmim w=18u l=18u
 xclo_n lo_n lg_n cap_cmim w=18u l=18u
+* about 80 fF to ground: with the gate load it divides the lo to about 0.77 at the gates,
+* which centres the gain between the lo 3 dB below and above nominal at slow_hot
+xcsh_p lg_p vss cap_cmim w=7u l=7u
+xcsh_n lg_n vss cap_cmim w=7u l=7u
 * 5 kohm, 100 times the lo source
 xrlo_p vlo lg_p vss rppd w=0.5u l=10u
 xrlo_n vlo lg_n vss rppd w=0.5u l=10u

@@ -32,3 +32,19 @@ Each attempt below ran the conversion bench at lo_amp = 0.212, 0.3 and 0.424 V w
 Each strip fewer raises the M1 margin at slow_cold by about 10 mV and costs about 0.12 dB at the hot corners with the LO 3 dB up. Eighteen strips keep both. The switch VDS at balance is then 0.42 V at typ. With the string at 18 strips every corner holds at least 8.57 dB over the three LO levels, and the typ gain at nominal LO is 11.51 dB.
 
 The replica's 50 uA pmos feed enters triode at slow_cold, where vlo sits 0.09 V below vdd, and gives only 21 uA there. This lowers vlo by a few tens of mV, and the margins in the table include it.
+
+## On the extracted core
+
+Failure: on the drawn core (28.7 fF of wiring on each t node, and the extracted fingers' own junctions) the string of 18 strips gave 7.93 dB at slow_hot and 8.11 dB at fast_hot with the LO 3 dB up, about 0.6 dB under the schematic with its 30 fF estimate (`signoff sim signoff/thetamix.toml conversion --corner C`, extracted core). M1's margin at slow_cold, 100.6 mV, leaves no room for a longer string.
+
+Fix: the gate swing is now set by a capacitive divider. A MIM from each LO gate to ground, against the 0.5 pF coupling, lowers the swing at the gates for every LO level, so the curve of gain against LO drive moves right and its two ends come level. Each row below is the extracted core over lo_amp = 0.212, 0.3 and 0.424 V.
+
+| Shunt MIM a side | slow_hot | fast_hot | typ | slow_cold |
+|---|---|---|---|---|
+| none | 8.99 / 9.09 / 7.93 dB | 9.42 / 9.48 / 8.11 dB | 11.11 / 11.04 / 9.55 dB | 11.58 / 11.26 / 9.51 dB |
+| 7 um square (kept) | 8.52 / 9.19 / 8.55 dB | 8.92 / 9.63 / 8.77 dB | 10.68 / 11.21 / 10.30 dB | 11.36 / 11.50 / 10.41 dB |
+| 8 um square | 8.33 / 9.18 / 8.68 dB | 8.73 / 9.64 / 8.93 dB | 10.50 / 11.23 / 10.47 dB | 11.24 / 11.54 / 10.61 dB |
+| 10 um square | 7.83 / 9.10 / 8.92 dB | 8.25 / 9.57 / 9.22 dB | 10.03 / 11.19 / 10.78 dB | 10.87 / 11.57 / 10.98 dB |
+| 12 um square | 7.17 / 8.88 / 9.08 dB | 7.63 / 9.36 / 9.46 dB | 9.41 / 11.03 / 11.02 dB | 10.32 / 11.52 / 11.27 dB |
+
+With 7 um squares the least gain over the two corners at 1.08 V and 85 C and the three LO levels is 8.52 dB, and the nominal gain is unchanged. At slow_cold the LO 3 dB up now costs 1.09 dB against nominal, down from 1.66 dB, which is still beyond the 0.5 dB aim of the design review. The NF estimate at slow_hot rises to 10.47 dB (extracted core, noise bench).
