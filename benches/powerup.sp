@@ -1,8 +1,7 @@
-thetamix servo power-up, lo at rest
-.include cells/core.spice
+thetamix servo power-up, lo running and lo at rest
 .include cells/thetamix.spice
 
-.param tramp=1u
+.param tramp=20n
 
 xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n iref thetamix
 
@@ -10,29 +9,74 @@ xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n iref thetamix
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
 iiref vdd iref pwl(0 0 {tramp} 100u)
 
+* rf sources at rest
 rrf_p rf_p 0 50
 rrf_n rf_n 0 50
-rlo_p lo_p 0 50
-rlo_n lo_n 0 50
-rif if_p if_n 1k
-cif_p if_p 0 0.3p
-cif_n if_n 0 0.3p
+
+.include benches/lo_drive.inc
 
 .control
 set num_threads=1
+
+* lo running, probed before any reset because the kit's device parameters can
+* read stale after one. the lo forces about 90 steps a period, so the ramp is
+* short, and the servo then needs about 250 ns to slew vbld down from the supply
+* reltol 1e-3 for this run alone: 2.6 times faster on the extracted core, and the drop
+* error moves by 0.04 points at typ against the run at 1e-4
+option reltol=1e-3
+save v(vdd) v(xdut.out_p) v(xdut.out_n) v(xdut.vbld) v(xdut.xbias.ref) @n.xdut.xbias.xmnc2.nsg13_lv_nmos[vds] @n.xdut.xbias.xmnc2.nsg13_lv_nmos[vdss]
+tran 10p 320n 0 uic
+let out_cm = (v(xdut.out_p) + v(xdut.out_n))/2
+let sink_headroom = @n.xdut.xbias.xmnc2.nsg13_lv_nmos[vds] - @n.xdut.xbias.xmnc2.nsg13_lv_nmos[vdss]
+
+* means over the last 20 lo periods, and over 20 periods 30 ns earlier
+let late = 320e-9 - 20/5.1e9
+let early = late - 30e-9
+let early_end = 290e-9
+meas tran lo_vdd avg v(vdd) from=$&late to=320e-9
+meas tran lo_cm avg out_cm from=$&late to=320e-9
+meas tran lo_ref avg v(xdut.xbias.ref) from=$&late to=320e-9
+meas tran lo_vbld avg v(xdut.vbld) from=$&late to=320e-9
+meas tran lo_sink avg sink_headroom from=$&late to=320e-9
+meas tran lo_cm_early avg out_cm from=$&early to=$&early_end
+meas tran lo_ref_early avg v(xdut.xbias.ref) from=$&early to=$&early_end
+let error_lo = 100*((lo_vdd - lo_cm) - (lo_vdd - lo_ref))/(lo_vdd - lo_ref)
+let error_lo_early = 100*((lo_vdd - lo_cm_early) - (lo_vdd - lo_ref_early))/(lo_vdd - lo_ref_early)
+let drift_lo = error_lo - error_lo_early
+let error_lo = abs(error_lo)
+let margin_lo = 1e3*lo_sink
+set error_lo = "$&error_lo"
+echo "drop_error_lo_pct = $&error_lo"
+echo "vbld_lo_v = $&lo_vbld"
+echo "sink_margin_lo_mv = $&margin_lo"
+echo "drop_drift_lo_pct = $&drift_lo"
+
+* lo at rest, slow ramp. the lo sources are flattened because at zero
+* amplitude their breakpoints would still force steps every 50 ps
+alterparam tramp=1u
+option reltol=1e-4
+reset
+alter @vlo_p[pwl] = [ 0 0 1e-6 0 ]
+alter @vlo_n[pwl] = [ 0 0 1e-6 0 ]
+save v(vdd) v(xdut.out_p) v(xdut.out_n) v(xdut.vbld) v(xdut.xbias.ref) @n.xdut.xbias.xmnc2.nsg13_lv_nmos[vds] @n.xdut.xbias.xmnc2.nsg13_lv_nmos[vdss]
 tran 1n 3u 0 1n uic
-meas tran vdd_end avg v(vdd) from=2.9u to=3u
-let out_cm = (v(xdut.out_p)+v(xdut.out_n))/2
-meas tran out_end avg out_cm from=2.9u to=3u
-meas tran ref_end avg v(xdut.xbias.ref) from=2.9u to=3u
-meas tran vbld_end avg v(xdut.vbld) from=2.9u to=3u
-let drop = vdd_end - out_end
-let reference = vdd_end - ref_end
-let error = 100*abs(drop - reference)/reference
-let drop_mv = 1e3*drop
-let reference_mv = 1e3*reference
-echo "drop_mv = $&drop_mv"
-echo "reference_mv = $&reference_mv"
-echo "drop_error_pct = $&error"
+let out_cm = (v(xdut.out_p) + v(xdut.out_n))/2
+let sink_headroom = @n.xdut.xbias.xmnc2.nsg13_lv_nmos[vds] - @n.xdut.xbias.xmnc2.nsg13_lv_nmos[vdss]
+meas tran rest_vdd avg v(vdd) from=2.9e-6 to=3e-6
+meas tran rest_cm avg out_cm from=2.9e-6 to=3e-6
+meas tran rest_ref avg v(xdut.xbias.ref) from=2.9e-6 to=3e-6
+meas tran rest_vbld avg v(xdut.vbld) from=2.9e-6 to=3e-6
+meas tran rest_sink avg sink_headroom from=2.9e-6 to=3e-6
+let error_rest = 100*abs((rest_vdd - rest_cm) - (rest_vdd - rest_ref))/(rest_vdd - rest_ref)
+let margin_rest = 1e3*rest_sink
+echo "drop_error_rest_pct = $&error_rest"
+echo "vbld_rest_v = $&rest_vbld"
+echo "sink_margin_rest_mv = $&margin_rest"
+
+let error_worse = error_rest
+if error_worse < $error_lo
+  let error_worse = $error_lo
+end
+echo "drop_error_pct = $&error_worse"
 .endc
 .end
