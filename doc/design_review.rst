@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it. Each finding below was shown with a failing case, and the plan was mended before the limits were locked. The table carries each finding by its number, with the test or run that covers it and its state in this release. Every figure quoted is from the schematic, simulated by the named bench.
+The plan was reviewed before any design work by reviewers who had no part in it. Each finding below was shown with a failing case, and the plan was mended before the limits were locked. The first cut, with every block as transistors, was then reviewed by simulation, and findings 13 to 18 come from that review. The table carries each finding by its number, with the test or run that covers it and its state in this release. Each figure quoted names its bench and says whether it comes from the schematic or from the extracted core (the drawn core of signoff/core.toml, simulated by signoff/thetamix.toml).
 
 .. list-table::
    :header-rows: 1
@@ -21,22 +21,22 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - At 150 uA/um M1 is in triode at slow_cold with the tail at 0.25 V.
      - serious
      - Moderate inversion and the rule t - VDSAT(M1) >= 0.1 V at slow_cold.
-     - The conversion bench prints VDS - VDSAT of M1, a switch and a buffer tail at balance at every corner: M1 103 mV at slow_cold, 116 mV at slow_hot. Done.
+     - The conversion bench prints VDS - VDSAT of M1, a switch and a buffer tail at balance at every corner, read from one-finger probes held at the real devices' terminal voltages because the extracted core renames its devices. Extracted core: M1 100.6 mV at slow_cold, 112 mV at slow_hot. Done.
    * - 3
      - At -20 dBm the quad current exceeds the switch current for a quarter of each cycle, so compression fails at typ.
      - fatal
      - Switch current of 1.0 mA a side, 1.25 times the planned peak quad current.
-     - Compression bench at typ: 0.73 dB, met. It also prints the least current of each pair, 27 uA, so the pairs reach cut-off at the crest: Gm is about 40% above the plan because Ct is 0.23 pF, and the plan's 25% margin is not kept. Open.
+     - Compression bench, extracted core: 0.64 dB at typ, met. It also prints the least current of each pair at the -20 dBm crest: 78 uA at typ, 87 uA at slow_hot, 31 uA at slow_cold, 91 uA at fast_cold and 107 uA at fast_hot, and 29 to 109 uA over the crossings. The pairs near cut-off because Gm is about 40% above the plan (Ct is 0.23 pF), so the plan's 25% margin is not kept. Open (pending: review-3).
    * - 4
      - A 1/20 replica of M1 sets the switch current with 47% sigma, and the LO moves it by +22 to +45%.
      - fatal
      - Replica removed. A slow servo holds the load drop to an rppd reference made from iref.
-     - stability and powerup benches at every corner (74 to 85 degrees, drop within 4.4%), done. Conversion at slow_cold with the LO 3 dB above and below nominal: 12.2 and 10.2 dB against 11.9 dB, so the 0.5 dB aim is missed (LO drive note). Switch current over 30 mismatch samples: not run. Open.
+     - stability and powerup benches at every corner, done (figures in the README). Switch-pair current over 30 mismatch samples with the LO running (make records, schematic): 1.14 and 1.10 mA mean at typ with sigma 0.04 and 0.06 mA, 1.02 and 0.99 mA at slow_hot, done. Conversion at slow_cold with the LO 3 dB below and above nominal: 11.36 and 10.41 dB against 11.50 dB (extracted core), so the 0.5 dB aim is missed by the upper level (LO drive note). Open (pending: review-4).
    * - 5
      - The offset average sits inside the IF coupling time constant, and the LO starts at one rail.
      - minor
      - The LO starts at its crossing level, the coupling is short and the mean is taken over whole periods after settling.
-     - Offset bench: the LO starts at the crossing, the coupling is 3 ns (raised from 2 ns for noise, IF noise note) and the mean runs over four IF periods from 20 ns; sigma 2.3 mV over 30 samples. The run at two window lengths is not done. Open.
+     - Offset bench: the LO starts at the crossing, the coupling is 3 ns (raised from 2 ns for noise, IF noise note) and the mean runs over four IF periods from 20 ns; sigma 2.5 mV over 30 samples. Over one and over four IF periods (make records, schematic) the sigma is 2.486 mV at both, and no sample moves by more than 0.04 mV. Done.
    * - 6
      - slow_hot with wcs rppd raises R_L and hides the lowest gain.
      - minor
@@ -46,12 +46,12 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - Kind models runs no DRC or LVS, so a faulty drawn core would pass.
      - serious
      - The drawn core gets its own configuration of kind analog.
-     - signoff/core.toml with the core layout. Not built, open (pending: layout).
+     - signoff/core.toml runs DRC, LVS, extraction and s11 on the drawn core (layout/core.py), and the crossed-LO patch of the layout script fails lvs there. Done.
    * - 8
      - The supply current reads negative, so it passes a maximum by its sign.
      - minor
      - The current bench prints a positive figure.
-     - meas/current.py prints -mean(i(vdd)) and fails on a positive mean (pytest). Current bench at typ: 10.4 mA. Done.
+     - meas/current.py prints -mean(i(vdd)) and fails on a positive mean (pytest). Current bench at typ: 9.0 mA (extracted core). Done.
    * - 9
      - A deck of .noise analyses has no gain to refer noise through.
      - serious
@@ -72,3 +72,33 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - serious
      - The t node as g_bleed + g_ds1 + jwC_t from an .ac bench.
      - model_gain at every corner. The model is not built, open (pending: model).
+   * - 13
+     - The four first corners missed the least-gain case, ff at 85 C and 1.08 V with bcs passives: 9.15 dB and an NF estimate of 10.0 dB on the first cut.
+     - serious
+     - A fifth locked corner, fast_hot.
+     - Every row at fast_hot in both limits files. Extracted core: 9.63 dB, 8.77 dB with the LO 3 dB up, NF 10.15 dB. Done.
+   * - 14
+     - Supply current over 30 samples at typ spread from 9.42 to 11.52 mA, because M1's bias was copied 36 to 1 from one small diode.
+     - serious
+     - M1's gate bias from a replica of two of M1's own 5 um fingers fed with 350 uA from the pmos master, and a long reference diode.
+     - Stretch row supply_current_mismatch: 8.75 to 9.52 mA over 30 samples at typ (extracted core), 9.0 mA nominal. Done (supply current note).
+   * - 15
+     - With the LO running at slow_hot the servo's output sink was in triode and vbld fell to 0.14 to 0.19 V, and the powerup bench ran only with the LO at rest.
+     - serious
+     - A 16 um output sink, and the powerup bench ramps the supply with the LO at rest and running and prints the worse error with vbld and the sink's VDS less VDSAT.
+     - servo_startup at every corner. Over 30 samples at slow_hot with the LO running (make records, schematic) the drop error is at most 4.22%, vbld 0.29 to 0.34 V and the sink keeps 138 to 183 mV. The bleed pair was not widened because vbld already holds 0.25 V and its drain would load the t nodes (servo sink note). Done.
+   * - 16
+     - With the LO 3 dB above nominal the gain fell to 7.74 dB at fast_hot, because vlo was a fixed drop from vdd and the on switch went into triode at the LO crest.
+     - serious
+     - vlo from a string of 18 load strips and a switch replica, so it follows the load drop and the switches' threshold, and a MIM divider at the LO gates that sets their swing.
+     - Locked row conversion_lo_drive: at least 8.52 dB over every corner at lo_amp 0.212 and 0.424 V (extracted core). Each attempt is in the LO drive note. Done.
+   * - 17
+     - The 15 fF estimate on each t node was low for the drawn net, and each 10 fF costs about 0.18 dB.
+     - serious
+     - A layout that abuts M1, the bleed drains and the quad, with short Metal3 trunks. The estimate was raised to 30 fF and fast_hot rerun before extraction (9.87 dB, 8.59 dB with the LO 3 dB up).
+     - core.wiring_fF in signoff/core.toml: 101 fF over all nets, 28.7 fF on t_p and 28.5 fF on t_n. Every row on the extracted core at every corner. Done.
+   * - 18
+     - The crossed LO and the Cex slip, if made in the schematic, cannot fail once the quad is drawn.
+     - serious
+     - The crossed LO as a patch to the layout script, the servo's inputs swapped in the bias block, and the Cex slip in both views.
+     - [[fault]] crossed_lo_layout fails lvs in signoff/core.toml, and servo_inputs_swapped fails servo_startup in signoff/thetamix.toml. The Cex slip comes with the model, open (pending: fault-cex).

@@ -14,24 +14,36 @@ thetamix is a 5.4 GHz double-balanced active downconversion mixer for the receiv
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet, and no model is built), from one run of `signoff run signoff/thetamix.toml`, whose verdict is SIGNOFF OPEN. The corners are typ (tt, 1.2 V, 27 C), slow_hot (ss, 1.08 V, 85 C, bcs rppd), slow_cold (ss, 1.08 V, -20 C) and fast_cold (ff, 1.32 V, -20 C). Three rows are specified on extracted transistors and are met here on the schematic only.
+The core (gm, quad, bleed and load) is drawn by layout/core.py, and signoff simulates it from its extracted netlist (Magic, capacitance only). The bias network, the IF buffer and the lumped Lg and Ls stay schematic, and their blocks carry estimated wire loads in cells/thetamix.spice. Every figure below comes from one run of `signoff run signoff/thetamix.toml` on 2026-12-23 (verdict SIGNOFF OPEN, with only iip3 and model_agreement open), so each is marked extracted: the drawn core with the schematic of the blocks around it. signoff's own table says "met on the schematic" for these rows, because the blocks around the core have no layout. No model is built yet.
 
-| Row | Limit | typ | slow_hot | slow_cold | fast_cold | Source | Bench |
-|---|---|---|---|---|---|---|---|
-| Conversion gain | >= 8 dB | 11.16 | 9.77 | 11.91 | 11.29 | schematic | conversion |
-| Differential S11 at 5.4 GHz | <= -8 dB | -18.1 | -16.5 | -15.1 | -19.0 | schematic | sparam |
-| SSB noise figure, estimate | <= 11 dB | 8.68 | 9.82 | 8.13 | 8.06 | schematic | noise |
-| Compression at -20 dBm | <= 1 dB | 0.73 | | | | schematic | compression |
-| Offset sigma, 30 samples | <= 10 mV | 2.29 | | | | schematic | offset |
-| Supply current | <= 11 mA | 10.38 | | | | schematic | current |
-| Servo phase margin | >= 60 deg | 77.4 | 84.9 | 78.0 | 73.7 | schematic | stability |
-| Load drop after power-up, from its reference | <= 10 % | 0.45 | 4.39 | 2.86 | 1.34 | schematic | powerup |
-| IIP3 | >= -12 dBm | not built | | | | model | model_iip3 |
-| Model gain less transistor gain | within 1 dB | not built | | | | model | model_gain |
+The corners are typ (tt, 1.2 V, 27 C), slow_hot (ss, 1.08 V, 85 C, bcs passives), slow_cold (ss, 1.08 V, -20 C, wcs), fast_cold (ff, 1.32 V, -20 C, bcs) and fast_hot (ff, 1.08 V, 85 C, bcs).
 
-The stretch noise figure (9 dB at typ) is met at 8.68 dB. Each bench can be run alone at one corner with `make sim BENCH=NAME CORNER=typ`, which calls `signoff sim signoff/thetamix.toml NAME --corner typ`. The rows that are not met or not built, and every part of the specification not built yet, are listed in signoff/pending, which CI prints.
+| Row | Limit | typ | slow_hot | slow_cold | fast_cold | fast_hot | Source | Bench |
+|---|---|---|---|---|---|---|---|---|
+| Conversion gain | >= 8 dB | 11.21 | 9.19 | 11.50 | 11.62 | 9.63 | extracted | conversion |
+| Gain, LO 3 dB below / above nominal | >= 8 dB | 10.68 / 10.30 | 8.52 / 8.55 | 11.36 / 10.41 | 11.03 / 10.69 | 8.92 / 8.77 | extracted | conversion |
+| Differential S11 at 5.4 GHz | <= -8 dB | -18.2 | -16.1 | -15.5 | -20.2 | -22.5 | extracted | sparam |
+| SSB noise figure, estimate | <= 11 dB | 8.98 | 10.47 | 8.62 | 8.16 | 10.15 | extracted | noise |
+| Compression at -20 dBm | <= 1 dB | 0.64 | | | | | extracted | compression |
+| Offset sigma, 30 samples | <= 10 mV | 1.87 | | | | | extracted | offset |
+| Supply current | <= 11 mA | 9.02 | | | | | extracted | current |
+| Supply current, every one of 30 samples (stretch) | <= 11 mA | 8.75 to 9.52 | | | | | extracted | current |
+| Servo phase margin | >= 60 deg | 78.8 | 85.1 | 80.5 | 74.4 | 80.5 | extracted | stability |
+| Load drop after power-up, worse of LO at rest and running | <= 10 % | 2.42 | 0.70 | 0.79 | 3.85 | 3.55 | extracted | powerup |
+| IIP3 | >= -12 dBm | not built | | | | | model | model_iip3 |
+| Model gain less transistor gain | within 1 dB | not built | | | | | model | model_gain |
+
+The stretch noise figure (9 dB at typ) is met at 8.98 dB. The compression bench also prints the least current of each switch pair at the -20 dBm crest, which is 78 uA at typ, 87 uA at slow_hot, 31 uA at slow_cold, 91 uA at fast_cold and 107 uA at fast_hot (extracted, `signoff sim signoff/thetamix.toml compression --corner C`). With the LO running the powerup bench reads vbld at 0.31 V at slow_hot and slow_cold, and the servo's output sink keeps at least 161 mV of VDS less VDSAT at every corner.
+
+Each bench can be run alone at one corner with `make sim BENCH=NAME CORNER=typ`, which builds the layout and calls `signoff sim signoff/thetamix.toml NAME --corner typ`. The rows that are not met or not built, and every part of the specification not built yet, are listed in signoff/pending, which CI prints. `make crossings` runs the shortest benches at the crossings of the corner ranges (notes/crossings.md), and `make records` runs the one-off mismatch records of the switch-pair current, the offset at two window lengths and the drop error at slow_hot (notes/mismatch-records.md).
 
 The noise figure is an estimate. ngspice has no periodic noise analysis, so the noise bench takes the RF stage from .noise at 5.4 and 4.8 GHz with the quad held at balance, folds its internal noise by pi^2/4, takes the IF side from .noise at 300 MHz, and refers both to the output through the conversion gain of a short transient in the same deck.
+
+## The drawn core
+
+![Drawn core](doc/core.png)
+
+The core measures 1318 um2 (the bounding box, `signoff run signoff/core.toml`). The quad sits in the middle as two rows, each switch pair split ABBA along its row and the LO crossed between the rows. The bleed pair lies above it, interleaved ABBA in one well, the loads at the top are interdigitated rppd strips between shorted dummies, and the two transconductors lie below a substrate tie, each with its Cex beside it. The extraction gives 101 fF of wiring capacitance over all nets, of which 28.7 fF on t_p and 28.5 fF on t_n, and 11 fF on each output. signoff/core.toml runs DRC, LVS, extraction and the s11 row on the core alone, and its verdict is SIGNOFF PASS: no DRC error, an LVS match, and S11 of -15.5 dB at worst. `make layout` writes build/gds/core.gds, and `make layout-png` redraws doc/core.png.
 
 ## Use
 
@@ -39,12 +51,12 @@ On a fresh machine, from the project's root:
 
 | Command | What it does |
 |---|---|
-| `make convert` | sets up the Python environment and runs the whole mixer at the typical corner; it prints gain_db |
+| `make convert` | sets up the Python environment, draws the core and runs the whole mixer at the typical corner on it; it prints gain_db |
 | `make test` | sets up the Python environment and runs the pytest tests of the measurement code |
 
-`bash .ci/run` is the CI job: it installs what it needs, runs the tests and `signoff run` on every configuration in signoff/, and prints signoff/pending. `make gmid` repeats the gm/id sweep that sized the transconductor and the bleed pair (doc/gmid.png), and `make devices` prints the junction capacitance of M1 and the noise and temperature coefficient of rppd.
+`bash .ci/run` is the CI job: it installs what it needs, runs the tests, draws the core and runs `signoff run` on both configurations in signoff/ (core.toml and thetamix.toml), and prints signoff/pending. `make gmid` repeats the gm/id sweep that sized the transconductor and the bleed pair (doc/gmid.png), and `make devices` prints the junction capacitance of M1 and the noise and temperature coefficient of rppd.
 
-The project needs these tools on the machine: ngspice 45 with the OSDI models of the IHP SG13G2 kit under $PDK_ROOT (/opt/pdk by default), Python 3 with venv, make, and signoff. signoff is the project's sign-off tool: it runs the benches at every corner and holds each figure to the locked limits in signoff/thetamix.limits.toml. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs these tools on the machine: ngspice 45 with the OSDI models of the IHP SG13G2 kit under $PDK_ROOT (/opt/pdk by default), Python 3 with venv (the KLayout Python module comes from PyPI into the project's environment), make, and signoff. signoff is the project's sign-off tool: it runs DRC, LVS and extraction on the drawn core, runs the benches at every corner and holds each figure to the locked limits in signoff/thetamix.limits.toml and signoff/core.limits.toml. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Ports
 
@@ -60,27 +72,28 @@ The project needs these tools on the machine: ngspice 45 with the OSDI models of
 
 | Folder | Contents |
 |---|---|
-| cells/ | one subcircuit a block: gm, quad, bleed, load, bias, ifbuf, inductor (lumped Lg and Ls, Q of 10 at 5.4 GHz), and the levels core and thetamix |
+| cells/ | one subcircuit a block: gm, quad, bleed, load, bias, ifbuf, inductor (lumped Lg and Ls, Q of 10 at 5.4 GHz), and the levels core (which includes gm, quad, bleed and load) and thetamix |
+| layout/ | core.py, the klayout.db script that draws the core on the kit's PCells, and plot.py, which draws doc/core.png |
 | benches/ | ngspice decks, one a bench, named as the rows name them; lo_drive.inc, the LO drive and IF load that the running-LO benches share; gmid.sp and devices.sp for the make targets |
 | meas/ | measurement code (numpy, scipy, scikit-rf) used by the benches' post scripts |
-| signoff/ | the configuration, the locked limits and the pending list |
-| tests/ | pytest tests of meas/, with the inputs they use in tests/cases/ |
-| doc/ | design review table and plots |
+| signoff/ | the two configurations (core.toml, the drawn core's DRC, LVS and S11; thetamix.toml, every row), the locked limits and the pending list |
+| tests/ | pytest tests of meas/, with the inputs they use in tests/cases/, and the planted faults in tests/faults/ |
+| doc/ | design review table, the picture of the drawn core and plots |
 | notes/ | design failures met on the way, with cause and fix, and the records of each attempt |
 
 ## Processor time
 
-Each bench runs once a corner on one thread. Times are from `signoff sim` at typ on this machine, including the post script.
+Each bench runs once a corner on one thread, on the extracted core. Times are from the run of `signoff run signoff/thetamix.toml` above, at typ, including the post script.
 
 | Bench | Analyses | Processor time per run |
 |---|---|---|
-| conversion | operating point, transient of 33 ns at -40 dBm | 11 s |
-| sparam | .sp from 4.5 to 6.5 GHz, LO at rest | 2 s |
-| noise | .ac, two .noise runs, transient of 33 ns | 12 s |
-| compression | transients at -20 and -40 dBm | 28 s |
-| offset | transient of 33 ns, no RF, 30 mismatch samples at typ | 12 s a sample, 350 s in all |
-| current | transient of 33 ns, LO running | 11 s |
-| stability | .ac with the servo loop broken at vbld | 2 s |
-| powerup | supply ramp of 1 us, 3 us transient, LO at rest | 2 s |
+| conversion | operating point, transient of 33 ns at -40 dBm | 37 s |
+| sparam | .sp from 4.5 to 6.5 GHz, LO at rest | 1 s |
+| noise | .ac, two .noise runs, transient of 33 ns | 38 s |
+| compression | transients at -20 and -40 dBm | 67 s |
+| offset | transient of 33 ns, no RF, 30 mismatch samples at typ | 33 s a sample, about 17 min in all |
+| current | transient of 33 ns, LO running, nominal and 30 mismatch samples at typ | 38 to 44 s a run, about 20 min in all |
+| stability | .ac with the servo loop broken at vbld | 1 s |
+| powerup | 320 ns with the LO running after a 20 ns ramp, then 3 us with the LO at rest after a 1 us ramp | 144 s |
 
-A whole `signoff run` takes about 9 processor minutes, about 70 s on 8 cores.
+The whole run of signoff/thetamix.toml took 72 processor minutes, 10.3 minutes on 8 cores, of which the servo fault's five powerup runs took 2.4 minutes. signoff/core.toml takes about 15 s (DRC 8 s, LVS and extraction 1 s each, s11 at five corners 3 s, and the crossed-LO fault 6 s).
