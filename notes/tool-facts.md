@@ -12,3 +12,4 @@
 - The extracted core holds one device a finger, renamed X0, X1 and so on, so a deck can no longer read `@n.xdut.xcore.xgm.xm1...` on it, and the run stops with "no such device or model name". Its nets keep their names (`v(xdut.xcore.t_p)`), and a top-level element may name them. The conversion and compression benches therefore read VDSAT and the switch currents from one-finger probes in the deck, held by E sources at the real devices' terminal voltages. On the schematic the probe gives the device's own margin to 0.01 mV. A probe draws its own mismatch, so the pair-current records over mismatch use the schematic (benches/pairs.sp with --schematic).
 - The noise bench named the transconductor and bleed devices to leave them out of the IF-band noise; on the extracted core the pattern matches nothing and the post script stops. At balance those devices give no IF output noise (the NF at typ on the schematic is 8.70 dB with and without them), so only the source, Lg and Ls are named now.
 - The powerup run with the LO running took 350 s a corner on the extracted core at reltol 1e-4, about 90 steps an LO period over 320 ns. A larger print step changes nothing, and reltol 1e-3 for that run alone takes 134 s and moves the drop error at typ from 2.21 to 2.17%.
+- With lo_amp set to zero the LO's pwl sources still force a time step at every breakpoint, every 50 ps, so the powerup bench's 3 us run with the LO at rest took 2 minutes instead of 3 s. The bench flattens the sources with `alter @vlo_p[pwl] = [ 0 0 1e-6 0 ]` after the reset.
