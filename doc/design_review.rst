@@ -66,12 +66,12 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - The model's only nonlinearity is the cubic, so its IIP3 cannot fail.
      - serious
      - A switch-pair current floor and load headroom in the model, fitted from large-signal benches.
-     - model_iip3 and the transistor two-tone target. The model is not built, open (pending: model).
+     - The model's switch pair follows a square law from its sources that never carries negative current, each switch leaves saturation as its drain nears its source, and M1's cubic and the followers' cubic come from DC sweeps of the extracted core (model fitting note). model_iip3 at every corner: -8.3 dBm at worst (slow_cold), slopes of the products 2.99 to 3.00, compression at -20 dBm 0.36 dB at typ against the transistors' 0.64 dB. ``make twotone`` (extracted core): -8.82 dBm at typ and -9.11 dBm at slow_cold (two-tone note). The model reads 2.6 dB optimistic at typ and 0.8 dB at slow_cold, because it leaves out products already present at M1's gate, part of the quad's and the followers' mixing with the LO ripple. Done, the gap recorded.
    * - 12
      - The model's current divider leaves out C_t and g_ds1 and reads 1.6 dB high.
      - serious
      - The t node as g_bleed + g_ds1 + jwC_t from an .ac bench.
-     - model_gain at every corner. The model is not built, open (pending: model).
+     - The t node keeps its admittance and the switch pairs' share as measured by test currents in a transient with the LO running (fit_tnode), because at balance the pairs conduct more than over an LO cycle. model_gain at every corner: model less extracted transistors -0.14 to +0.08 dB. Each attempt is in the model fitting note. Done.
    * - 13
      - The four first corners missed the least-gain case, ff at 85 C and 1.08 V with bcs passives: 9.15 dB and an NF estimate of 10.0 dB on the first cut.
      - serious
@@ -101,4 +101,4 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - The crossed LO and the Cex slip, if made in the schematic, cannot fail once the quad is drawn.
      - serious
      - The crossed LO as a patch to the layout script, the servo's inputs swapped in the bias block, and the Cex slip in both views.
-     - [[fault]] crossed_lo_layout fails lvs in signoff/core.toml, and servo_inputs_swapped fails servo_startup in signoff/thetamix.toml. The Cex slip comes with the model, open (pending: fault-cex).
+     - [[fault]] crossed_lo_layout fails lvs in signoff/core.toml, servo_inputs_swapped fails servo_startup in signoff/thetamix.toml, and cex_decade_slip (both Cex 80 um wide in cells/gm.spice, which layout/core.py draws from) fails s11 in signoff/thetamix.toml (-1.7 dB at typ). Under that slip the model's fitted c_in moves from 0.26 to 0.72 pF (model fitting note). Done.

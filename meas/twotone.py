@@ -41,6 +41,8 @@ def main(argv=None):
     parser.add_argument("--f1", type=float, default=5.400e9, help="hertz (default 5.400e9)")
     parser.add_argument("--f2", type=float, default=5.410e9, help="hertz (default 5.410e9)")
     parser.add_argument("--lo", type=float, default=5.1e9, help="hertz (default 5.1e9)")
+    parser.add_argument("--levels", action="store_true",
+                        help="also print each tone's differential peak amplitude in dBV")
     cli.add_window(parser, periods=1, period=100e-9)
     args = parser.parse_args(argv)
 
@@ -60,7 +62,12 @@ def main(argv=None):
 
     fundamentals = {freq: levels[freq] for freq in (abs(args.f1 - args.lo), abs(args.f2 - args.lo))}
     worst, each = iip3(args.pin, fundamentals, {lower: levels[lower], upper: levels[upper]})
-    cli.report({"iip3_dbm": worst, "iip3_lower_dbm": each[lower], "iip3_upper_dbm": each[upper]})
+    figures = {"iip3_dbm": worst, "iip3_lower_dbm": each[lower], "iip3_upper_dbm": each[upper]}
+    if args.levels:
+        named = {"fundamental_lower": abs(args.f1 - args.lo), "fundamental_upper": abs(args.f2 - args.lo),
+                 "product_lower": lower, "product_upper": upper}
+        figures.update({f"{name}_dbv": 20 * math.log10(levels[freq]) for name, freq in named.items()})
+    cli.report(figures)
 
 
 if __name__ == "__main__":

@@ -2,6 +2,8 @@ import math
 
 import pytest
 
+import make_records
+from conftest import figures
 from meas import twotone
 from meas.twotone import TwoToneError
 
@@ -41,3 +43,19 @@ def test_bad_tones_fail():
         twotone.iip3(-30.0, FUNDAMENTALS, {305e6: 0.001})
     with pytest.raises(TwoToneError, match="needed"):
         twotone.iip3(-30.0, FUNDAMENTALS, {})
+
+
+def test_levels_are_printed_only_when_asked(records, meas_cli):
+    tones = make_records.TWO_TONE["upper_worse"]
+    plain = meas_cli("twotone", "two_tone_upper_worse.raw", "--pin", make_records.TWO_TONE_DBM, folder=records)
+    assert plain.returncode == 0, plain.stderr
+    assert set(figures(plain.stdout)) == {"iip3_dbm", "iip3_lower_dbm", "iip3_upper_dbm"}
+
+    result = meas_cli("twotone", "two_tone_upper_worse.raw", "--pin", make_records.TWO_TONE_DBM, "--levels",
+                      folder=records)
+    assert result.returncode == 0, result.stderr
+    printed = figures(result.stdout)
+    for name, freq in (("fundamental_lower", 300e6), ("fundamental_upper", 310e6),
+                       ("product_lower", 290e6), ("product_upper", 320e6)):
+        assert printed[f"{name}_dbv"] == pytest.approx(20 * math.log10(tones[freq]), abs=1e-3)
+    assert {name: printed[name] for name in figures(plain.stdout)} == figures(plain.stdout)

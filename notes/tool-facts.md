@@ -13,3 +13,7 @@
 - The noise bench named the transconductor and bleed devices to leave them out of the IF-band noise; on the extracted core the pattern matches nothing and the post script stops. At balance those devices give no IF output noise (the NF at typ on the schematic is 8.70 dB with and without them), so only the source, Lg and Ls are named now.
 - The powerup run with the LO running took 350 s a corner on the extracted core at reltol 1e-4, about 90 steps an LO period over 320 ns. A larger print step changes nothing, and reltol 1e-3 for that run alone takes 134 s and moves the drop error at typ from 2.21 to 2.17%.
 - With lo_amp set to zero the LO's pwl sources still force a time step at every breakpoint, every 50 ps, so the powerup bench's 3 us run with the LO at rest took 2 minutes instead of 3 s. The bench flattens the sources with `alter @vlo_p[pwl] = [ 0 0 1e-6 0 ]` after the reset.
+- signoff's `--at NAME=...` sets only a parameter that the deck writes in braces. The conversion bench uses prf_dbm only inside the expression of vrf, so `make plots` sweeps vrf itself (the last `.param vrf` wins). `--at` of one parameter on a bench whose row has an `at` of its own also runs that row's points, unless they are named too (`--at lo_amp=0.3`).
+- signoff takes a subcircuit named `inductor` under a listed cell for the kit's inductor device and drops its definition. The porting study's cell copies therefore rename it.
+- The internal nodes of an OSDI device are saved as `v(nxdut#t_p)`, not `v(nxdut.t_p)`, and `op` with `print all` lists them.
+- A two-tone record on the transistors is read from its second 100 ns window (120 to 220 ns): the first still holds a settling tail at about -100 dBV, which moved a product at -36 dBm a tone by 2.2 dB at slow_cold.

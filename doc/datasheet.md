@@ -1,0 +1,155 @@
+# thetamix datasheet
+
+thetamix is a double-balanced active downconversion mixer for the 5 GHz WLAN receive path, built from the sg13_lv devices of IHP SG13G2 at 1.2 V. An RF input at 5.4 GHz is converted by an LO at 5.1 GHz to a 300 MHz IF, which a differential source-follower buffer drives into 1 kohm differential with 0.3 pF on each side. The design ports the low-noise Gilbert mixer of Ho and Saavedra (A 5.4 GHz Fully-Integrated Low-Noise Mixer, Journal of Integrated Circuits and Systems, 2011, Section 3) from 180 nm CMOS at 2 V. Its transconductor keeps the power-constrained simultaneous noise and input match (PCSNIM) with a MIM capacitor Cex from gate to source, and a PMOS bleed pair carries most of the transconductor current, so that the switch current and the load drop fit a 1.08 V supply.
+
+## Block diagram
+
+```
+             vdd ──┬──────────────┬───────────────────────────────┐
+                load R_L      bleed M7 M8 (gate vbld)              │
+  lo_p lo_n ─C─┬─ quad M3..M6 ─── out_p out_n ─C─ ifbuf ─── if_p if_n ── 1 kohm, 0.3 pF
+               │      │ t_p t_n ──┘     │ sense                (followers, mirror tails)
+             R to vlo  gm M1 M2 + Cex   └─ servo amp ── vbld
+  rf_p rf_n ─C─ Lg ─── gate        source ─ Ls ─ vss
+  iref ──── bias: mirrors, M1 gate bias, vlo, reference drop, servo amp, vtail
+```
+
+| Block | Devices | Function |
+|---|---|---|
+| Transconductor (gm) | M1, M2: 90 um (18 fingers of 5 um), L = 0.13 um; Cex: 8 um square cap_cmim | Inductively degenerated common source, Ct = Cgs + Cex for the match |
+| Switching quad | M3 to M6: 24 um (8 fingers of 3 um), L = 0.13 um | Gilbert switches, common centroid in the layout |
+| Bleed pair | M7, M8: 64 um pmos (16 fingers of 4 um), L = 0.2 um | Carries the transconductor current that the switches do not |
+| Loads | rppd, 350 ohm a side from unit strips | IF load, also the reference of the servo |
+| Bias | mirrors, M1 gate replica, vlo replica, servo amplifier | Holds the load drop to a reference made from iref, and with it the switch current |
+| IF buffer | AC coupling, source followers, mirror tails | Drives the IF load |
+| Lg, Ls | 3.6 nH and 0.4 nH lumped, Q of 10 at 5.4 GHz | Kept outside the drawn core |
+
+The switch current is the transconductor current less the bleed current, so a slow servo holds it where it is used. It compares the common mode of the outputs with vdd less a reference drop, made by a copy of iref in a string of the load's own rppd strips, and drives the bleed gates (vbld). The load drop, and with it the switch current, then follows iref and the rppd ratio at every corner, whether the LO runs or rests.
+
+The IP has three views. The schematic is cells/*.spice. The drawn core (transconductors, quad, bleed pair, loads) comes from layout/core.py and is simulated from its extracted netlist, with the bias, the buffer and the inductors as schematic around it. The Verilog-A model (model/thetamix.va) follows the signal path and is fitted at each corner from block benches on the extracted core.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.2 V nominal, 1.08 to 1.32 V |
+| rf_p, rf_n | input | RF, 100 ohm differential, DC-blocked on chip |
+| lo_p, lo_n | input | LO, 100 ohm differential, 0.6 V peak-to-peak a side at the source (about 0 dBm), AC-coupled on chip and biased at vlo |
+| if_p, if_n | output | IF, 300 MHz, into 1 kohm differential and 0.3 pF a side |
+| iref | input | 100 uA drawn from vdd into the pin |
+
+## Operating conditions
+
+| Condition | Range |
+|---|---|
+| Supply | 1.08 to 1.32 V |
+| Temperature | -20 to 85 C |
+| RF | 5.4 GHz, up to -20 dBm for less than 1 dB of compression |
+| LO | 5.1 GHz, trapezoid with 40 ps edges (10 to 90%), 0.212 to 0.424 V peak a side at the source |
+| Reference current | 100 uA |
+
+The supply current is 9.02 mA at typ (extracted core, current bench), of which the transconductors take about 5.2 mA (schematic), the followers 2.4 mA and the bias, the servo and iref the rest. Over 30 mismatch samples at typ it lies between 8.75 and 9.52 mA.
+
+## Results
+
+The corners are typ (tt, 1.2 V, 27 C), slow_hot (ss, 1.08 V, 85 C, bcs passives), slow_cold (ss, 1.08 V, -20 C, wcs), fast_cold (ff, 1.32 V, -20 C, bcs) and fast_hot (ff, 1.08 V, 85 C, bcs). Every figure comes from `signoff run signoff/thetamix.toml` on 2026-12-23, except the two-tone row, which comes from `make twotone`. Extracted means the drawn core from its extracted netlist with the schematic of the blocks around it; model means the Verilog-A model fitted at that corner.
+
+| Figure | Limit | typ | slow_hot | slow_cold | fast_cold | fast_hot | Source |
+|---|---|---|---|---|---|---|---|
+| Conversion gain (dB) | >= 8 | 11.21 | 9.19 | 11.50 | 11.62 | 9.63 | extracted |
+| Gain, LO 3 dB below / above nominal (dB) | >= 8 | 10.68 / 10.30 | 8.52 / 8.55 | 11.36 / 10.41 | 11.03 / 10.69 | 8.92 / 8.77 | extracted |
+| Differential S11 at 5.4 GHz (dB) | <= -8 | -18.2 | -16.1 | -15.5 | -20.2 | -22.5 | extracted |
+| SSB noise figure, estimate (dB) | <= 11 | 8.98 | 10.47 | 8.62 | 8.16 | 10.15 | extracted |
+| Compression at -20 dBm (dB) | <= 1 | 0.64 | | | | | extracted |
+| Offset sigma, 30 samples (mV) | <= 10 | 1.87 | | | | | extracted |
+| Supply current (mA) | <= 11 | 9.02 | | | | | extracted |
+| Servo phase margin (deg) | >= 60 | 78.8 | 85.1 | 80.5 | 74.4 | 80.5 | extracted |
+| Load drop after power-up (%) | <= 10 | 2.42 | 0.70 | 0.79 | 3.85 | 3.55 | extracted |
+| IIP3 (dBm) | >= -12 | -6.21 | -6.02 | -8.34 | -6.34 | -6.59 | model |
+| Model gain less transistor gain (dB) | within 1 | +0.01 | -0.06 | -0.06 | -0.14 | +0.08 | model |
+| Compression at -20 dBm, model (dB) | | 0.36 | 0.34 | 0.59 | 0.37 | 0.39 | model |
+| IIP3, two tones at -30 dBm (dBm) | | -8.82 | | -9.11 | | | extracted |
+
+The model's IIP3 is higher than the transistors' by 2.6 dB at typ and by 0.8 dB at slow_cold, so it is within 1 dB of them at slow_cold only. The model leaves out the products that already arise at M1's gate, part of the quad's and the buffer's mixing with the LO ripple (model fitting note). The stretch row of -8 dBm is missed by the model at slow_cold and by the transistors at both corners run. Its compression at -20 dBm (0.36 dB at typ) likewise reads lower than the transistors' 0.64 dB.
+
+The noise figure is an estimate. ngspice has no periodic noise analysis, so the noise bench takes the RF stage from .noise at 5.4 and 4.8 GHz with the quad held at balance, folds its internal noise to the IF by pi^2/4 (the RF and image bands and the odd LO harmonics of an ideally switched quad, for white noise), counts the source in the signal and image bands at 290 K, takes the IF side from .noise at 300 MHz, and refers both to the output through the conversion gain of a short transient in the same bench.
+
+## Curves
+
+Each plot is made by `make plots` (meas/plots.py) on the extracted core, except the drawn core, which `make layout-png` draws.
+
+![Conversion gain against LO drive](gain_lo_drive.png)
+
+The gain against the LO amplitude at the source stays within 0.9 dB of nominal between the 3 dB points at every corner plotted. It falls below 8 dB at 0.15 V, and at 0.5 V it is 7.77 dB at slow_hot and 7.92 dB at fast_hot, where the on switch goes further into triode at the LO crest (LO drive note).
+
+![Conversion gain against input power](compression.png)
+
+At typ the gain is 0.64 dB down at -20 dBm, and 1 dB down at -18.0 dBm.
+
+![Differential S11](s11.png)
+
+The best match lies between 5.05 and 5.25 GHz over the corners, below the band, and S11 at 5.4 GHz lies between -15.5 and -22.5 dB over the corners.
+
+![Noise contributions](noise.png)
+
+At typ the IF side (loads, quad, servo sense and buffer) gives 44% of the output noise, the folded RF stage 28%, and the source in its image band 16%.
+
+![Drawn core](core.png)
+
+The core measures 1318 um2, with 28.7 fF of wiring on t_p and 28.5 fF on t_n (`signoff run signoff/core.toml`).
+
+## Porting from 180 nm at 2 V
+
+The original runs its core from 2.0 V at 18 mA, with 0.18 um devices at 0.13 mA/um (Ho and Saavedra, Sections 3 and 4). Each change below names the simulation that justifies it. The porting note (notes/porting.md, `make porting`) holds the full tables, which are on the schematic.
+
+### Bias density
+
+At 0.13 mA/um a 0.13 um sg13_lv transistor is velocity-saturated, with gm/id of 4 to 5, and would miss the gain and the match. The gm/id sweep (`make gmid`, doc/gmid.png, at tt 27 C and ss 85 C with VDS = 0.3 V) puts gm/id = 8.5 at 35 uA/um (tt) and 29 uA/um (ss, 85 C), In the circuit M1's VDSAT is 0.18 to 0.21 V (stack study), where the design review estimated 0.25 to 0.3 V at the original's density. M1 is therefore 90 um wide. In the circuit it carries 2.62 mA a side at typ and 2.11 mA at slow_cold with the LO at rest (schematic).
+
+### Headroom
+
+At 1.08 V the stack from vdd to vss must hold the load drop, the switch's VDS and M1's VDS. At slow_cold with the LO at rest the load drops 0.37 V to 0.71 V at the outputs, the switch takes 0.42 V (249 mV above VDSAT), t sits at 0.29 V and M1 keeps 101 mV above VDSAT over 2.9 mV on Ls (stack study, schematic). With the LO running the tail rises to 0.38 V, M1 keeps at least 150 mV and the on switch only 19 mV at the LO crest. M1's whole current in the 380 ohm load would drop 0.80 V at slow_cold and 0.92 V at typ, which leaves no room for the two VDS above.
+
+### Bleed ratio
+
+The servo sets the switch current, so the bleed share follows from the reference drop. The bleed study replaces the servo by a swept vbld (an ideal source, a study of the design space only) and runs the conversion bench at each share. Below a share of about 0.26 at typ (0.14 at slow_cold) the switches are in triode even at balance, and with the LO running the on switch stays in triode at the LO crest up to a share of about 0.65 (0.61 at slow_cold). The gain rises from 3.1 dB with no bleed to a peak of 12.10 dB at a share of 0.6 at typ (12.44 dB at slow_cold), and falls beyond it as the switch current shrinks toward the RF current. The design runs at a share of 0.575 at rest and 0.596 with the LO running at typ, and 0.54 and 0.57 at slow_cold, near the peak of the gain. That is less than the two thirds first planned, because M1 settled at 2.6 mA rather than 3 mA while the load drop stayed at the value that the switch current of about 1 mA needs.
+
+### Cex sizing
+
+PCSNIM adds Cex across the gate and source so that, at the current that the power budget allows, Ct places the noise optimum and the match together with inductors that can be built. The Cex study sweeps Cex from none to 11 um square, re-tuning Lg at each point so that the input reactance at 5.4 GHz stays at the design's (schematic, typ and slow_hot).
+
+| Cex side (um) | Lg (nH) | S11 typ (dB) | S11 slow_hot (dB) | NF typ (dB) | NF slow_hot (dB) | Gain typ (dB) |
+|---|---|---|---|---|---|---|
+| 0 | 5.26 | -12.9 | -13.5 | 8.31 | 9.39 | 11.12 |
+| 5 | 4.44 | -17.2 | -19.4 | 8.35 | 9.52 | 11.62 |
+| 6.5 | 4.02 | -20.4 | -21.7 | 8.45 | 9.70 | 11.87 |
+| 8 (design) | 3.60 | -22.1 | -19.0 | 8.63 | 9.99 | 12.12 |
+| 9.5 | 3.20 | -19.2 | -15.3 | 8.90 | 10.38 | 12.33 |
+| 11 | 2.84 | -15.7 | -12.5 | 9.25 | 10.87 | 12.51 |
+
+Without Cex, gm Ls / Ct sets too high an input resistance and Lg grows to 5.3 nH with its loss, and S11 is -12.9 dB. The RF stage's own noise factor is least near 5 um (2.08 at typ against 2.21 at 8 um). The total NF estimate still falls toward zero Cex, because the IF side dominates it and its part grows with Cex (2.44 to 3.46 of the noise factor at typ). 8 um was kept for the best match at typ and 1.0 dB more gain than without Cex. 6.5 um would match the two corners more evenly and give 0.2 to 0.3 dB less NF for 0.25 dB less gain.
+
+## Verilog-A model
+
+model/thetamix.va has the ports of the thetamix subcircuit. Each side holds a series R, L and C input network, a transconductor i = gm v - g3 v^3 on the voltage across that C, a t node of g_node and C_t against a switch pair that follows a square law from its sources and never carries negative current, switching by tanh(a_lo v_lo / v_k), switches that leave saturation as their drains near their sources, loads with the buffer's input behind its coupling, and the buffer's gain, cubic, coupling and output pole. `make model` compiles it with OpenVAF into build/model/thetamix.osdi.
+
+The model_gain and model_iip3 benches fit it at each corner from block benches on the extracted core (meas/model.py), write the .model card into the run folder and run it there:
+
+| Parameter | Block bench |
+|---|---|
+| r_in, l_in, c_in | sparam: the differential input impedance and its slope at 5.4 GHz |
+| gm | fit_tnode: test currents at t and at the outputs with the LO running, and the RF current at t over the pin voltage |
+| g_node, c_t, g_sw | fit_tnode: the t node's admittance and the switch pairs' share with the LO running |
+| g3 | fit_gm: DC sweep of M1's gate at its operating point, scaled to the voltage across c_in |
+| i_sw, v_t0, v_k, v_dsat, v_if0 | fit_op: operating point, with a switch finger probe for gm/id and VDSAT |
+| r_lo, c_lo, a_lo | fit_op: .ac of the LO input at 5.1 GHz |
+| r_load, c_out, g_in, a_buf, f_hp, f_lp | fit_buffer: .ac of the outputs with the LO gates held at the plateau, the level from the mixer's own IF in fit_tnode |
+| k3_buf | fit_follower: DC sweep of the followers' gates |
+
+## Planned faults
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| servo_inputs_swapped | the servo amplifier's inputs swapped in the bias block | servo_startup at every corner |
+| crossed_lo_layout | the LO of one switch pair crossed in the layout script | lvs in signoff/core.toml |
+| cex_decade_slip | both Cex 80 um wide instead of 8 um, in the netlist from which the layout script draws them | s11 (-1.7 dB at typ); the model's fitted c_in moves from 0.26 to 0.72 pF |
