@@ -58,8 +58,7 @@ def fit(folder, header, netlist):
     # input network
     _run("sparam.sp", folder, header, netlist, ["sparam.s2p"])
     network = sparam.load(folder / "sparam.s2p")
-    s = network.s
-    sdd = (s[:, 0, 0] - s[:, 0, 1] - s[:, 1, 0] + s[:, 1, 1]) / 2
+    sdd = sparam.sdd11_curve(network, source=folder / "sparam.s2p")
     z_side = sparam.REFERENCE_OHM * (1 + sdd) / (1 - sdd)
     params.update(modelfit.input_network(network.f, z_side, cli.RF_HZ))
 
@@ -157,28 +156,18 @@ def gain(folder, header, netlist):
             "gain_transistor_db": transistor_db}
 
 
-def intercept(path, level):
-    """Worse IIP3 of a two-tone record, and the two products' peak amplitudes."""
-    vectors = rawfile.read(path)
-    time = rawfile.vector(vectors, "time", path)
-    wave = conversion.differential(vectors, "v(if_p)", "v(if_n)", path)
-    f1, f2 = TWO_TONES
-    wanted = {"f1": abs(f1 - LO_HZ), "f2": abs(f2 - LO_HZ),
-              "lower": abs(2 * f1 - f2 - LO_HZ), "upper": abs(2 * f2 - f1 - LO_HZ)}
-    levels = {key: tone.amplitude(time, wave, freq, TWO_TONE_START, 100e-9, 1) for key, freq in wanted.items()}
-    worst, _ = twotone.iip3(level, {wanted["f1"]: levels["f1"], wanted["f2"]: levels["f2"]},
-                            {wanted["lower"]: levels["lower"], wanted["upper"]: levels["upper"]})
-    return worst, levels
-
-
 def iip3(folder, header, netlist):
     fit(folder, header, netlist)
     _run("model_twotone.sp", folder, header, netlist, ["model_twotone_m30.raw", "model_twotone_m36.raw"],
          with_netlist=False)
     high, low = TWO_TONE_LEVELS
-    worst, products_high = intercept(folder / "model_twotone_m30.raw", high)
-    _, products_low = intercept(folder / "model_twotone_m36.raw", low)
-    slopes = [20 * math.log10(products_high[key] / products_low[key]) / (high - low) for key in ("lower", "upper")]
+    f1, f2 = TWO_TONES
+    worst, _, levels_high = twotone.record(folder / "model_twotone_m30.raw", high, f1, f2, LO_HZ,
+                                           TWO_TONE_START, 100e-9, 1)
+    _, _, levels_low = twotone.record(folder / "model_twotone_m36.raw", low, f1, f2, LO_HZ,
+                                      TWO_TONE_START, 100e-9, 1)
+    slopes = [20 * math.log10(levels_high[key] / levels_low[key]) / (high - low)
+              for key in ("product_lower", "product_upper")]
 
     _run("model_conversion.sp", folder, header, netlist, ["model_m40.raw", "model_m20.raw"], with_netlist=False)
     compression = _gain(folder / "model_m40.raw") - _gain(folder / "model_m20.raw")

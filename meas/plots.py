@@ -298,10 +298,9 @@ def read_compression(spec_folder, corner="typ"):
 
 def sdd11_curve(path):
     network = sparam.load(path)
-    s = network.s
-    if s.shape[1] < 2:
-        raise PlotError(f"{path}: {s.shape[1]} port, a differential pair needs two")
-    sdd = (s[:, 0, 0] - s[:, 0, 1] - s[:, 1, 0] + s[:, 1, 1]) / 2
+    if network.s.shape[1] < 2:
+        raise PlotError(f"{path}: {network.s.shape[1]} port, a differential pair needs two")
+    sdd = sparam.sdd11_curve(network, source=path)
     if np.any(sdd == 0):
         raise PlotError(f"{path}: Sdd11 is exactly zero")
     return np.asarray(network.f, dtype=float), 20 * np.log10(np.abs(sdd))

@@ -46,18 +46,26 @@ def interpolate(frequencies, matrices, freq, source="network"):
     return (1 - share) * matrices[lower] + share * matrices[upper]
 
 
-def sdd11(network, freq, positive, negative, source="network"):
-    """Complex Sdd11 of the pair (positive, negative), 0-based port indices."""
-    ports = network.s.shape[1]
+def differential(s, positive, negative, ports, source="network"):
+    """Sdd11 of the pair (positive, negative), 0-based, from one S matrix or a stack of them."""
     for port in (positive, negative):
         if not 0 <= port < ports:
             raise SParamError(f"{source}: port {port} asked for, the file has {ports} ports")
     if positive == negative:
         raise SParamError(f"{source}: the pair names port {positive} twice")
-
-    s = interpolate(network.f, network.s, freq, source)
     p, n = positive, negative
-    return (s[p, p] - s[p, n] - s[n, p] + s[n, n]) / 2
+    return (s[..., p, p] - s[..., p, n] - s[..., n, p] + s[..., n, n]) / 2
+
+
+def sdd11(network, freq, positive, negative, source="network"):
+    """Complex Sdd11 of the pair (positive, negative) at freq, 0-based port indices."""
+    s = interpolate(network.f, network.s, freq, source)
+    return differential(s, positive, negative, network.s.shape[1], source)
+
+
+def sdd11_curve(network, positive=0, negative=1, source="network"):
+    """Complex Sdd11 of the pair at every frequency of the network."""
+    return differential(network.s, positive, negative, network.s.shape[1], source)
 
 
 def sdd11_db(path, freq, positive=0, negative=1):

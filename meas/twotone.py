@@ -34,6 +34,30 @@ def iip3(input_dbm, fundamentals, products):
     return min(each.values()), each
 
 
+def record(path, pin, f1, f2, lo, start, period, periods):
+    """IIP3 of a raw file's IF record: (worst, {product frequency: dBm}, {name: peak amplitude}).
+
+    The names are fundamental_lower, fundamental_upper, product_lower and product_upper.
+    """
+    vectors = rawfile.read(path)
+    time = rawfile.vector(vectors, "time", path)
+    wave = conversion.differential(vectors, "v(if_p)", "v(if_n)", path)
+
+    named = {"fundamental_lower": abs(f1 - lo), "fundamental_upper": abs(f2 - lo),
+             "product_lower": abs(2 * f1 - f2 - lo), "product_upper": abs(2 * f2 - f1 - lo)}
+    levels = {}
+    for name, freq in named.items():
+        try:
+            levels[name] = tone.amplitude(time, wave, freq, start, period, periods)
+        except tone.RecordError as error:
+            raise tone.RecordError(f"{path}: {error}") from None
+
+    fundamentals = {named[name]: levels[name] for name in ("fundamental_lower", "fundamental_upper")}
+    products = {named[name]: levels[name] for name in ("product_lower", "product_upper")}
+    worst, each = iip3(pin, fundamentals, products)
+    return worst, {name: each[named[name]] for name in ("product_lower", "product_upper")}, levels
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m meas.twotone", description=__doc__)
     parser.add_argument("raw")
@@ -47,26 +71,12 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     path = cli.locate(args.raw)
-    vectors = rawfile.read(path)
-    time = rawfile.vector(vectors, "time", path)
-    wave = conversion.differential(vectors, "v(if_p)", "v(if_n)", path)
-
-    lower = abs(2 * args.f1 - args.f2 - args.lo)
-    upper = abs(2 * args.f2 - args.f1 - args.lo)
-    levels = {}
-    for freq in (abs(args.f1 - args.lo), abs(args.f2 - args.lo), lower, upper):
-        try:
-            levels[freq] = tone.amplitude(time, wave, freq, args.start, args.period, args.periods)
-        except tone.RecordError as error:
-            raise tone.RecordError(f"{path}: {error}") from None
-
-    fundamentals = {freq: levels[freq] for freq in (abs(args.f1 - args.lo), abs(args.f2 - args.lo))}
-    worst, each = iip3(args.pin, fundamentals, {lower: levels[lower], upper: levels[upper]})
-    figures = {"iip3_dbm": worst, "iip3_lower_dbm": each[lower], "iip3_upper_dbm": each[upper]}
+    worst, each, levels = record(path, args.pin, args.f1, args.f2, args.lo, args.start, args.period,
+                                 args.periods)
+    figures = {"iip3_dbm": worst, "iip3_lower_dbm": each["product_lower"],
+               "iip3_upper_dbm": each["product_upper"]}
     if args.levels:
-        named = {"fundamental_lower": abs(args.f1 - args.lo), "fundamental_upper": abs(args.f2 - args.lo),
-                 "product_lower": lower, "product_upper": upper}
-        figures.update({f"{name}_dbv": 20 * math.log10(levels[freq]) for name, freq in named.items()})
+        figures.update({f"{name}_dbv": 20 * math.log10(level) for name, level in levels.items()})
     cli.report(figures)
 
 
