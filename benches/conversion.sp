@@ -5,7 +5,7 @@ thetamix conversion gain, -40 dBm
 .param vrf={sqrt(8*100*1e-3*pwr(10, prf_dbm/10))/2}
 .param frf=5.4e9
 
-xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n iref thetamix
+xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n iref vdd thetamix
 vdd vdd 0 {vdd}
 iiref vdd iref 100u
 

@@ -2,7 +2,7 @@ thetamix model fit: the loads and the if buffer, current into the outputs, lo he
 .include cells/thetamix.spice
 .include op.inc
 
-xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n iref thetamix
+xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n iref vdd thetamix
 vdd vdd 0 {vdd}
 iiref vdd iref 100u
 

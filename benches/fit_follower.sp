@@ -2,7 +2,7 @@ thetamix model fit: large-signal sweep of the if followers about their bias, int
 .include cells/thetamix.spice
 .include op.inc
 
-xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n iref thetamix
+xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n iref vdd thetamix
 vdd vdd 0 {vdd}
 iiref vdd iref 100u
 

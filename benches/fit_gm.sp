@@ -3,7 +3,7 @@ thetamix model fit: large-signal sweep of the transconductor at its operating po
 * one gate swept about its bias
 .include op.inc
 
-xcore vdd 0 g_p g_n s_p s_n lg_p lg_n vbld out_p out_n core
+xcore vdd 0 g_p g_n s_p s_n lg_p lg_n vbld out_p out_n ref tlo core
 vdd vdd 0 {v_dd0}
 vsweep gs_p 0 0
 vg_p g_p gs_p {v_g0}

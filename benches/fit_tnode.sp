@@ -4,7 +4,7 @@ thetamix model fit: the t node, the switch pairs' share and the transconductor, 
 .param prf_dbm=-40
 .param vrf={sqrt(8*100*1e-3*pwr(10, prf_dbm/10))/2}
 
-xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n iref thetamix
+xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n iref vdd thetamix
 vdd vdd 0 {vdd}
 iiref vdd iref 100u
 

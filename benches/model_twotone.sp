@@ -4,7 +4,7 @@ thetamix model: two tones at 5.400 and 5.410 GHz, -30 dBm each, then -36 dBm eac
 .param prf_dbm=-30
 .param vrf={sqrt(8*100*1e-3*pwr(10, prf_dbm/10))/2}
 
-nxdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n iref thetamix_fit
+nxdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n iref vdd thetamix_fit
 vdd vdd 0 {vdd}
 iiref vdd iref 100u
 

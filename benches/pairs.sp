@@ -6,7 +6,7 @@ thetamix switch-pair currents, lo running, then -20 dBm
 .param frf=5.4e9
 .param trf=53.3333333n
 
-xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n iref thetamix
+xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n iref vdd thetamix
 vdd vdd 0 {vdd}
 iiref vdd iref 100u
 

@@ -3,7 +3,7 @@ thetamix servo power-up, lo running and lo at rest
 
 .param tramp=20n
 
-xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n iref thetamix
+xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n iref vdd thetamix
 
 * supply and reference current ramp together from zero
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
@@ -24,7 +24,7 @@ set num_threads=1
 * reltol 1e-3 for this run alone: 2.6 times faster on the extracted core, and the drop
 * error moves by 0.04 points at typ against the run at 1e-4
 option reltol=1e-3
-save v(vdd) v(xdut.out_p) v(xdut.out_n) v(xdut.vbld) v(xdut.xbias.ref) @n.xdut.xbias.xmnc2.nsg13_lv_nmos[vds] @n.xdut.xbias.xmnc2.nsg13_lv_nmos[vdss]
+save v(vdd) v(xdut.out_p) v(xdut.out_n) v(xdut.vbld) v(xdut.ref) @n.xdut.xbias.xmnc2.nsg13_lv_nmos[vds] @n.xdut.xbias.xmnc2.nsg13_lv_nmos[vdss]
 tran 10p 320n 0 uic
 let out_cm = (v(xdut.out_p) + v(xdut.out_n))/2
 let sink_headroom = @n.xdut.xbias.xmnc2.nsg13_lv_nmos[vds] - @n.xdut.xbias.xmnc2.nsg13_lv_nmos[vdss]
@@ -35,11 +35,11 @@ let early = late - 30e-9
 let early_end = 290e-9
 meas tran lo_vdd avg v(vdd) from=$&late to=320e-9
 meas tran lo_cm avg out_cm from=$&late to=320e-9
-meas tran lo_ref avg v(xdut.xbias.ref) from=$&late to=320e-9
+meas tran lo_ref avg v(xdut.ref) from=$&late to=320e-9
 meas tran lo_vbld avg v(xdut.vbld) from=$&late to=320e-9
 meas tran lo_sink avg sink_headroom from=$&late to=320e-9
 meas tran lo_cm_early avg out_cm from=$&early to=$&early_end
-meas tran lo_ref_early avg v(xdut.xbias.ref) from=$&early to=$&early_end
+meas tran lo_ref_early avg v(xdut.ref) from=$&early to=$&early_end
 let error_lo = 100*((lo_vdd - lo_cm) - (lo_vdd - lo_ref))/(lo_vdd - lo_ref)
 let error_lo_early = 100*((lo_vdd - lo_cm_early) - (lo_vdd - lo_ref_early))/(lo_vdd - lo_ref_early)
 let drift_lo = error_lo - error_lo_early
@@ -58,13 +58,13 @@ option reltol=1e-4
 reset
 alter @vlo_p[pwl] = [ 0 0 1e-6 0 ]
 alter @vlo_n[pwl] = [ 0 0 1e-6 0 ]
-save v(vdd) v(xdut.out_p) v(xdut.out_n) v(xdut.vbld) v(xdut.xbias.ref) @n.xdut.xbias.xmnc2.nsg13_lv_nmos[vds] @n.xdut.xbias.xmnc2.nsg13_lv_nmos[vdss]
+save v(vdd) v(xdut.out_p) v(xdut.out_n) v(xdut.vbld) v(xdut.ref) @n.xdut.xbias.xmnc2.nsg13_lv_nmos[vds] @n.xdut.xbias.xmnc2.nsg13_lv_nmos[vdss]
 tran 1n 3u 0 1n uic
 let out_cm = (v(xdut.out_p) + v(xdut.out_n))/2
 let sink_headroom = @n.xdut.xbias.xmnc2.nsg13_lv_nmos[vds] - @n.xdut.xbias.xmnc2.nsg13_lv_nmos[vdss]
 meas tran rest_vdd avg v(vdd) from=2.9e-6 to=3e-6
 meas tran rest_cm avg out_cm from=2.9e-6 to=3e-6
-meas tran rest_ref avg v(xdut.xbias.ref) from=2.9e-6 to=3e-6
+meas tran rest_ref avg v(xdut.ref) from=2.9e-6 to=3e-6
 meas tran rest_vbld avg v(xdut.vbld) from=2.9e-6 to=3e-6
 meas tran rest_sink avg sink_headroom from=2.9e-6 to=3e-6
 let error_rest = 100*abs((rest_vdd - rest_cm) - (rest_vdd - rest_ref))/(rest_vdd - rest_ref)

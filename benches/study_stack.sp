@@ -1,7 +1,7 @@
 thetamix headroom stack, lo at rest and running
 .include cells/thetamix.spice
 
-xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n iref thetamix
+xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n iref vdd thetamix
 vdd vdd 0 {vdd}
 iiref vdd iref 100u
 

@@ -6,7 +6,7 @@ thetamix two-tone intermodulation, 5.400 and 5.410 GHz
 .param vrf={sqrt(8*100*1e-3*pwr(10, prf_dbm/10))/2}
 .param f1=5.400e9 f2=5.410e9
 
-xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n iref thetamix
+xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n iref vdd thetamix
 vdd vdd 0 {vdd}
 iiref vdd iref 100u
 

@@ -1,5 +1,5 @@
 * bias network: mirrors, rf and lo bias, switch-current servo
-.subckt bias vdd vss iref rf_p rf_n rfi_p rfi_n g_p g_n lo_p lo_n lg_p lg_n out_p out_n vbld vtail
+.subckt bias vdd vss iref rf_p rf_n rfi_p rfi_n g_p g_n lo_p lo_n lg_p lg_n out_p out_n vbld vtail ref tlo sret en
 
 * reference: iref into a long diode, copied once into the pmos master
 * 0.5 um devices hold the copies to about 1 % at 30 samples
@@ -10,7 +10,8 @@ xmc1 pd iref vss vss sg13_lv_nmos w=10u l=0.5u ng=2
 * 3.5 master units, 350 uA into two of m1's own 5 um fingers: 1/9 of m1, so about 3.1 mA at equal vds
 * (m1 sits at a lower vds and takes 2.6 mA at typ; the gate bias no longer rides on iref itself)
 xmpr vrep pd vdd vdd sg13_lv_pmos w=28u l=0.5u ng=7
-xmref vrep vrep vss vss sg13_lv_nmos w=10u l=0.13u ng=2
+* source on m1's own return (sret), so that vss wiring drops do not move m1's vgs
+xmref vrep vrep sret vss sg13_lv_nmos w=10u l=0.13u ng=2
 * 1 kohm and 0.6 pF filter the replica's noise before the gate resistors
 xrgb vgrf vrep vss rppd w=0.5u l=2u
 xcgrf vgrf vss cap_cmim w=20u l=20u
@@ -33,20 +34,9 @@ xmnt vtail vtail vss vss sg13_lv_nmos w=10u l=0.5u ng=2
 * 0.6 pF quiets vtail at the if
 xcvt vtail vss cap_cmim w=20u l=20u
 
-* reference drop: iref copy through ten load strips
-* 1:1 copy of the tail master, 100 uA
+* reference drop: a 1:1 copy of the tail master, 100 uA, sinks the load block's
+* ten-strip string (ref), which hangs from the loads' own vdd
 xmrs ref vtail vss vss sg13_lv_nmos w=10u l=0.5u ng=2
-* ten 350 ohm strips, the load's own, at 1/10 of its current: 0.35 V
-xrs1 vdd rs1 vss rppd w=2u l=2.43u
-xrs2 rs1 rs2 vss rppd w=2u l=2.43u
-xrs3 rs2 rs3 vss rppd w=2u l=2.43u
-xrs4 rs3 rs4 vss rppd w=2u l=2.43u
-xrs5 rs4 rs5 vss rppd w=2u l=2.43u
-xrs6 rs5 rs6 vss rppd w=2u l=2.43u
-xrs7 rs6 rs7 vss rppd w=2u l=2.43u
-xrs8 rs7 rs8 vss rppd w=2u l=2.43u
-xrs9 rs8 rs9 vss rppd w=2u l=2.43u
-xrs10 rs9 ref vss rppd w=2u l=2.43u
 
 * lo bias: vlo = vdd - 18 strips at 1/10 of the load current + vgs of a switch replica
 * ten strips stand for the load drop and eight for the switch vds at balance; with the replica's
@@ -57,25 +47,7 @@ xrs10 rs9 ref vss rppd w=2u l=2.43u
 xmpl vlo pd vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
 * one 3 um finger, as the switches' fingers
 xmlo vlo vlo tlo vss sg13_lv_nmos w=3u l=0.13u ng=1
-* the load's own 350 ohm strip, 18 in series
-xrl1 vdd rl1 vss rppd w=2u l=2.43u
-xrl2 rl1 rl2 vss rppd w=2u l=2.43u
-xrl3 rl2 rl3 vss rppd w=2u l=2.43u
-xrl4 rl3 rl4 vss rppd w=2u l=2.43u
-xrl5 rl4 rl5 vss rppd w=2u l=2.43u
-xrl6 rl5 rl6 vss rppd w=2u l=2.43u
-xrl7 rl6 rl7 vss rppd w=2u l=2.43u
-xrl8 rl7 rl8 vss rppd w=2u l=2.43u
-xrl9 rl8 rl9 vss rppd w=2u l=2.43u
-xrl10 rl9 rl10 vss rppd w=2u l=2.43u
-xrl11 rl10 rl11 vss rppd w=2u l=2.43u
-xrl12 rl11 rl12 vss rppd w=2u l=2.43u
-xrl13 rl12 rl13 vss rppd w=2u l=2.43u
-xrl14 rl13 rl14 vss rppd w=2u l=2.43u
-xrl15 rl14 rl15 vss rppd w=2u l=2.43u
-xrl16 rl15 rl16 vss rppd w=2u l=2.43u
-xrl17 rl16 rl17 vss rppd w=2u l=2.43u
-xrl18 rl17 tlo vss rppd w=2u l=2.43u
+* the 18-strip string sits in the load block (tlo)
 * 1.5 master units: 100 uA through the string and 50 uA from the replica
 xmls tlo vtail vss vss sg13_lv_nmos w=15u l=0.5u ng=3
 * 0.6 pF ac ground of the lo bias

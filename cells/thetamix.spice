@@ -1,13 +1,13 @@
 * thetamix top level
-.subckt thetamix vdd vss rf_p rf_n lo_p lo_n if_p if_n iref
-xcore vdd vss g_p g_n s_p s_n lg_p lg_n vbld out_p out_n core
-xbias vdd vss iref rf_p rf_n rfi_p rfi_n g_p g_n lo_p lo_n lg_p lg_n out_p out_n vbld vtail bias
+.subckt thetamix vdd vss rf_p rf_n lo_p lo_n if_p if_n iref en
+xcore vdd vss g_p g_n s_p s_n lg_p lg_n vbld out_p out_n ref tlo core
+xbias vdd vss iref rf_p rf_n rfi_p rfi_n g_p g_n lo_p lo_n lg_p lg_n out_p out_n vbld vtail ref tlo vss en bias
 xifbuf vdd vss out_p out_n vtail if_p if_n ifbuf
 
 * lumped gate and source inductors, q of 10
-* lg 3.6 nH tunes ct and the dc block to 5.4 GHz
-xlg_p rfi_p g_p inductor ind=3.6n
-xlg_n rfi_n g_n inductor ind=3.6n
+* lg 3.35 nH: series resonance with ct and the dc block, match centred at 5.4 GHz at typ
+xlg_p rfi_p g_p inductor ind=3.35n
+xlg_n rfi_n g_n inductor ind=3.35n
 * ls 0.4 nH: gm ls / ct plus the coil losses near 50 ohm a side
 xls_p s_p vss inductor ind=0.4n
 xls_n s_n vss inductor ind=0.4n

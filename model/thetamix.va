@@ -3,9 +3,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module thetamix(vdd, vss, rf_p, rf_n, lo_p, lo_n, if_p, if_n, iref);
-    inout vdd, vss, rf_p, rf_n, lo_p, lo_n, if_p, if_n, iref;
-    electrical vdd, vss, rf_p, rf_n, lo_p, lo_n, if_p, if_n, iref;
+module thetamix(vdd, vss, rf_p, rf_n, lo_p, lo_n, if_p, if_n, iref, en);
+    inout vdd, vss, rf_p, rf_n, lo_p, lo_n, if_p, if_n, iref, en;
+    electrical vdd, vss, rf_p, rf_n, lo_p, lo_n, if_p, if_n, iref, en;
     electrical ra_p, ra_n, ct_p, ct_n, lc_p, lc_n;
     electrical t_p, t_n, out_p, out_n;
     electrical hp_p, hp_n, bf_p, bf_n;

@@ -27,7 +27,7 @@ def test_bleed_bench_keeps_the_top_level():
     body = top[top.index(".subckt thetamix"):top.index(".ends thetamix")]
     bench = element_lines((ROOT / "benches" / "study_bleed.sp").read_text())
     for fields in element_lines(body):
-        expected = ["0" if node == "vss" else node for node in fields]
+        expected = [{"vss": "0", "en": "vdd"}.get(node, node) for node in fields]
         if expected[0] == "xbias":
             expected = ["vbld_amp" if node == "vbld" else node for node in expected]
         assert expected in bench, " ".join(expected)
