@@ -130,3 +130,63 @@ twotone: setup layout model
 
 porting: setup model
 	$(PYTHON) -m meas.porting run build/porting notes/porting.md --jobs 2 --command "make porting"
+
+# supply wiring record on the schematic: 2 ohm (and none) in vdd and in vss between the core and the
+# bias block, at the current cells and at the commit before the strings moved, into notes/supply-wiring.md.
+# the earlier cells come from git archive, so the target needs the repository's history
+.PHONY: supply-wiring
+WIRING_OUT ?= build/supply-wiring
+WIRING_BEFORE := bccc3af
+
+supply-wiring: setup model
+	rm -rf $(WIRING_OUT)/before/cells && mkdir -p $(WIRING_OUT)/before
+	git archive $(WIRING_BEFORE) cells | tar -x -C $(WIRING_OUT)/before
+	$(PYTHON) -m meas.supply_wiring before $(WIRING_OUT)/before/cells benches/supply_wiring.sp $(WIRING_OUT)/before/supply_wiring.sp
+	$(PYTHON) -m meas.supply_wiring config $(WIRING_OUT)/after.toml --cells cells
+	$(PYTHON) -m meas.supply_wiring config $(WIRING_OUT)/before.toml --cells $(WIRING_OUT)/before/cells --deck $(WIRING_OUT)/before/supply_wiring.sp
+	status=0; \
+	signoff sim $(WIRING_OUT)/after.toml supply_wiring --corner slow_cold,slow_hot --schematic --at rwire=2,1e-6 -j 2 --out $(WIRING_OUT)/after || status=$$?; \
+	signoff sim $(WIRING_OUT)/before.toml supply_wiring --corner slow_cold,slow_hot --schematic --at rwire=2,1e-6 -j 2 --out $(WIRING_OUT)/before/run || status=$$?; \
+	$(PYTHON) -m meas.supply_wiring notes $(WIRING_OUT)/after $(WIRING_OUT)/before/run --before-top $(WIRING_OUT)/before/cells/thetamix.spice notes/supply-wiring.md --command "make supply-wiring" && exit $$status
+
+# servo loop gain with the lo running, by injection at the servo amplifier's gate, on the schematic at
+# slow_hot and fast_cold, beside the stability bench, into notes/servo-loop.md; run outside CI.
+# the tones divide 5.1 GHz and bracket each corner's unity-gain frequency; about 22 minutes on 2 cores
+.PHONY: servo-loop
+SERVO_OUT ?= build/servo-loop
+SERVO_TONES_SLOW_HOT := 5e6,10e6,20e6
+SERVO_TONES_FAST_COLD := 17e6,34e6,68e6
+
+servo-loop: setup model
+	$(PYTHON) -m meas.servo_loop patch $(SERVO_OUT)/cells
+	$(PYTHON) -m meas.servo_loop config $(SERVO_OUT)/servo_loop.toml --cells $(SERVO_OUT)/cells
+	status=0; \
+	signoff sim signoff/thetamix.toml stability --corner slow_hot,fast_cold --schematic -j 2 --out $(SERVO_OUT)/stability || status=$$?; \
+	signoff sim $(SERVO_OUT)/servo_loop.toml servo_loop_ac --corner slow_hot,fast_cold --schematic -j 2 --out $(SERVO_OUT)/ac || status=$$?; \
+	signoff sim $(SERVO_OUT)/servo_loop.toml servo_loop --corner slow_hot --schematic --at ftest=$(SERVO_TONES_SLOW_HOT) --at lo_amp=0,0.3 -j 2 --out $(SERVO_OUT)/tones_slow_hot || status=$$?; \
+	signoff sim $(SERVO_OUT)/servo_loop.toml servo_loop --corner fast_cold --schematic --at ftest=$(SERVO_TONES_FAST_COLD) --at lo_amp=0,0.3 -j 2 --out $(SERVO_OUT)/tones_fast_cold || status=$$?; \
+	$(PYTHON) -m meas.servo_loop notes $(SERVO_OUT) notes/servo-loop.md --command "make servo-loop" --tones slow_hot:$(SERVO_TONES_SLOW_HOT) fast_cold:$(SERVO_TONES_FAST_COLD) && exit $$status
+
+# input match at every corner into notes/match.md: Sdd11 at 5.4 GHz, its minimum and the input impedance.
+# MATCH_VIEW=schematic simulates the schematic core, MATCH_VIEW=extracted the drawn core; the notes
+# say which netlist the runs were given
+.PHONY: match
+MATCH_VIEW ?= schematic
+MATCH_OUT ?= build/match
+
+match: setup model $(if $(filter extracted,$(MATCH_VIEW)),layout)
+	status=0; \
+	signoff sim signoff/thetamix.toml sparam --corner typ,slow_hot,slow_cold,fast_cold,fast_hot $(if $(filter schematic,$(MATCH_VIEW)),--schematic) -j 2 --out $(MATCH_OUT) || status=$$?; \
+	$(PYTHON) -m meas.match notes $(MATCH_OUT) notes/match.md --command "make match MATCH_VIEW=$(MATCH_VIEW)" && exit $$status
+
+# current density of the drawn core's straps, vias and strips against the device currents at fast_cold
+# with the lo running (schematic, read by device name), into notes/current-density.md. the bench is added
+# to a scratch copy of the configuration. the notes are written even when a piece is over, and the target then fails
+.PHONY: current-density
+DENSITY := build/current_density
+
+current-density: setup layout model
+	rm -rf $(DENSITY) && mkdir -p $(DENSITY)
+	{ cat signoff/thetamix.toml; printf '\n[[bench]]\nname = "current_density"\ndeck = "benches/current_density.sp"\npost = "python3 -m meas.current_density current_density.raw $(CURDIR)/build/gds/core.straps.json"\n'; } > $(DENSITY)/thetamix.toml
+	signoff sim $(DENSITY)/thetamix.toml current_density --corner fast_cold --schematic --out $(DENSITY)/run || true
+	$(PYTHON) -m meas.current_density $(DENSITY)/run/spec/current_density/fast_cold/current_density.raw build/gds/core.straps.json --notes notes/current-density.md --command "make current-density"

@@ -22,7 +22,7 @@ rrf_n rfs_n rf_n 50
 ep1_d p1_d 0 xdut.xcore.t_p 0 1
 ep1_g p1_g 0 xdut.g_p 0 1
 ep1_s p1_s 0 xdut.s_p 0 1
-xprobe_m1 p1_d p1_g p1_s 0 sg13_lv_nmos w=5u l=0.13u ng=1
+xprobe_m1 p1_d p1_g p1_s 0 sg13_lv_nmos w=3.75u l=0.13u ng=1
 ep3_d p3_d 0 xdut.out_p 0 1
 ep3_g p3_g 0 xdut.lg_p 0 1
 ep3_s p3_s 0 xdut.xcore.t_p 0 1

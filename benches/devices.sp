@@ -4,7 +4,7 @@ device checks: junction capacitance, rppd noise and temperature coefficient
 .temp 27
 
 * m1 as drawn in the transconductor, no as or ad given
-xm1 d g 0 0 sg13_lv_nmos w=90u l=0.13u ng=18
+xm1 d g 0 0 sg13_lv_nmos w=90u l=0.13u ng=24
 vd d 0 0.4
 vg g 0 0.66
 

@@ -1,0 +1,174 @@
+import json
+import math
+import shutil
+
+import numpy as np
+import pytest
+
+from meas import current_density as density
+from meas import rawfile
+
+from conftest import CASES, figures
+
+LO_PERIOD = 1 / 5.1e9
+
+# device currents of the case record in mA; the pmos and rppd currents are negative,
+# as the kit's models give them, and every device carries an lo ripple
+CURRENTS_MA = {"m1": 1.0, "m2": 1.1, "m3": 0.3, "m4": 0.35, "m5": 0.4, "m6": 0.2, "m7": -0.6, "m8": -0.65,
+               "r1": -0.55, "r2": -0.5, "rs": -0.05, "rl": -0.06}
+
+# the case's straps, by hand with the currents above:
+#   drain bar  0.5 * 1.0 = 0.5 mA on 0.2 um Metal2 (0.6 mA)       83.33 %
+#   riser      1.0 mA through 4 Via2 (1.6 mA)                     62.5 %
+#   strap      0.3 + 0.325 + 0.55 = 1.175 mA on 2 um Metal2 (4)   29.375 %
+#   r1 strip   0.55 mA on 2 um rppd (2.4 mA)                      22.917 %
+#   strips     0.25 * (0.4 + 0.2) = 0.15 mA on Metal1 (0.36 mA)   41.667 %
+EXPECTED_USE = [83.333333, 62.5, 29.375, 22.916667, 41.666667]
+
+
+def write_raw(path, currents=CURRENTS_MA, periods=120, drift=None, skip=()):
+    # uneven steps, a ripple at the lo and its second harmonic, which whole periods cancel
+    steps = np.concatenate([np.linspace(0, 1, 17, endpoint=False), [0.03, 0.41, 0.77]])
+    time = np.unique(np.concatenate([(k + np.sort(steps)) * LO_PERIOD for k in range(periods)] + [[periods * LO_PERIOD]]))
+    names = [name for name in currents if name not in skip]
+    columns = [time]
+    for name in names:
+        level = currents[name] * 1e-3
+        ripple = 0.3 * level * np.sin(2 * math.pi * time / LO_PERIOD) + 0.1 * level * np.cos(4 * math.pi * time / LO_PERIOD)
+        trend = 0 if drift is None else drift * level * time / time[-1]
+        columns.append(level + ripple + trend)
+    lines = ["Title: current density case", "Date: today", "Plotname: Transient Analysis", "Flags: real",
+             f"No. Variables: {len(columns)}", f"No. Points: {len(time)}", "Variables:", "\t0\ttime\ttime"]
+    lines += [f"\t{k + 1}\ti({name})\tcurrent" for k, name in enumerate(names)]
+    lines.append("Values:")
+    for point in range(len(time)):
+        lines.append(f" {point}\t{columns[0][point]:.15e}")
+        lines += [f"\t{column[point]:.15e}" for column in columns[1:]]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("layer, width, count, limit", [
+    ("Metal1", 0.16, None, 0.36), ("Metal1", 0.36, None, 0.36), ("Metal1", 0.5, None, 0.5),
+    ("Metal2", 0.2, None, 0.6), ("Metal3", 0.3, None, 0.6), ("Metal4", 1.25, None, 2.5), ("Metal5", 2.1, None, 4.2),
+    ("TopMetal1", 2.0, None, 30.0), ("rppd", 2.0, None, 2.4),
+    ("Cont", None, 6, 1.8), ("Via1", None, 1, 0.4), ("Via4", None, 3, 1.2), ("TopVia1", None, 2, 2.8),
+])
+def test_limits(layer, width, count, limit):
+    assert density.limit_ma(layer, width=width, count=count) == pytest.approx(limit, rel=1e-12)
+
+
+@pytest.mark.parametrize("layer, width, count", [
+    ("Metal1", 0.1, None), ("Metal2", 0.15, None), ("Metal2", None, None), ("Via1", None, 0),
+    ("Via2", 0.2, None), ("Metal7", 1.0, None), ("rppd", 0.0, None), ("Cont", None, 1.5),
+])
+def test_impossible_sizes_fail(layer, width, count):
+    with pytest.raises(density.DensityError):
+        density.limit_ma(layer, width=width, count=count)
+
+
+def test_device_currents_average_whole_periods(tmp_path):
+    raw = write_raw(tmp_path / "case.raw")
+    currents = density.device_currents(rawfile.read(raw), periods=100, path=raw)
+    assert set(currents) == set(density.DEVICES)
+    # straight lines between uneven points leave a trace of the ripple, 1e-4 of the level
+    for name, expected in CURRENTS_MA.items():
+        assert currents[name] == pytest.approx(abs(expected), rel=1e-3), name
+
+
+def test_unsettled_record_fails(tmp_path):
+    # 3% over the record is 2.5% across the window's halves
+    raw = write_raw(tmp_path / "drift.raw", drift=0.03)
+    with pytest.raises(density.DensityError, match="not settled"):
+        density.device_currents(rawfile.read(raw), periods=100, path=raw)
+
+
+def test_short_record_fails(tmp_path):
+    raw = write_raw(tmp_path / "short.raw", periods=50)
+    with pytest.raises(density.DensityError, match="shorter"):
+        density.device_currents(rawfile.read(raw), periods=100, path=raw)
+
+
+def test_missing_device_fails(tmp_path):
+    raw = write_raw(tmp_path / "partial.raw", skip=("m7",))
+    with pytest.raises(rawfile.RawFileError, match="i\\(m7\\)"):
+        density.device_currents(rawfile.read(raw), periods=100, path=raw)
+
+
+def test_dead_device_fails(tmp_path):
+    raw = write_raw(tmp_path / "dead.raw", currents={**CURRENTS_MA, "rs": 0.0})
+    with pytest.raises(density.DensityError, match="no current"):
+        density.device_currents(rawfile.read(raw), periods=100, path=raw)
+
+
+def test_table_of_the_case():
+    rows = density.table(density.read_straps(CASES / "current_density_straps.json"),
+                         {name: abs(value) for name, value in CURRENTS_MA.items()})
+    assert [row[7] for row in rows] == pytest.approx(EXPECTED_USE, rel=1e-6)
+    assert rows[0][5] == pytest.approx(0.5, rel=1e-12) and rows[0][6] == pytest.approx(0.6, rel=1e-12)
+    assert [row[2] for row in density.over(rows)] == ["drain bar"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_piece_in_either_order(tmp_path, meas_cli, order):
+    straps = json.loads((CASES / "current_density_straps.json").read_text())
+    straps["pieces"] = straps["pieces"][::order]
+    path = tmp_path / "straps.json"
+    path.write_text(json.dumps(straps))
+    raw = write_raw(tmp_path / "case.raw")
+    notes = tmp_path / "notes.md"
+    result = meas_cli("current_density", raw, path, "--notes", notes, "--command", "make current-density")
+    assert result.returncode == 1
+    assert figures(result.stdout) == pytest.approx({"worst_use_pct": 83.333, "pieces_over": 1}, rel=1e-3)
+    assert "drain bar" in result.stderr
+    text = notes.read_text()
+    assert "1 of 5 pieces are over 80%" in text and "| gm | t_p | drain bar | Metal2 | 0.20 | 0.500 | 0.600 | 83.3 |" in text
+
+
+def test_all_within_passes(tmp_path, meas_cli):
+    straps = json.loads((CASES / "current_density_straps.json").read_text())
+    straps["pieces"][0]["width_um"] = 0.4
+    path = tmp_path / "straps.json"
+    path.write_text(json.dumps(straps))
+    result = meas_cli("current_density", write_raw(tmp_path / "case.raw"), path)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout) == pytest.approx({"worst_use_pct": 62.5, "pieces_over": 0}, rel=1e-3)
+
+
+def test_unknown_device_in_straps_fails():
+    straps = density.read_straps(CASES / "current_density_straps.json")
+    straps[2]["current"]["m9"] = 1.0
+    with pytest.raises(density.DensityError, match="m9"):
+        density.table(straps, {name: abs(value) for name, value in CURRENTS_MA.items()})
+
+
+@pytest.mark.parametrize("text, match", [
+    ('{"pieces": [', "not a strap list"),
+    ('{"pieces": []}', "no pieces"),
+    ('{"pieces": [{"block": "gm", "net": "t_p", "piece": "bar", "layer": "Metal2", "current": {"m1": 1}}]}',
+     "width_um and count"),
+    ('{"pieces": [{"block": "gm", "net": "t_p", "piece": "bar", "layer": "Metal2", "current": {}, "width_um": 1}]}',
+     "names no device"),
+])
+def test_garbled_straps_fail(tmp_path, text, match):
+    path = tmp_path / "straps.json"
+    path.write_text(text)
+    with pytest.raises(density.DensityError, match=match):
+        density.read_straps(path)
+
+
+def test_missing_files_fail(tmp_path, meas_cli):
+    shutil.copy(CASES / "current_density_straps.json", tmp_path / "straps.json")
+    result = meas_cli("current_density", tmp_path / "none.raw", tmp_path / "straps.json")
+    assert result.returncode == 1 and "no such file" in result.stderr
+    raw = write_raw(tmp_path / "case.raw")
+    result = meas_cli("current_density", raw, tmp_path / "none.json")
+    assert result.returncode == 1 and "cannot read" in result.stderr
+
+
+def test_truncated_record_fails(tmp_path, meas_cli):
+    raw = write_raw(tmp_path / "case.raw")
+    text = raw.read_text()
+    raw.write_text(text[:len(text) // 2])
+    result = meas_cli("current_density", raw, CASES / "current_density_straps.json")
+    assert result.returncode == 1 and "truncated" in result.stderr

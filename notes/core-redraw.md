@@ -1,0 +1,70 @@
+# Core redrawn for current density, with the strings beside the loads
+
+The core was redrawn so that every strap, finger strip, contact group and via group carries at most 80% of its DC limit at fast_cold with the LO running (notes/current-density.md), and so that the reference and LO strings are drawn in the load block.
+
+## What changed
+
+| Part | Before | After |
+|---|---|---|
+| M1, M2 | 18 fingers of 5 um, 0.345 mA a drain strip at fast_cold (96% of Metal1) | 24 fingers of 3.75 um, 0.255 mA a drain strip (71%) |
+| M1 drain bar | 0.2 um Metal2, one Via2 into a 0.3 um Metal3 trunk | Metal2 that widens from 0.35 to 1.05 um toward a riser of 12 Via2 at the row's middle |
+| M1 source bar | 0.5 um Metal2 over the row | Metal2 that widens from 0.2 to 2.1 um toward the s pin, downward over the gate strap; the gate's Metal2 line runs below it and meets the strap at the row's inner end |
+| t trunks | 0.3 um Metal3 | Metal3, 2.1 um from the transconductor to the quad row and 1.25 um from there to the bleed bar, over the middle of each transconductor row |
+| Quad and bleed t bars | 0.2 um Metal2, single Via2 | Metal2 that widens toward the trunk (to 0.85 um in the quad, 1.1 um in the bleed), risers of 6 and 8 Via2 |
+| Quad out bars | 0.2 um | 0.2 um where a bar carries a quarter of a switch, 0.35 um where it carries three quarters |
+| Loads | each two parallel 1 um strips, r1 r2 r2 r1 between dummies | one 2 um strip each, the schematic's unit, between dummies |
+| Strings | in the bias block | 28 strips of the same 2 um unit in two rows above the vdd strap, dummies at each row's ends |
+| vdd | Metal1 well tie and 0.3 um Metal1 columns | a 2.36 um Metal2 strap between the loads and the strings (pin at its middle), Metal2 columns to a bus over the bleed's well tie, one Via1 on each bleed source strip |
+| out risers | 0.3 um Metal3, single vias | 0.85 um Metal3 from the load to the t_p row, 0.45 um to the t_n row, 5 Via1 and 5 Via2 at the load, 3 Via2 at each row |
+
+The loads hang below the vdd strap with out at their lower heads. The reference string starts at xrs1 and the LO string at xrl1, both on the strap, and each meanders through the lower row and back through the upper row to its pin (ref on xrs10, tlo on xrl18, both as Metal2 pins). Every dummy has its heads shorted by a Metal1 spine that ties to the strap.
+
+## Checks
+
+`signoff run build/work/layout/core.toml --out build/work/layout/core_run3` (a copy of signoff/core.toml with the layout at build/work/layout/gds/{cell}.gds, the fault rebuilding that GDS) ends in SIGNOFF PASS: no DRC error, an LVS match, and the crossed-LO fault fails lvs as it must. The same GDS from `make layout`, under `signoff run signoff/core.toml --out build/work/layout/core_final`, passes too. With the Cex slip patched in, the redrawn core gives S11 of -1.83 dB at typ and -1.63 dB at slow_cold, so that fault still misses its row. The kit's antenna deck (`run_drc.py --antenna_only`) finds no violation. The core measures 1909 um2, against 1318 um2 before, because of the two string rows.
+
+LVS compares no resistor bodies, so the drawn values were checked by simulation. At typ (tt, 27 C), with out_p, out_n and ref held at 0.85 V and tlo at 0.55 V, a load reads 349.02 ohm and a string strip 349.02 ohm on the schematic and on the extracted core alike (a scratch deck on both netlists). The loads drawn as two 1 um strips read 0.5% low before.
+
+## t-node wiring
+
+Wiring is the sum of every extracted capacitor with one plate on the net, from Magic's netlist (capacitance only).
+
+| Coupling to | t_p before | t_p after | t_n before | t_n after |
+|---|---|---|---|---|
+| s | 9.98 | 10.28 | 9.98 | 10.28 |
+| vdd | 6.18 | 6.42 | 6.43 | 6.95 |
+| out_p and out_n | 6.56 | 6.56 | 6.49 | 6.35 |
+| vss | 1.59 | 2.46 | 1.76 | 2.42 |
+| vbld | 1.40 | 1.57 | 1.18 | 1.24 |
+| the other t | 0.98 | 1.26 | 0.98 | 1.26 |
+| g | 1.05 | 1.18 | 1.06 | 1.18 |
+| other nets | 0.93 | 1.03 | 0.59 | 0.63 |
+| Total | 28.67 | 30.76 | 28.47 | 30.31 |
+
+"Before" is the drawing of the previous release (`signoff run signoff/core.toml` on a worktree of it), "after" is core_run3 above. The t nodes gained 2.1 fF and end 0.8 fF over the 30 fF aim, about 0.04 dB of gain at fast_hot. Four trims were tried. Growing M1's source bar downward instead of over the drain strips saved 0.4 fF and was kept. The trunks on Metal4 gave 31.09 fF on t_p and on Metal5 31.31 fF, because the extra via pads outweigh the thinner coupling, and a wider gap to the substrate tie changed t_p by 0.05 fF, so both were dropped. Moving the bleed risers into the widened part of their bars, and the vdd bus to the top of the well tie, took 0.13 fF off t_p and were kept. The outputs carry 10.73 and 9.94 fF (10.95 and 10.87 before), and the whole core 158 fF (101 fF before), most of it on vdd and the string nodes.
+
+## Figures on the redrawn core
+
+Extracted core (build/work/layout/v2/core.gds, the GDS of core_run3) with the schematic of the bias, the buffer and the inductors, from `signoff sim build/work/layout/v2.toml conversion noise --corner slow_hot,fast_hot --out build/work/layout/bench_v2 -j 2` and `signoff sim build/work/layout/v2.toml sparam --corner typ,slow_hot,slow_cold,fast_cold,fast_hot --out build/work/layout/sparam_v2 -j 2`. v2.toml is a copy of signoff/thetamix.toml with the core's layout pointed at that GDS, and the bias block is the working tree's at the time, with the power-down devices being added. The figures before are the README's, with Lg at 3.6 nH, while Lg is 3.35 nH now, so the change mixes the retune with the redraw.
+
+| Figure | Corner | Before (Lg 3.6 nH) | After (Lg 3.35 nH) |
+|---|---|---|---|
+| Conversion gain (dB) | slow_hot | 9.19 | 9.65 |
+| Conversion gain (dB) | fast_hot | 9.63 | 9.95 |
+| Gain, LO 3 dB below / above (dB) | slow_hot | 8.52 / 8.55 | 9.00 / 8.99 |
+| Gain, LO 3 dB below / above (dB) | fast_hot | 8.92 / 8.77 | 9.22 / 9.10 |
+| SSB noise figure (dB) | slow_hot | 10.47 | 10.46 |
+| SSB noise figure (dB) | fast_hot | 10.15 | 10.12 |
+| S11 (dB) | typ | -18.2 | -27.0 |
+| S11 (dB) | slow_hot | -16.1 | -20.8 |
+| S11 (dB) | slow_cold | -15.5 | -20.3 |
+| S11 (dB) | fast_cold | -20.2 | -35.5 |
+| S11 (dB) | fast_hot | -22.5 | -29.0 |
+
+The conversion bench's M1 probe now copies a 3.75 um finger, and reads 116 mV of VDS over VDSAT at slow_hot and 114 mV at fast_hot.
+
+## M1's current with shorter fingers
+
+M1's gate bias comes from a replica of two of M1's own 5 um fingers in the bias block. With M1 in 3.75 um fingers at the same VGS, M1 carries less current: 2.60 against 2.76 mA at typ and 3.06 against 3.24 mA at fast_cold, on the schematic with the LO running (`signoff sim ... current_density --corner typ,fast_cold --schematic`, the bench of notes/current-density.md, with 24 fingers and on a worktree with 18). The servo holds the switch current (0.556 mA a switch at typ in both), so the bleed takes the difference (1.49 against 1.64 mA). The replica should copy the new finger (3.75 um) to restore the planned current. That is a change to the bias block, which is not part of this redraw, and the figures above are with the replica unchanged.
+
+The straps are sized for the currents in DESIGN_MA of layout/core.py (3.3 mA for M1, 2.0 mA for a bleed device, 0.65 mA for a switch, 1.3 mA for a load), a few percent above the simulated figures. Checked against the fast_cold currents of the 18-finger M1 (3.24 mA, the current M1 returns to once the replica copies the new finger), every piece stays within 80% and the worst is the t_p trunk from the quad to the bleed at 78.7% (`python3 -m meas.current_density` on the worktree's record above).
