@@ -7,11 +7,11 @@ xmir iref iref vss vss sg13_lv_nmos w=10u l=0.5u ng=2
 xmc1 pd iref vss vss sg13_lv_nmos w=10u l=0.5u ng=2
 
 * m1 gate bias
-* 3.5 master units, 350 uA into two of m1's own 5 um fingers: 1/9 of m1, so about 3.1 mA at equal vds
+* 4 master units, 400 uA into three of m1's own 3.75 um fingers: 1/8 of m1, so about 3.2 mA at equal vds
 * (m1 sits at a lower vds and takes 2.6 mA at typ; the gate bias no longer rides on iref itself)
-xmpr vrep pd vdd vdd sg13_lv_pmos w=28u l=0.5u ng=7
+xmpr vrep pd vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8
 * source on m1's own return (sret), so that vss wiring drops do not move m1's vgs
-xmref vrep vrep sret vss sg13_lv_nmos w=10u l=0.13u ng=2
+xmref vrep vrep sret vss sg13_lv_nmos w=11.25u l=0.13u ng=3
 * 1 kohm and 0.6 pF filter the replica's noise before the gate resistors
 xrgb vgrf vrep vss rppd w=0.5u l=2u
 xcgrf vgrf vss cap_cmim w=20u l=20u
@@ -87,4 +87,21 @@ xmnc2 vbld dc vss vss sg13_lv_nmos w=16u l=1u ng=4
 
 * 3.8 pF: dominant pole of the servo and rf ground of the bleed gates
 xcbld vdd vbld cap_cmim w=50u l=50u
+
+* power-down, en high for on
+* inverter for enb: it only drives the gates of the pull-downs, so minimum widths keep its leakage low
+xmen_p enb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+xmen_n enb en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+* iref pin to vss: 4 um carries a reference current left on (100 uA) at tens of mV, below the diode's threshold
+xmoff_ref iref enb vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+* pmos master gate to vdd, so no pmos copy conducts on the leakage of xmc1
+xmoff_pd pd en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+* m1 gate bias to vss through the gate feeds; vrep follows through the 1 kohm filter resistor
+xmoff_rf vgrf enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+* vlo to vss: the lo then swings the switch gates about 0 V, well below threshold
+xmoff_lo vlo enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+* tail master gate to vss: stops the buffer tails, the servo tail and both string sinks
+xmoff_tail vtail enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+* vbld to vdd, bleed off; 2 um lifts the 3.8 pF to within 0.1 V of vdd about 12 ns after en falls
+xmoff_bld vbld en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 .ends bias

@@ -49,10 +49,16 @@ module thetamix(vdd, vss, rf_p, rf_n, lo_p, lo_n, if_p, if_n, iref, en);
 
     parameter real r_ref = 7k from (0:inf);
 
-    real v_p, v_n, v_ov, beta, soft, x_p, x_n, i_pair_p, i_pair_n, w;
+    // en: on above half the supply, with a smooth knee so that the model stays continuous
+    parameter real v_en = 50m from (0:inf);
+
+    real on, v_p, v_n, v_ov, beta, soft, x_p, x_n, i_pair_p, i_pair_n, w;
     real tau_hp, tau_lp, y_p, y_n;
 
     analog begin
+        // with en low the transconductor and the buffer pass nothing, so the output rests at v_if0
+        on = 0.5 * (1 + tanh((V(en, vss) - 0.5 * V(vdd, vss)) / v_en));
+
         // input network
         I(rf_p, ra_p) <+ V(rf_p, ra_p) / r_in;
         I(rf_n, ra_n) <+ V(rf_n, ra_n) / r_in;
@@ -64,8 +70,8 @@ module thetamix(vdd, vss, rf_p, rf_n, lo_p, lo_n, if_p, if_n, iref, en);
         // transconductor less the bleed's dc, drawn from t
         v_p = V(ct_p, vss);
         v_n = V(ct_n, vss);
-        I(t_p, vss) <+ i_sw + gm * v_p - g3 * v_p * v_p * v_p;
-        I(t_n, vss) <+ i_sw + gm * v_n - g3 * v_n * v_n * v_n;
+        I(t_p, vss) <+ i_sw + on * (gm * v_p - g3 * v_p * v_p * v_p);
+        I(t_n, vss) <+ i_sw + on * (gm * v_n - g3 * v_n * v_n * v_n);
 
         // t node
         I(t_p, vss) <+ g_node * (V(t_p, vss) - v_t0) + c_t * ddt(V(t_p, vss));
@@ -107,8 +113,8 @@ module thetamix(vdd, vss, rf_p, rf_n, lo_p, lo_n, if_p, if_n, iref, en);
         I(hp_n, vss) <+ V(hp_n, vss) - V(out_n, vss) + tau_hp * ddt(V(hp_n, vss));
         y_p = V(out_p, hp_p);
         y_n = V(out_n, hp_n);
-        I(bf_p, vss) <+ V(bf_p, vss) - a_buf * (y_p - k3_buf * y_p * y_p * y_p) + tau_lp * ddt(V(bf_p, vss));
-        I(bf_n, vss) <+ V(bf_n, vss) - a_buf * (y_n - k3_buf * y_n * y_n * y_n) + tau_lp * ddt(V(bf_n, vss));
+        I(bf_p, vss) <+ V(bf_p, vss) - on * a_buf * (y_p - k3_buf * y_p * y_p * y_p) + tau_lp * ddt(V(bf_p, vss));
+        I(bf_n, vss) <+ V(bf_n, vss) - on * a_buf * (y_n - k3_buf * y_n * y_n * y_n) + tau_lp * ddt(V(bf_n, vss));
         V(if_p, vss) <+ v_if0 + V(bf_p, vss);
         V(if_n, vss) <+ v_if0 + V(bf_n, vss);
 

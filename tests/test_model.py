@@ -4,7 +4,7 @@ import subprocess
 import pytest
 
 from conftest import ROOT
-from meas import conversion, modelfit, rawfile, spicerun
+from meas import conversion, modelfit, rawfile, spicerun, tone
 
 # hard switching, no nonlinearity: the closed form below holds
 LINEAR = {
@@ -112,3 +112,26 @@ def test_model_compresses_as_its_pair_current_nears_zero(tmp_path, osdi, monkeyp
     low, high = run_model(tmp_path, osdi, starved, monkeypatch)
     assert low == pytest.approx(closed_form_gain_db(starved), abs=0.15)
     assert low - high > 1.0
+
+
+def test_model_converts_nothing_with_en_low(tmp_path, osdi, monkeypatch):
+    (tmp_path / "model.card").write_text(modelfit.card("thetamix_fit", "thetamix", LINEAR))
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n.param vdd=1.2\n")
+    bench = (ROOT / "benches/model_conversion.sp").read_text()
+    off = bench.replace("iref vdd thetamix_fit", "iref 0 thetamix_fit")
+    assert off != bench
+    (tmp_path / "model_off.sp").write_text(off)
+    deck = spicerun.prepare(tmp_path / "model_off.sp", tmp_path, header, None, ROOT)
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(osdi))
+    spicerun.run(deck, ["model_m40.raw", "model_m20.raw"])
+
+    period = 1 / 300e6
+    for name in ("model_m40.raw", "model_m20.raw"):
+        vectors = rawfile.read(tmp_path / name)
+        time = vectors["time"]
+        output = vectors["v(if_p)"] - vectors["v(if_n)"]
+        # on, the same source gives about 20 mV at -40 dBm
+        assert tone.amplitude(time, output, 300e6, 20e-9, period, 4) < 1e-6
+        assert tone.mean(time, vectors["v(if_p)"], 20e-9, period, 4) == pytest.approx(LINEAR["v_if0"], abs=1e-3)
+        assert tone.amplitude(time, vectors["v(rf_p)"] - vectors["v(rf_n)"], 5.4e9, 20e-9, period, 4) > 1e-3

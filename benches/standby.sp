@@ -1,0 +1,39 @@
+thetamix standby current, en low, lo running
+.include cells/thetamix.spice
+
+xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n iref en thetamix
+
+* supply through 10 ohm and 100 pF: the lo's displacement current (7 ua peak at the pin)
+* then circulates in the capacitor, and the source's mean is not swamped by integration error
+vdd vsup 0 {vdd}
+rsup vsup vdd 10
+csup vdd 0 100p
+
+* the reference has its own supply, so i(vdd) is the ip's current alone
+vref vref 0 {vdd}
+iiref vref iref 0
+
+* en held low from a 1.2 v cmos driver
+ven ens 0 pwl(0 0 1u 0)
+ren ens en 1k
+
+* rf sources at rest
+rrf_p rf_p 0 50
+rrf_n rf_n 0 50
+
+.include benches/lo_drive.inc
+
+.control
+set num_threads=1
+
+* from the off state's operating point; the mean is taken over 102 lo periods from 10 ns
+save i(vdd) v(vdd) v(en) v(iref) v(xdut.lg_p) v(xdut.lg_n) v(xdut.g_p) v(xdut.g_n) v(xdut.vbld) v(xdut.xbias.vlo) v(xdut.xcore.t_p) v(xdut.xcore.t_n)
+tran 2p 31n 0 2p
+write standby_off.raw i(vdd) v(vdd) v(en) v(iref) v(xdut.lg_p) v(xdut.lg_n) v(xdut.g_p) v(xdut.g_n) v(xdut.vbld) v(xdut.xbias.vlo) v(xdut.xcore.t_p) v(xdut.xcore.t_n)
+
+* the same with a reference current of 100 ua left on
+alter iiref dc=100u
+tran 2p 31n 0 2p
+write standby_on.raw i(vdd) v(vdd) v(en) v(iref) v(xdut.lg_p) v(xdut.lg_n) v(xdut.g_p) v(xdut.g_n) v(xdut.vbld) v(xdut.xbias.vlo) v(xdut.xcore.t_p) v(xdut.xcore.t_n)
+.endc
+.end

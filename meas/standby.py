@@ -1,0 +1,79 @@
+"""Standby supply current and the off-state levels, with the reference current off and on."""
+
+import argparse
+
+import numpy as np
+
+from meas import cli, rawfile, tone
+from meas.current import supply_current
+
+LO_HZ = 5.1e9
+
+# node levels that show that nothing floats up with en low
+GATES = ("v(xdut.lg_p)", "v(xdut.lg_n)")
+RF_GATES = ("v(xdut.g_p)", "v(xdut.g_n)")
+T_NODES = ("v(xdut.xcore.t_p)", "v(xdut.xcore.t_n)")
+
+
+def extreme(vectors, names, start, period, periods, path, pick=max):
+    """Highest (or, with pick=min, lowest) value of the named vectors over the window."""
+    time = rawfile.vector(vectors, "time", path)
+    begin, end = tone.window(start, period, periods)
+    values = []
+    for name in names:
+        try:
+            clipped = tone.clip(time, rawfile.vector(vectors, name, path), begin, end)[1]
+        except tone.RecordError as error:
+            raise tone.RecordError(f"{path}: {name}: {error}") from None
+        values.append(float(np.max(clipped)) if pick is max else float(np.min(clipped)))
+    return pick(values)
+
+
+def enable_low(vectors, start, period, periods, path):
+    """en must sit below a tenth of the supply over the whole window, or the record is no standby."""
+    supply = extreme(vectors, ("v(vdd)",), start, period, periods, path)
+    level = extreme(vectors, ("v(en)",), start, period, periods, path)
+    if not level < 0.1 * supply:
+        raise tone.RecordError(f"{path}: en reaches {level:.4g} V against vdd {supply:.4g} V, so it is not low")
+
+
+def standby(vectors, start, period, periods, path="record"):
+    """Mean supply current in A and the off-state levels in V over the window."""
+    enable_low(vectors, start, period, periods, path)
+    return {
+        "current": supply_current(vectors, start, periods, period, path),
+        "lo_gate": extreme(vectors, GATES, start, period, periods, path),
+        "rf_gate": extreme(vectors, RF_GATES, start, period, periods, path),
+        "vlo": extreme(vectors, ("v(xdut.xbias.vlo)",), start, period, periods, path),
+        "t_node": extreme(vectors, T_NODES, start, period, periods, path),
+        "vbld": extreme(vectors, ("v(xdut.vbld)",), start, period, periods, path, pick=min),
+        "iref": extreme(vectors, ("v(iref)",), start, period, periods, path),
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m meas.standby", description=__doc__)
+    parser.add_argument("off", help="raw file with the reference current off")
+    parser.add_argument("on", help="raw file with the reference current left on")
+    cli.add_window(parser, start=10e-9, periods=102, period=1 / LO_HZ)
+    args = parser.parse_args(argv)
+
+    off_path = cli.locate(args.off)
+    on_path = cli.locate(args.on)
+    off = standby(rawfile.read(off_path), args.start, args.period, args.periods, off_path)
+    on = standby(rawfile.read(on_path), args.start, args.period, args.periods, on_path)
+    cli.report({
+        "standby_ua": off["current"] * 1e6,
+        "standby_ref_on_ua": on["current"] * 1e6,
+        "lo_gate_max_mv": max(off["lo_gate"], on["lo_gate"]) * 1e3,
+        "rf_gate_max_mv": max(off["rf_gate"], on["rf_gate"]) * 1e3,
+        "vlo_max_mv": max(off["vlo"], on["vlo"]) * 1e3,
+        "t_node_max_mv": max(off["t_node"], on["t_node"]) * 1e3,
+        "vbld_min_v": min(off["vbld"], on["vbld"]),
+        "iref_off_mv": off["iref"] * 1e3,
+        "iref_on_mv": on["iref"] * 1e3,
+    })
+
+
+if __name__ == "__main__":
+    cli.run(main)

@@ -1,0 +1,224 @@
+import math
+
+import numpy as np
+import pytest
+
+from conftest import figures
+from meas import tone, wake
+
+IF_HZ = 300e6
+PERIOD = 1 / IF_HZ
+LO_HZ = 5.1e9
+EDGE = 4 * PERIOD + 50e-12
+STEP = 10e-12
+STOP = 154 * PERIOD + 0.2e-9
+
+
+def write_raw(path, vectors):
+    names = list(vectors)
+    table = np.column_stack([vectors[name] for name in names])
+    header = ["Title: power-down case", "Date: none", "Plotname: Transient Analysis", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {len(table)}", "Variables:"]
+    header += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}" for index, name in enumerate(names)]
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + table.astype("<f8").tobytes())
+
+
+def ok(result):
+    assert result.returncode == 0, result.stderr
+    return figures(result.stdout)
+
+
+def fails(result, *words):
+    assert result.returncode != 0
+    assert result.stdout == ""
+    for word in words:
+        assert word in result.stderr
+
+
+# wake
+
+def tone_record(envelope, stop=STOP, ramp=0.0):
+    time = np.arange(0, stop, STEP)
+    values = envelope(time) * np.sin(2 * math.pi * IF_HZ * time + 0.3) + ramp * time / PERIOD
+    return time, values
+
+
+def step_at(delay, low=2e-3, high=20e-3):
+    return lambda time: np.where(time < EDGE + delay, low, high)
+
+
+def rising(tau, level=20e-3):
+    return lambda time: np.where(time < EDGE, 1e-6, level * (1 - np.exp(-np.clip(time - EDGE, 0, None) / tau)))
+
+
+def test_step_envelope_wakes_at_its_step():
+    time, values = tone_record(step_at(15 * PERIOD))
+    found, settled, before = wake.wake_time(time, values, EDGE)
+    assert found == pytest.approx(15 * PERIOD, rel=1e-9)
+    assert settled == pytest.approx(20e-3, rel=1e-3)
+    assert before == pytest.approx(2e-3, rel=1e-3)
+
+
+def test_exponential_settles_within_a_period_of_its_band():
+    tau = 20e-9
+    time, values = tone_record(rising(tau))
+    found = wake.wake_time(time, values, EDGE)[0]
+    # 0.5 dB below the level at tau ln(1 / (1 - 10^(-0.5/20)))
+    exact = tau * math.log(1 / (1 - 10 ** (-0.5 / 20)))
+    assert exact - PERIOD <= found <= exact + PERIOD
+    tighter = wake.wake_time(time, values, EDGE, tolerance_db=0.1)[0]
+    assert tighter == pytest.approx(tau * math.log(1 / (1 - 10 ** (-0.1 / 20))), abs=PERIOD)
+
+
+def test_the_last_excursion_sets_the_wake_not_the_first_entry():
+    def dip(time):
+        inside = (time > EDGE + 20 * PERIOD) & (time < EDGE + 30 * PERIOD)
+        return np.where(time < EDGE + 10 * PERIOD, 2e-3, np.where(inside, 10e-3, 20e-3))
+
+    time, values = tone_record(dip)
+    assert wake.wake_time(time, values, EDGE)[0] == pytest.approx(30 * PERIOD, rel=1e-9)
+
+
+def test_a_drifting_level_reads_as_no_tone():
+    time, values = tone_record(lambda time: np.full_like(time, 10e-3), ramp=5e-3)
+    assert wake.period_amplitude(time, values, EDGE, PERIOD, IF_HZ) == pytest.approx(10e-3, rel=1e-3)
+
+
+def test_an_amplitude_that_never_settles_gives_no_figure():
+    def beating(time):
+        return np.where(time < EDGE, 1e-6, 20e-3 * (1 + 0.1 * np.sin(2 * math.pi * time / 60e-9)))
+
+    time, values = tone_record(beating)
+    with pytest.raises(tone.RecordError, match="less than"):
+        wake.wake_time(time, values, EDGE)
+
+
+def test_a_record_cut_short_after_settling_gives_no_figure():
+    time, values = tone_record(step_at(15 * PERIOD), stop=EDGE + 15 * PERIOD + 90e-9)
+    with pytest.raises(tone.RecordError, match="less than the 100 ns"):
+        wake.wake_time(time, values, EDGE)
+    # the same step with 100 ns and more after it passes
+    time, values = tone_record(step_at(15 * PERIOD), stop=EDGE + 15 * PERIOD + 101e-9)
+    assert wake.wake_time(time, values, EDGE)[0] == pytest.approx(15 * PERIOD, rel=1e-9)
+
+
+def test_an_output_that_was_never_off_fails():
+    time, values = tone_record(lambda time: np.full_like(time, 20e-3))
+    with pytest.raises(tone.RecordError, match="nothing woke"):
+        wake.wake_time(time, values, EDGE)
+
+
+def test_the_record_must_start_a_period_before_the_edge():
+    time, values = tone_record(step_at(15 * PERIOD))
+    keep = time > EDGE - 0.5 * PERIOD
+    with pytest.raises(tone.RecordError, match="no whole period before"):
+        wake.wake_time(time[keep], values[keep], EDGE)
+
+
+def test_rising_edge_is_interpolated_at_half_the_supply():
+    time = np.array([0.0, 10e-9, 10.1e-9, 20e-9])
+    enable = np.array([0.0, 0.0, 1.2, 1.2])
+    assert wake.rising_edge(time, enable, 1.2) == pytest.approx(10.05e-9, rel=1e-9)
+    with pytest.raises(tone.RecordError, match="not below"):
+        wake.rising_edge(time, enable[::-1].copy(), 1.2)
+    with pytest.raises(tone.RecordError, match="never rises"):
+        wake.rising_edge(time, np.zeros(4), 1.2)
+
+
+def wake_vectors(envelope=step_at(15 * PERIOD), stop=STOP):
+    time, values = tone_record(envelope, stop)
+    enable = np.clip((time - (EDGE - 50e-12)) / 100e-12, 0, 1) * 1.2
+    return {"time": time, "v(vdd)": np.full_like(time, 1.2), "v(en)": enable,
+            "v(if_p)": 0.55 + values / 2, "v(if_n)": 0.55 - values / 2}
+
+
+def test_wake_command(tmp_path, meas_cli):
+    write_raw(tmp_path / "wake.raw", wake_vectors())
+    printed = ok(meas_cli("wake", "wake.raw", folder=tmp_path))
+    assert set(printed) == {"wake_ns", "settled_if_mv", "off_if_mv"}
+    assert printed["wake_ns"] == pytest.approx(50.0, abs=1e-3)
+    assert printed["settled_if_mv"] == pytest.approx(20.0, rel=1e-3)
+
+
+def test_wake_command_failures(tmp_path, meas_cli):
+    fails(meas_cli("wake", "absent.raw", folder=tmp_path), "no such file")
+
+    short = wake_vectors(stop=EDGE + 15 * PERIOD + 60e-9)
+    write_raw(tmp_path / "short.raw", short)
+    fails(meas_cli("wake", "short.raw", folder=tmp_path), "less than the 100 ns")
+
+    vectors = wake_vectors()
+    del vectors["v(en)"]
+    write_raw(tmp_path / "no_en.raw", vectors)
+    fails(meas_cli("wake", "no_en.raw", folder=tmp_path), "no vector 'v(en)'")
+
+    (tmp_path / "garbled.raw").write_bytes((tmp_path / "short.raw").read_bytes()[:-800])
+    fails(meas_cli("wake", "garbled.raw", folder=tmp_path), "truncated")
+
+
+# standby
+
+LO_PERIOD = 1 / LO_HZ
+NODES = ("v(xdut.lg_p)", "v(xdut.lg_n)", "v(xdut.g_p)", "v(xdut.g_n)", "v(xdut.xbias.vlo)",
+         "v(xdut.xcore.t_p)", "v(xdut.xcore.t_n)")
+
+
+def standby_vectors(current, peaks, vbld=(1.2, 1.19), iref=0.0, enable=0.0):
+    """i(vdd) draws current with a large lo-rate displacement current on top, which averages out."""
+    time = np.arange(0, 31e-9, 2e-12)
+    swing = np.sin(2 * math.pi * LO_HZ * time)
+    vectors = {"time": time, "i(vdd)": -current + 7e-6 * swing, "v(vdd)": np.full_like(time, 1.2),
+               "v(en)": np.full_like(time, enable), "v(iref)": np.full_like(time, iref)}
+    for name in NODES:
+        vectors[name] = peaks.get(name, 0.01) * swing
+    # vbld dips once inside the window, to its lower value
+    vectors["v(xdut.vbld)"] = np.where(np.abs(time - 15e-9) < 1e-9, vbld[1], vbld[0])
+    return vectors
+
+
+def test_standby_command(tmp_path, meas_cli):
+    write_raw(tmp_path / "off.raw", standby_vectors(0.2e-6, {"v(xdut.lg_p)": 0.24, "v(xdut.lg_n)": 0.20}))
+    write_raw(tmp_path / "on.raw", standby_vectors(0.5e-6, {"v(xdut.lg_p)": 0.21, "v(xdut.lg_n)": 0.23},
+                                                   vbld=(1.2, 1.18), iref=15e-3))
+    printed = ok(meas_cli("standby", "off.raw", "on.raw", folder=tmp_path))
+    assert printed["standby_ua"] == pytest.approx(0.2, rel=1e-3)
+    assert printed["standby_ref_on_ua"] == pytest.approx(0.5, rel=1e-3)
+    assert printed["lo_gate_max_mv"] == pytest.approx(240, rel=1e-3)
+    assert printed["vbld_min_v"] == pytest.approx(1.18, rel=1e-6)
+    assert printed["iref_on_mv"] == pytest.approx(15, rel=1e-6)
+    assert printed["iref_off_mv"] == pytest.approx(0, abs=1e-9)
+
+
+def test_standby_picks_the_worst_in_either_order(tmp_path, meas_cli):
+    # the worst gate and t node sit in the on record here, the worst vbld in the off record
+    write_raw(tmp_path / "off.raw", standby_vectors(0.2e-6, {"v(xdut.lg_n)": 0.24, "v(xdut.lg_p)": 0.20,
+                                                             "v(xdut.xcore.t_n)": 0.05}, vbld=(1.2, 1.18)))
+    write_raw(tmp_path / "on.raw", standby_vectors(0.5e-6, {"v(xdut.lg_n)": 0.21, "v(xdut.lg_p)": 0.26,
+                                                            "v(xdut.xcore.t_p)": 0.08}))
+    printed = ok(meas_cli("standby", "off.raw", "on.raw", folder=tmp_path))
+    assert printed["lo_gate_max_mv"] == pytest.approx(260, rel=1e-3)
+    assert printed["t_node_max_mv"] == pytest.approx(80, rel=1e-3)
+    assert printed["vbld_min_v"] == pytest.approx(1.18, rel=1e-6)
+
+    # and the other way round
+    printed = ok(meas_cli("standby", "on.raw", "off.raw", folder=tmp_path))
+    assert printed["standby_ua"] == pytest.approx(0.5, rel=1e-3)
+    assert printed["lo_gate_max_mv"] == pytest.approx(260, rel=1e-3)
+    assert printed["t_node_max_mv"] == pytest.approx(80, rel=1e-3)
+    assert printed["vbld_min_v"] == pytest.approx(1.18, rel=1e-6)
+
+
+def test_standby_failures(tmp_path, meas_cli):
+    write_raw(tmp_path / "off.raw", standby_vectors(0.2e-6, {}))
+    fails(meas_cli("standby", "off.raw", "absent.raw", folder=tmp_path), "no such file")
+
+    write_raw(tmp_path / "high.raw", standby_vectors(0.2e-6, {}, enable=1.2))
+    fails(meas_cli("standby", "off.raw", "high.raw", folder=tmp_path), "not low")
+
+    write_raw(tmp_path / "feeding.raw", standby_vectors(-0.2e-6, {}))
+    fails(meas_cli("standby", "feeding.raw", "off.raw", folder=tmp_path), "not negative")
+
+    vectors = standby_vectors(0.2e-6, {})
+    del vectors["v(xdut.vbld)"]
+    write_raw(tmp_path / "no_vbld.raw", vectors)
+    fails(meas_cli("standby", "no_vbld.raw", "off.raw", folder=tmp_path), "no vector 'v(xdut.vbld)'")
