@@ -1,4 +1,5 @@
 import math
+import re
 
 import numpy as np
 import pytest
@@ -103,7 +104,8 @@ def test_notes_name_lg_and_view_and_fail_on_a_missing_corner(tmp_path):
     failures = match.write_notes(tmp_path, output, "make match", ROOT / "cells" / "thetamix.spice")
     text = output.read_text()
     assert failures == ["fast_hot: no sparam.s2p (not run or failed)"]
-    assert "Lg is 3.35 nH a side" in text and "schematic netlist" in text
+    lg = re.search(r"xlg_p \S+ \S+ inductor ind=(\S+)n", (ROOT / "cells" / "thetamix.spice").read_text()).group(1)
+    assert f"Lg is {lg} nH a side" in text and "schematic netlist" in text
     assert "| fast_hot | missing |" in text
     assert "| typ | " in text and "| 5.330 |" in text
 

@@ -1,4 +1,5 @@
 import math
+import re
 
 import numpy as np
 import pytest
@@ -182,5 +183,6 @@ def test_notes_mark_missing_runs(tmp_path):
                                          output, "make supply-wiring")
     text = output.read_text()
     assert len(failures) == 7
-    assert "| after | 3.35 nH | slow_cold | 2 | 0.10 | 30.0 | 0.70 |" in text
+    lg = re.search(r"xlg_p \S+ \S+ inductor ind=(\S+)n", (CELLS / "thetamix.spice").read_text()).group(1)
+    assert f"| after | {lg} nH | slow_cold | 2 | 0.10 | 30.0 | 0.70 |" in text
     assert "| before | 3.6 nH | slow_hot | 2 | missing" in text
