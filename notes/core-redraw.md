@@ -65,6 +65,6 @@ The conversion bench's M1 probe now copies a 3.75 um finger, and reads 116 mV of
 
 ## M1's current with shorter fingers
 
-M1's gate bias comes from a replica of two of M1's own 5 um fingers in the bias block. With M1 in 3.75 um fingers at the same VGS, M1 carries less current: 2.60 against 2.76 mA at typ and 3.06 against 3.24 mA at fast_cold, on the schematic with the LO running (`signoff sim ... current_density --corner typ,fast_cold --schematic`, the bench of notes/current-density.md, with 24 fingers and on a worktree with 18). The servo holds the switch current (0.556 mA a switch at typ in both), so the bleed takes the difference (1.49 against 1.64 mA). The replica should copy the new finger (3.75 um) to restore the planned current. That is a change to the bias block, which is not part of this redraw, and the figures above are with the replica unchanged.
+M1's gate bias comes from a replica of two of M1's own 5 um fingers in the bias block. With M1 in 3.75 um fingers at the same VGS, M1 carries less current: 2.60 against 2.76 mA at typ and 3.06 against 3.24 mA at fast_cold, on the schematic with the LO running (`signoff sim ... current_density --corner typ,fast_cold --schematic`, the bench of notes/current-density.md, with 24 fingers and on a worktree with 18). The servo holds the switch current (0.556 mA a switch at typ in both), so the bleed takes the difference (1.49 against 1.64 mA). The replica was then changed to copy the new finger: three of M1's 3.75 um fingers (11.25 um) fed with 400 uA from eight pmos master fingers, 1/8 of M1, against two 5 um fingers at 350 uA (1/9) before, so M1 runs about 2% above its earlier current. The bleed then carries more, and `make current-density` at fast_cold put the quad-to-bleed trunks at 80.1% (2.003 mA in 1.25 um of Metal3) with M1 at 3.275 mA, a miss of the 80% bar. DESIGN_MA was raised to 3.4 mA for M1 and 2.1 mA for a bleed device, which widens those bars and trunks a step, and the rerun gives every piece at or under 80% (worst 76.8%, notes/current-density.md). The wiring on t_p and t_n is unchanged to 0.1 fF (30.85 and 30.41 fF, `signoff run signoff/core.toml`), DRC and LVS pass, and the crossed-LO fault still fails lvs.
 
-The straps are sized for the currents in DESIGN_MA of layout/core.py (3.3 mA for M1, 2.0 mA for a bleed device, 0.65 mA for a switch, 1.3 mA for a load), a few percent above the simulated figures. Checked against the fast_cold currents of the 18-finger M1 (3.24 mA, the current M1 returns to once the replica copies the new finger), every piece stays within 80% and the worst is the t_p trunk from the quad to the bleed at 78.7% (`python3 -m meas.current_density` on the worktree's record above).
+The match of the redrawn core is then centred lower than on the schematic, because the drawn gate adds about 10 fF to each gate. With Lg at 3.35 nH the extracted minimum at typ fell at 5.30 GHz, and Lg was retuned to 3.22 nH, which puts it at 5.405 GHz (notes/match.md). The figures in the table above are those of the first redraw with Lg at 3.35 nH and the old replica; the sign-off figures of the release are in the README.

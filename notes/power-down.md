@@ -32,7 +32,7 @@ The 150-period run takes 113,000 to 122,000 time points over the five corners, a
 
 ## Results
 
-Every figure below is from the schematic (core, bias, IF buffer and inductors, with M1 in 24 fingers of 3.75 um), run by `signoff sim signoff/thetamix.toml standby --schematic` and `signoff sim signoff/thetamix.toml wake --schematic` (all corners; standby also runs fast_hot at vdd = 1.32 V through the row's `at`). The extracted core does not yet hold the strings, so no extracted figure is given.
+Every figure below is from the schematic (core, bias, IF buffer and inductors, with M1 in 24 fingers of 3.75 um), run by `signoff sim signoff/thetamix.toml standby --schematic` and `signoff sim signoff/thetamix.toml wake --schematic` (all corners; standby also runs fast_hot at vdd = 1.32 V through the row's `at`). These runs were made while the core's layout was being redrawn, with Lg at 3.35 nH and M1's replica of two 5 um fingers; the sign-off figures on the extracted core are in the README.
 
 | Corner | standby_ua | standby_ref_on_ua | LO gate peak (mV) | t node peak (mV) | least vbld (V) | iref pin, reference on (mV) | wake_ns | settled IF (mV) |
 |---|---|---|---|---|---|---|---|---|

@@ -12,7 +12,7 @@ The drop across the vdd wiring and the rise of the core's vss are printed as wel
 
 The current design has the strings in the load block, on the core's vdd, and the replica's source on M1's return. The earlier design, commit bccc3af, had both strings in the bias block on the bias block's vdd and the replica's source on the bias block's vss, so its 2 ohm sits between the strings and the loads. Its run uses the same bench with the top-level lines written out from that commit's cells (meas/supply_wiring.py, before), including that commit's Lg. The make target takes those cells from the repository with git archive.
 
-Every figure below comes from the schematic of every block (signoff sim --schematic), made by `make supply-wiring`. When the notes were written, the current design's cells were those of commit e438eb2 with changes not yet committed in cells/bias.spice, cells/bleed.spice, cells/gm.spice.
+Every figure below comes from the schematic of every block (signoff sim --schematic), made by `make supply-wiring`. When the notes were written, the current design's cells were those of commit 10a812f.
 
 ## Results
 
@@ -22,10 +22,10 @@ Every figure below comes from the schematic of every block (signoff sim --schema
 | before | 3.6 nH | slow_cold | none | 0.44 | 23.3 | 0.82 | 12.44 | 0.0 | 0.0 |
 | before | 3.6 nH | slow_hot | 2 | -3.54 | 65.2 | 0.59 | 10.13 | 8.2 | 8.2 |
 | before | 3.6 nH | slow_hot | none | -0.68 | 69.5 | 0.60 | 10.25 | 0.0 | 0.0 |
-| after | 3.35 nH | slow_cold | 2 | 0.25 | 22.5 | 0.83 | 12.87 | 8.2 | 8.4 |
-| after | 3.35 nH | slow_cold | none | 0.12 | 21.7 | 0.83 | 12.93 | 0.0 | 0.0 |
-| after | 3.35 nH | slow_hot | 2 | -0.97 | 68.6 | 0.60 | 10.65 | 8.7 | 8.9 |
-| after | 3.35 nH | slow_hot | none | -1.17 | 67.0 | 0.60 | 10.69 | 0.0 | 0.0 |
+| after | 3.22 nH | slow_cold | 2 | 0.62 | 19.3 | 0.86 | 13.12 | 8.9 | 9.2 |
+| after | 3.22 nH | slow_cold | none | 0.48 | 18.6 | 0.85 | 13.18 | 0.0 | 0.0 |
+| after | 3.22 nH | slow_hot | 2 | -0.40 | 64.0 | 0.62 | 10.86 | 9.4 | 9.6 |
+| after | 3.22 nH | slow_hot | none | -0.61 | 62.4 | 0.62 | 10.91 | 0.0 | 0.0 |
 
 ## Effect of 2 ohm
 
@@ -35,9 +35,9 @@ The change that the 2 ohm wiring makes against none, at each corner.
 |---|---|---|---|---|
 | before | slow_cold | -2.30 | -0.8 | -0.011 |
 | before | slow_hot | -2.86 | -4.3 | -0.005 |
-| after | slow_cold | 0.13 | 0.8 | 0.004 |
-| after | slow_hot | 0.20 | 1.6 | 0.002 |
+| after | slow_cold | 0.14 | 0.7 | 0.005 |
+| after | slow_hot | 0.21 | 1.6 | 0.002 |
 
 With the before design, 2 ohm moves the drop error by -2.30 and -2.86 points at slow_cold and slow_hot.
 
-With the after design, 2 ohm moves the drop error by +0.13 and +0.20 points at slow_cold and slow_hot.
+With the after design, 2 ohm moves the drop error by +0.14 and +0.21 points at slow_cold and slow_hot.
