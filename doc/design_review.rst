@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it. Each finding below was shown with a failing case, and the plan was mended before the limits were locked. The first cut, with every block as transistors, was then reviewed by simulation, and findings 13 to 18 come from that review. The table carries each finding by its number, with the test or run that covers it and its state in this release. Each figure quoted names its bench and says whether it comes from the schematic or from the extracted core (the drawn core of signoff/core.toml, simulated by signoff/thetamix.toml).
+The plan was reviewed before any design work by reviewers who had no part in it. Each finding below was shown with a failing case, and the plan was mended before the limits were locked. The first cut, with every block as transistors, was then reviewed by simulation, and findings 13 to 18 come from that review. Findings 19 to 24 come from a review of the signed-off release with the core drawn, which simulated small decks of its own and read the netlists, the layout script and the sign-off logs. The table carries each finding by its number, with the test or run that covers it and its state in this release. Each figure quoted names its bench and says whether it comes from the schematic or from the extracted core (the drawn core of signoff/core.toml, simulated by signoff/thetamix.toml).
 
 .. list-table::
    :header-rows: 1
@@ -102,3 +102,33 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - serious
      - The crossed LO as a patch to the layout script, the servo's inputs swapped in the bias block, and the Cex slip in both views.
      - [[fault]] crossed_lo_layout fails lvs in signoff/core.toml, servo_inputs_swapped fails servo_startup in signoff/thetamix.toml, and cex_decade_slip (both Cex 80 um wide in cells/gm.spice, which layout/core.py draws from) fails s11 in signoff/thetamix.toml (-1.7 dB at typ). Under that slip the model's fitted c_in moves from 0.26 to 0.72 pF (model fitting note). Done.
+   * - 19
+     - The drawn core broke the kit's current-density limits (SG13G2 Process Specification, section 2.15): each t node left M1's 0.2 um Metal2 drain bar through one Via2 into a 0.3 um Metal3 trunk carrying 3.11 mA at fast_cold, against 0.4 and 0.6 mA, and M1's finger strips carried 96% of the narrow Metal1 limit.
+     - serious
+     - M1 in 24 fingers of 3.75 um, bars that widen only where the current adds up, risers of via arrays at their middle, Metal3 trunks of 2.1 and 1.25 um, and the straps sized in layout/core.py from design currents a few percent above the fast_cold figures. M1's gate replica copies three of the new fingers.
+     - ``make current-density``: every strap, finger strip, contact group and via group at or under 80% at fast_cold with the LO running, worst 76.8% (current-density note). signoff has no such check, so the record stands in and is listed in signoff/pending. t nodes 30.9 and 30.4 fF against 28.7 and 28.5 fF before. Extracted core at slow_hot and fast_hot: gain 9.94 and 10.14 dB, with the LO 3 dB down and up 9.28/9.27 and 9.38/9.30 dB, NF 10.29 and 9.98 dB. Done.
+   * - 20
+     - The servo compared the load drop with a reference string in the bias block, on another vdd than the loads, and M1's gate replica shared vss with the bias block, so a few ohms of supply wiring moved the switch current.
+     - serious
+     - Both strings drawn with the loads in the core, hung from the loads' vdd strap in the same strip width and orientation; the replica's source on M1's return (port sret).
+     - ``make supply-wiring`` (schematic, 2 ohm in vdd and in vss between the core and the bias block): the drop error moves by 0.14 and 0.21 points at slow_cold and slow_hot, against 2.30 and 2.86 points with the strings in the bias block; least pair current at the -20 dBm crest 19.3 and 64.0 uA, compression 0.86 and 0.62 dB (supply-wiring note). Done.
+   * - 21
+     - The model's IIP3 reads 0.8 to 2.7 dB above the transistor two-tone at every corner, and the -8 dBm stretch was stated as met from the model while the transistors miss it at four of five corners.
+     - serious for the datasheet, minor for the binding row
+     - The documents state the stretch row by the transistors' figure. The model's third-order terms are still to be fitted from two-tone block benches.
+     - The README and the datasheet give the transistor two-tone at five corners (previous drawing) beside the model's IIP3. Open (pending: review-21, stretch-iip3).
+   * - 22
+     - A standby aim set only at typ, where leakage is least, says nothing of ff at 85 C and 1.32 V.
+     - minor to serious
+     - Standby current bounded at every corner and at fast_hot with 1.32 V as well as at typ.
+     - Rows standby_current (typ, 1 uA), standby_current_hot (every corner, 10 uA) and standby_current_high_supply (fast_hot at 1.32 V, 10 uA), standby bench on the extracted core: 0.152 uA at typ, at most 4.79 uA over the corners, 5.34 uA at 1.32 V. Done.
+   * - 23
+     - The input match was centred at 5.05 to 5.25 GHz, below the band, costing gain and NF at the corners with least margin.
+     - minor
+     - Lg retuned from 3.6 to 3.22 nH on the extracted core, with its comment.
+     - ``make match MATCH_VIEW=extracted``: the minimum at typ at 5.404 GHz, at 5.31 to 5.52 GHz over the corners; s11 -23.2 dB at worst (match note). Noise and conversion at slow_hot and fast_hot as in finding 19. Done.
+   * - 24
+     - In power-down a reference current left on cannot flow through the reference diode with its gate at vss; the gate-bias settling is longer than its time constant; the servo loop was read only with the LO at rest.
+     - minor
+     - A switch from the iref pin to vss that carries the reference current; the wake measured as a settling time; the loop gain read with the LO running by injection at the servo amplifier's gate.
+     - Standby bench with the reference off and on (iref pin at 13 to 22 mV with 100 uA, supply current unchanged within 0.12 uA). Wake bench at every corner: 93 to 180 ns against 2000 ns. ``make servo-loop`` (schematic, run with Lg at 3.35 nH and the earlier replica of two 5 um fingers): with the LO running the unity-gain frequency moves by +0.6% at slow_hot and -2.3% at fast_cold and the phase margin by 0.2 deg or less, 85.9 and 75.6 deg (servo-loop note). Done.

@@ -54,6 +54,19 @@ def settings(config, limits):
     return result
 
 
+def with_cells(config, limits, name, cells):
+    """The shared settings under another name, with every cell's schematic taken from the folder cells."""
+    data = {"name": name, **settings(config, limits)}
+    library = dict(data.get("library", {}))
+    library["schematic"] = f"{cells}/{{cell}}.spice"
+    data["library"] = library
+    drawn = [dict(cell) for cell in data.get("cell", [])]
+    for cell in drawn:
+        cell["schematic"] = f"{cells}/{cell['name']}.spice"
+    data["cell"] = drawn
+    return data
+
+
 def benches(config, limits, names):
     """The [[bench]] entries of these names, in this order."""
     listed = {bench["name"]: bench for bench in config.get("bench", []) + limits.get("bench", [])}

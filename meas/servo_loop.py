@@ -68,14 +68,7 @@ def write_cells(source, output):
 
 
 def build(config, limits, cells):
-    data = {"name": NAME, **runs.settings(config, limits)}
-    library = dict(data.get("library", {}))
-    library["schematic"] = f"{cells}/{{cell}}.spice"
-    data["library"] = library
-    drawn = [dict(cell) for cell in data.get("cell", [])]
-    for cell in drawn:
-        cell["schematic"] = f"{cells}/{cell['name']}.spice"
-    data["cell"] = drawn
+    data = runs.with_cells(config, limits, NAME, cells)
     data["bench"] = [{"name": BENCH, "deck": DECK, "post": f"python3 -m meas.servo_loop read {BENCH}.raw"},
                      {"name": AC_BENCH, "deck": AC_DECK}]
     data["corner"] = [runs.corner(limits, name) for name in CORNERS]

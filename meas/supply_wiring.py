@@ -188,14 +188,7 @@ def figures(low_path, high_path, args):
 
 
 def build(config, limits, cells, deck):
-    data = {"name": NAME, **runs.settings(config, limits)}
-    library = dict(data.get("library", {}))
-    library["schematic"] = f"{cells}/{{cell}}.spice"
-    data["library"] = library
-    drawn = [dict(cell) for cell in data.get("cell", [])]
-    for cell in drawn:
-        cell["schematic"] = f"{cells}/{cell['name']}.spice"
-    data["cell"] = drawn
+    data = runs.with_cells(config, limits, NAME, cells)
     data["bench"] = [{"name": BENCH, "deck": str(deck),
                       "post": f"python3 -m meas.supply_wiring read {BENCH}_lo.raw {BENCH}_hi.raw"}]
     data["corner"] = [runs.corner(limits, name) for name in CORNERS]

@@ -1,8 +1,8 @@
 # thetamix
 
-thetamix is a 5.4 GHz double-balanced active downconversion mixer for the receive path of a 5 GHz WLAN radio on IHP SG13G2, built from sg13_lv devices at 1.2 V. An LO at 5.1 GHz converts the RF input to a 300 MHz IF, which a differential source-follower buffer drives into 1 kohm differential with 0.3 pF on each side. The circuit ports the low-noise Gilbert mixer of Ho and Saavedra (A 5.4 GHz Fully-Integrated Low-Noise Mixer, Journal of Integrated Circuits and Systems, 2011, Section 3) from 180 nm CMOS at 2 V. Its transconductor keeps the power-constrained simultaneous noise and input match, with a MIM capacitor Cex from gate to source, and its PMOS current-bleeding pair carries two thirds of the transconductor current so that the switch current and the load drop fit a 1.08 V supply. A slow servo holds the load drop, and with it the switch current, to a reference made from the reference current in the load's own rppd strips.
+thetamix is a 5.4 GHz double-balanced active downconversion mixer for the receive path of a 5 GHz WLAN radio on IHP SG13G2, built from sg13_lv devices at 1.2 V. An LO at 5.1 GHz converts the RF input to a 300 MHz IF, which a differential source-follower buffer drives into 1 kohm differential with 0.3 pF on each side. The circuit ports the low-noise Gilbert mixer of Ho and Saavedra (A 5.4 GHz Fully-Integrated Low-Noise Mixer, Journal of Integrated Circuits and Systems, 2011, Section 3) from 180 nm CMOS at 2 V. Its transconductor keeps the power-constrained simultaneous noise and input match, with a MIM capacitor Cex from gate to source, and its PMOS current-bleeding pair carries most of the transconductor current (a share of about 0.6 at typ with the LO running) so that the switch current and the load drop fit a 1.08 V supply. A slow servo holds the load drop, and with it the switch current, to a reference made from the reference current in a string of the load's own rppd strips, drawn beside the loads. A power-down input (en) turns every bias off for transmit and sleep.
 
-The IP has three views: the schematic (cells/), the drawn core (layout/core.py), which signoff simulates from its extracted netlist, and a Verilog-A model (model/thetamix.va) that is fitted at each corner from block benches on the extracted core. The datasheet is doc/datasheet.md.
+The IP has three views: the schematic (cells/), the drawn core (layout/core.py, with the reference and LO bias strings in its load block), which signoff simulates from its extracted netlist, and a Verilog-A model (model/thetamix.va) that is fitted at each corner from block benches on the extracted core. The datasheet is doc/datasheet.md.
 
 ```
              vdd ──┬──────────────┬───────────────────────────────┐
@@ -11,48 +11,64 @@ The IP has three views: the schematic (cells/), the drawn core (layout/core.py),
                │      │ t_p t_n ──┘     │ sense                (followers, mirror tails)
              R to vlo  gm M1 M2 + Cex   └─ servo amp ── vbld
   rf_p rf_n ─C─ Lg ─── gate        source ─ Ls ─ vss
-  iref ──── bias: mirrors, M1 gate bias, vlo, reference drop, servo amp, vtail
+  iref, en ─ bias: mirrors, M1 gate bias, vlo, servo amp, vtail, power-down switches
 ```
 
 ## Results
 
-The core (gm, quad, bleed and load) is drawn by layout/core.py, and signoff simulates it from its extracted netlist (Magic, capacitance only). The bias network, the IF buffer and the lumped Lg and Ls stay schematic, and their blocks carry estimated wire loads in cells/thetamix.spice. Every figure below comes from one run of `signoff run signoff/thetamix.toml` on 2026-12-23 (verdict SIGNOFF PASS). The transistor figures are marked extracted: the drawn core with the schematic of the blocks around it. signoff's own table says "met on the schematic" for these rows, because the blocks around the core have no layout. The model figures come from the Verilog-A model, fitted in the same run at the same corner.
+The core (gm, quad, bleed and load, with the reference and LO bias strings) is drawn by layout/core.py, and signoff simulates it from its extracted netlist (Magic, capacitance only). The bias network, the IF buffer and the lumped Lg and Ls stay schematic, and their blocks carry estimated wire loads in cells/thetamix.spice. Every figure below comes from one run of `signoff run signoff/thetamix.toml` in CI's job (`bash .ci/run` on a fresh clone) on 2026-12-23, whose verdict was SIGNOFF PASS, unless its bench column names another command. The transistor figures are marked extracted: the drawn core with the schematic of the blocks around it. signoff's own table says "met on the schematic" for these rows, because the blocks around the core have no layout yet. The model figures come from the Verilog-A model, fitted in the same run at the same corner.
 
-The corners are typ (tt, 1.2 V, 27 C), slow_hot (ss, 1.08 V, 85 C, bcs passives), slow_cold (ss, 1.08 V, -20 C, wcs), fast_cold (ff, 1.32 V, -20 C, bcs) and fast_hot (ff, 1.08 V, 85 C, bcs).
+The corners are typ (tt, 1.2 V, 27 C), slow_hot (ss, 1.08 V, 85 C, res bcs with cap and hbt wcs), slow_cold (ss, 1.08 V, -20 C, wcs), fast_cold (ff, 1.32 V, -20 C, bcs) and fast_hot (ff, 1.08 V, 85 C, bcs).
 
 | Row | Limit | typ | slow_hot | slow_cold | fast_cold | fast_hot | Source | Bench |
 |---|---|---|---|---|---|---|---|---|
-| Conversion gain | >= 8 dB | 11.21 | 9.19 | 11.50 | 11.62 | 9.63 | extracted | conversion |
-| Gain, LO 3 dB below / above nominal | >= 8 dB | 10.68 / 10.30 | 8.52 / 8.55 | 11.36 / 10.41 | 11.03 / 10.69 | 8.92 / 8.77 | extracted | conversion |
-| Differential S11 at 5.4 GHz | <= -8 dB | -18.2 | -16.1 | -15.5 | -20.2 | -22.5 | extracted | sparam |
-| SSB noise figure, estimate | <= 11 dB | 8.98 | 10.47 | 8.62 | 8.16 | 10.15 | extracted | noise |
-| Compression at -20 dBm | <= 1 dB | 0.64 | | | | | extracted | compression |
-| Offset sigma, 30 samples | <= 10 mV | 1.87 | | | | | extracted | offset |
-| Supply current | <= 11 mA | 9.02 | | | | | extracted | current |
-| Supply current, every one of 30 samples (stretch) | <= 11 mA | 8.75 to 9.52 | | | | | extracted | current |
-| Servo phase margin | >= 60 deg | 78.8 | 85.1 | 80.5 | 74.4 | 80.5 | extracted | stability |
-| Load drop after power-up, worse of LO at rest and running | <= 10 % | 2.42 | 0.70 | 0.79 | 3.85 | 3.55 | extracted | powerup |
-| IIP3 | >= -12 dBm | -6.21 | -6.02 | -8.34 | -6.34 | -6.59 | model | model_iip3 |
-| Model gain less transistor gain | within 1 dB | +0.01 | -0.06 | -0.06 | -0.14 | +0.08 | model | model_gain |
-| IIP3, two tones at -30 dBm | | -8.82 | | -9.11 | | | extracted | `make twotone` |
+| Conversion gain | >= 8 dB | 11.87 | 9.94 | 12.29 | 12.17 | 10.14 | extracted | conversion |
+| Gain, LO 3 dB below / above nominal | >= 8 dB | 11.32 / 10.95 | 9.28 / 9.27 | 12.16 / 11.16 | 11.55 / 11.26 | 9.38 / 9.30 | extracted | conversion |
+| Differential S11 at 5.4 GHz | <= -8 dB | -32.5 | -23.2 | -23.4 | -29.3 | -24.5 | extracted | sparam |
+| SSB noise figure, estimate | <= 11 dB | 8.81 | 10.29 | 8.46 | 8.00 | 9.98 | extracted | noise |
+| Compression at -20 dBm | <= 1 dB | 0.67 | | | | | extracted | compression |
+| Offset sigma, 30 samples | <= 10 mV | 1.69 | | | | | extracted | offset |
+| Supply current | <= 11 mA | 9.13 | | | | | extracted | current |
+| Supply current, every one of 30 samples (stretch) | <= 11 mA | 8.76 to 9.63 | | | | | extracted | current |
+| Servo phase margin | >= 60 deg | 78.7 | 84.9 | 80.3 | 74.2 | 80.3 | extracted | stability |
+| Load drop after power-up, worse of LO at rest and running | <= 10 % | 2.37 | 0.61 | 0.85 | 3.81 | 3.47 | extracted | powerup |
+| Standby current, en low, LO running | <= 1 uA at typ, <= 10 uA | 0.152 | 0.321 | 0.0011 | 0.084 | 4.79 (5.34 at 1.32 V) | extracted | standby |
+| Wake time, en rising to the IF within 0.5 dB | <= 2000 ns | 127 | 150 | 180 | 93 | 107 | extracted | wake |
+| IIP3 | >= -12 dBm | -6.44 | -6.21 | -8.47 | -6.54 | -6.77 | model | model_iip3 |
+| Model gain less transistor gain | within 1 dB | -0.02 | -0.09 | -0.07 | -0.19 | +0.03 | model | model_gain |
+| Compression at -20 dBm, model | | 0.38 | 0.36 | 0.60 | 0.39 | 0.41 | model | model_iip3 |
+| IIP3, two tones at -30 dBm a tone | | -8.82 | -7.70 | -9.11 | -9.07 | -8.63 | extracted, previous drawing | two-tone |
 
-The stretch noise figure (9 dB at typ) is met at 8.98 dB. The stretch IIP3 (-8 dBm, model) is met at four corners and missed at slow_cold with -8.34 dBm. The model's IIP3 reads higher than the transistors' two-tone by 2.6 dB at typ and 0.8 dB at slow_cold, and its compression at -20 dBm is 0.36 dB at typ against the transistors' 0.64 dB (notes/model.md). The compression bench also prints the least current of each switch pair at the -20 dBm crest, which is 78 uA at typ, 87 uA at slow_hot, 31 uA at slow_cold, 91 uA at fast_cold and 107 uA at fast_hot (extracted, `signoff sim signoff/thetamix.toml compression --corner C`). With the LO running the powerup bench reads vbld at 0.31 V at slow_hot and slow_cold, and the servo's output sink keeps at least 161 mV of VDS less VDSAT at every corner.
+The standby, standby-at-1.32 V and wake rows are the project's own, in signoff/thetamix.toml beside the locked ones: standby_current at most 1 uA at typ, standby_current_hot at most 10 uA at every corner, standby_current_high_supply at most 10 uA at fast_hot with the supply at 1.32 V, and wake_time at most 2000 ns at every corner (IEEE 802.11, OFDM PHY characteristics: RX/TX turnaround below 2 us; the aim is 1 us).
 
-`signoff run --release` was run on both configurations on 2026-12-23 with this release, and both end in SIGNOFF PASS: signoff/core.toml in about 20 s (DRC, LVS, extraction, s11 and the crossed-LO fault), and signoff/thetamix.toml in 12.9 minutes on 8 cores (every row at every corner, and both faults caught). The release bars leave nothing open, and the stretch row iip3_stretch, which gates nothing, is printed as missed at slow_cold. The project's own rows in signoff/pending (review-3, review-4 and stretch-iip3) are aims of the design review and a stretch figure, not rows of the specification.
+The stretch noise figure (9 dB at typ) is met at 8.81 dB. The stretch IIP3 of -8 dBm is judged on the model, which meets it at four corners and misses it at slow_cold with -8.47 dBm. That is true of the model only: the transistors miss -8 dBm at four of the five corners. The transistor two-tone in the last row was run on the extracted core of the previous drawing (M1 in 18 fingers of 5 um, Lg 3.6 nH) at all five corners, at typ and slow_cold by `make twotone` (notes/twotone.md) and at the other three in the same way during the review of that release; it was not rerun on the redrawn core. The model's IIP3 reads 0.8 to 2.7 dB above those figures, and its compression at -20 dBm is 0.38 dB at typ against the transistors' 0.67 dB, so the model's linearity does not yet track the transistors' (notes/model.md, pending as review-21). The compression bench also prints the least current of each switch pair at the -20 dBm crest, 69 uA at typ. With the LO running the powerup bench reads vbld at 0.31 V at slow_hot and slow_cold, and the servo's output sink keeps at least 157 mV of VDS less VDSAT at every corner. All three planted faults were caught in the same run: the swapped servo inputs fail servo_startup at every corner (104 to 115%), the Cex slip fails s11 at every corner (-1.7 to -2.3 dB), and the bleed pull-up driven from enb fails conversion_typ (2.62 dB).
 
-Each bench can be run alone at one corner with `make sim BENCH=NAME CORNER=typ`, which builds the layout and calls `signoff sim signoff/thetamix.toml NAME --corner typ`. The rows that are not met or not built, and every part of the specification not built yet, are listed in signoff/pending, which CI prints. `make crossings` runs the shortest benches at the crossings of the corner ranges (notes/crossings.md), and `make records` runs the one-off mismatch records of the switch-pair current, the offset at two window lengths and the drop error at slow_hot (notes/mismatch-records.md).
+Each bench can be run alone at one corner with `make sim BENCH=NAME CORNER=typ`, which builds the layout and calls `signoff sim signoff/thetamix.toml NAME --corner typ`. The rows that are not met or not built, and every part of the specification not built yet, are listed in signoff/pending, which CI prints. `make crossings` runs the shortest benches at the crossings of the corner ranges (notes/crossings.md), and `make records` runs the one-off mismatch records of the switch-pair current, the offset at two window lengths and the drop error at slow_hot (notes/mismatch-records.md). Both were last run on the previous drawing.
 
 The noise figure is an estimate. ngspice has no periodic noise analysis, so the noise bench takes the RF stage from .noise at 5.4 and 4.8 GHz with the quad held at balance, folds its internal noise by pi^2/4, takes the IF side from .noise at 300 MHz, and refers both to the output through the conversion gain of a short transient in the same deck.
+
+## Modes
+
+| Mode | en | Supply current | Notes |
+|---|---|---|---|
+| On | high (vdd) | 9.13 mA at typ | every locked row |
+| Power-down | low (vss) | 0.152 uA at typ, at most 4.79 uA over the corners and 5.34 uA at fast_hot with 1.32 V | LO may keep running; a reference current left on flows to vss through the iref switch |
+
+With en low, an inverter in the bias block makes enb, a switch pulls the iref pin to vss (and carries a reference current left on, at 13 to 22 mV on the pin), the pmos master gate goes to vdd, M1's gate bias, vlo and the tail master go to vss, and vbld goes to vdd, so the bleed, the servo, both strings and the buffer tails stop. With the LO running the switch gates then swing about vss and peak at 234 to 239 mV, below threshold at every corner (standby bench). The wake time runs from en's edge with the LO and a -40 dBm tone running. It is set by M1's gate bias rising through its 10 kohm feeds and by the servo slewing vbld down from vdd on its 40 uA. notes/power-down.md records the design and its checks.
 
 ## The drawn core
 
 ![Drawn core](doc/core.png)
 
-The core measures 1318 um2 (the bounding box, `signoff run signoff/core.toml`). The quad sits in the middle as two rows, each switch pair split ABBA along its row and the LO crossed between the rows. The bleed pair lies above it, interleaved ABBA in one well, the loads at the top are interdigitated rppd strips between shorted dummies, and the two transconductors lie below a substrate tie, each with its Cex beside it. The extraction gives 101 fF of wiring capacitance over all nets, of which 28.7 fF on t_p and 28.5 fF on t_n, and 11 fF on each output. signoff/core.toml runs DRC, LVS, extraction and the s11 row on the core alone, and its verdict is SIGNOFF PASS: no DRC error, an LVS match, and S11 of -15.5 dB at worst. `make layout` writes build/gds/core.gds, and `make layout-png` redraws doc/core.png.
+The core measures 1909 um2 (the bounding box, `signoff run signoff/core.toml`). The quad sits in the middle as two rows, each switch pair split ABBA along its row and the LO crossed between the rows. The bleed pair lies above it, interleaved ABBA in one well. The loads and the two strings (ten strips for the servo's reference and eighteen for the LO bias) are 2 um rppd strips of one orientation, hung from one Metal2 vdd strap, the loads between shorted dummies below the strap and the strings in two rows above it with dummies at each row's ends. The two transconductors, each 24 fingers of 3.75 um, lie below a substrate tie, each with its Cex beside it.
+
+Every strap, finger strip, contact group and via group carries at most 80% of its current-density limit (SG13G2 Process Specification, section 2.15) at fast_cold with the LO running, the worst 76.8% (notes/current-density.md, `make current-density`). signoff has no current-density check, so that record stands in for one and is listed in signoff/pending with its reason. The bars widen only where the current adds up and leave through via arrays at their middle. The extraction gives 158 fF of wiring over all nets, of which 30.9 fF on t_p and 30.4 fF on t_n, and 10.7 and 9.9 fF on the outputs (notes/core-redraw.md). signoff/core.toml runs DRC, LVS, extraction and the s11 row on the core alone, and its verdict is SIGNOFF PASS. `make layout` writes build/gds/core.gds and the list of straps that the current-density record reads, and `make layout-png` redraws doc/core.png.
+
+Lg is 3.22 nH a side, which centres the extracted match at 5.404 GHz at typ (notes/match.md, `make match MATCH_VIEW=extracted`). The reference string hangs from the loads' own vdd and M1's gate replica takes its source from M1's return, so that drops on the supply wiring between the core and the bias block move the load drop little: with 2 ohm in vdd and vss the drop error moves by 0.14 and 0.21 points at slow_cold and slow_hot, against 2.30 and 2.86 points with the strings in the bias block (schematic, notes/supply-wiring.md, `make supply-wiring`).
 
 ## The model
 
-model/thetamix.va is continuous-time Verilog-A with the ports of the thetamix subcircuit, compiled by OpenVAF (`make model`, build/model/thetamix.osdi) and loaded by signoff through the osdi key of [spice]. Each side holds a series R, L and C input network, a transconductor i = gm v - g3 v^3 on the voltage across that C, the t node as g_node and C_t against a switch pair that follows a square law from its sources and never carries negative current, switching by tanh(a_lo v_lo / v_k), switches that leave saturation as their drains near their sources, loads with the buffer's input behind its coupling, and the buffer's gain, cubic, coupling and output pole.
+model/thetamix.va is continuous-time Verilog-A with the ports of the thetamix subcircuit, en last, compiled by OpenVAF (`make model`, build/model/thetamix.osdi) and loaded by signoff through the osdi key of [spice]. Each side holds a series R, L and C input network, a transconductor i = gm v - g3 v^3 on the voltage across that C, the t node as g_node and C_t against a switch pair that follows a square law from its sources and never carries negative current, switching by tanh(a_lo v_lo / v_k), switches that leave saturation as their drains near their sources, loads with the buffer's input behind its coupling, and the buffer's gain, cubic, coupling and output pole. With en low the transconductor and buffer gains fall to zero through a tanh of en against half the supply, so the output rests at its bias.
 
 The command benches model_gain and model_iip3 (`python3 -m meas.model gain` and `iip3`) first fit every parameter at their corner from block benches on the netlist under test (benches/fit_*.sp and benches/sparam.sp, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST), then write the .model card into the run folder. model_gain runs the model and the transistor conversion bench and prints the difference. model_iip3 runs the model with two tones at 5.400 and 5.410 GHz, at -30 and -36 dBm a tone, reads both products at 290 and 320 MHz over the second 100 ns window, prints the worse IIP3 at -30 dBm with the products' slopes, and prints the model's compression at -20 dBm. The fitting code is meas/modelfit.py, and the datasheet lists which bench gives each parameter. Each attempt at the fit is in notes/model.md.
 
@@ -65,7 +81,7 @@ On a fresh machine, from the project's root:
 | `make convert` | sets up the Python environment, draws the core and runs the whole mixer at the typical corner on it; it prints gain_db |
 | `make test` | sets up the Python environment and runs the pytest tests of the measurement code |
 
-`bash .ci/run` is the CI job: it installs what it needs, runs the tests, draws the core and runs `signoff run` on both configurations in signoff/ (core.toml and thetamix.toml), and prints signoff/pending. `make twotone` runs the transistor two-tone at typ and slow_cold into notes/twotone.md, `make plots` redraws the datasheet's curves from short runs on the extracted core, and `make porting` runs the studies of the datasheet's porting section into notes/porting.md. `make gmid` repeats the gm/id sweep that sized the transconductor and the bleed pair (doc/gmid.png), and `make devices` prints the junction capacitance of M1 and the noise and temperature coefficient of rppd.
+`bash .ci/run` is the CI job: it installs what it needs, runs the tests, draws the core and runs `signoff run` on both configurations in signoff/ (core.toml and thetamix.toml), and prints signoff/pending. `make twotone` runs the transistor two-tone at typ and slow_cold into notes/twotone.md, `make plots` redraws the datasheet's curves from short runs on the extracted core, and `make porting` runs the studies of the datasheet's porting section into notes/porting.md. `make gmid` repeats the gm/id sweep that sized the transconductor and the bleed pair (doc/gmid.png), and `make devices` prints the junction capacitance of M1 and the noise and temperature coefficient of rppd. `make current-density` writes notes/current-density.md, `make supply-wiring` the supply-wiring record (notes/supply-wiring.md), `make servo-loop` the servo's loop gain with the LO running at slow_hot and fast_cold (notes/servo-loop.md, about 25 minutes on 2 cores), and `make match` the input match at every corner (notes/match.md). These run outside CI.
 
 The project needs these tools on the machine: ngspice 45 with the OSDI models of the IHP SG13G2 kit under $PDK_ROOT (/opt/pdk by default), OpenVAF (openvaf) for the model, Python 3 with venv (the KLayout Python module comes from PyPI into the project's environment), make, and signoff. signoff is the project's sign-off tool: it runs DRC, LVS and extraction on the drawn core, runs the benches at every corner and holds each figure to the locked limits in signoff/thetamix.limits.toml and signoff/core.limits.toml. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
@@ -78,6 +94,7 @@ The project needs these tools on the machine: ngspice 45 with the OSDI models of
 | lo_p, lo_n | input | LO, 100 ohm differential, 0.6 V peak-to-peak a side, AC-coupled on chip and biased at vlo |
 | if_p, if_n | output | IF, 300 MHz, into 1 kohm differential and 0.3 pF a side |
 | iref | input | 100 uA drawn from vdd into the pin by the bench |
+| en | input | 1.2 V CMOS, high for on, low for power-down; the last port |
 
 ## Layout of the sources
 
@@ -85,8 +102,8 @@ The project needs these tools on the machine: ngspice 45 with the OSDI models of
 |---|---|
 | cells/ | one subcircuit a block: gm, quad, bleed, load, bias, ifbuf, inductor (lumped Lg and Ls, Q of 10 at 5.4 GHz), and the levels core (which includes gm, quad, bleed and load) and thetamix |
 | model/ | thetamix.va, the Verilog-A model |
-| layout/ | core.py, the klayout.db script that draws the core on the kit's PCells, and plot.py, which draws doc/core.png |
-| benches/ | ngspice decks, one a bench, named as the rows name them; lo_drive.inc, the LO drive and IF load that the running-LO benches share; fit_*.sp, the model's block benches, and model_*.sp, the decks that run the fitted model; twotone.sp, study_*.sp, gmid.sp and devices.sp for the make targets |
+| layout/ | core.py, the klayout.db script that draws the core on the kit's PCells and lists its straps for the current-density record, and plot.py, which draws doc/core.png |
+| benches/ | ngspice decks, one a bench, named as the rows name them; lo_drive.inc, the LO drive and IF load that the running-LO benches share; fit_*.sp, the model's block benches, and model_*.sp, the decks that run the fitted model; standby.sp and wake.sp for the power-down rows; twotone.sp, study_*.sp, gmid.sp, devices.sp, current_density.sp, supply_wiring.sp and servo_loop*.sp for the make targets |
 | meas/ | measurement code (numpy, scipy, scikit-rf) used by the benches' post scripts, the model's fitting and command benches (modelfit.py, model.py), and the make targets' generators of notes and plots |
 | signoff/ | the two configurations (core.toml, the drawn core's DRC, LVS and S11; thetamix.toml, every row), the locked limits and the pending list |
 | tests/ | pytest tests of meas/, with the inputs they use in tests/cases/, and the planted faults in tests/faults/ |
@@ -95,19 +112,21 @@ The project needs these tools on the machine: ngspice 45 with the OSDI models of
 
 ## Processor time
 
-Each bench runs once a corner on one thread, on the extracted core. Times are from the run of `signoff run signoff/thetamix.toml` above, at typ, including the post script.
+Each bench runs once a corner on one thread, on the extracted core. Times are the wall time of one run at typ in the CI run above, including the post script, with eight runs sharing the machine's 8 cores.
 
-| Bench | Analyses | Processor time per run |
+| Bench | Analyses | Time per run |
 |---|---|---|
-| conversion | operating point, transient of 33 ns at -40 dBm | 37 s |
-| sparam | .sp from 4.5 to 6.5 GHz, LO at rest | 1 s |
-| noise | .ac, two .noise runs, transient of 33 ns | 38 s |
-| compression | transients at -20 and -40 dBm | 67 s |
-| offset | transient of 33 ns, no RF, 30 mismatch samples at typ | 33 s a sample, about 17 min in all |
-| current | transient of 33 ns, LO running, nominal and 30 mismatch samples at typ | 38 to 44 s a run, about 20 min in all |
+| conversion | operating point, transient of 33 ns at -40 dBm | 164 s |
+| sparam | .sp from 4.5 to 6.5 GHz, LO at rest | 2 s |
+| noise | .ac, two .noise runs, transient of 33 ns | 147 s |
+| compression | transients at -20 and -40 dBm | 213 s |
+| offset | transient of 33 ns, no RF, 30 mismatch samples at typ | 112 s a sample |
+| current | transient of 33 ns, LO running, nominal and 30 mismatch samples at typ | 99 s a run |
 | stability | .ac with the servo loop broken at vbld | 1 s |
-| powerup | 320 ns with the LO running after a 20 ns ramp, then 3 us with the LO at rest after a 1 us ramp | 144 s |
-| model_gain | the block benches (a 33 ns transient with the LO running, .sp, .ac, two DC sweeps), the model at -40 and -20 dBm, the transistor conversion bench | 72 s (wall time of one run) |
-| model_iip3 | the block benches, the model two-tone of 220 ns at two levels, the model at -40 and -20 dBm | 41 s (wall time of one run) |
+| powerup | 320 ns with the LO running after a 20 ns ramp, then 3 us with the LO at rest after a 1 us ramp | 344 s |
+| standby | two transients of 31 ns with en low and the LO running, reference off and on | 158 s |
+| wake | transient of 513 ns, en rising after 13 ns with the LO and a -40 dBm tone running | 643 s |
+| model_gain | the block benches, the model at -40 and -20 dBm, the transistor conversion bench | 187 s |
+| model_iip3 | the block benches, the model two-tone of 220 ns at two levels, the model at -40 and -20 dBm | 120 s |
 
-The whole run of signoff/thetamix.toml took 78 processor minutes, 12.6 minutes on 8 cores, of which the faults (five powerup runs under the servo fault, five sparam runs under the Cex slip with the layout redrawn) took 3.9 minutes. signoff/core.toml takes about 15 s (DRC 8 s, LVS and extraction 1 s each, s11 at five corners 3 s, and the crossed-LO fault 6 s).
+The whole CI job took 55 minutes on 8 cores (302 processor minutes), of which the row benches took 39 minutes and the three faults 15. That is over the 40 minutes aimed at. The machine ran slower than when the previous release was timed: the previous drawing's offset run took 75 s here against the 33 s recorded for it then, and the redrawn core, with 150 devices (112 transistor fingers and 36 rppd strips) and 342 wiring capacitors in its extracted netlist against 108 devices and 77 capacitors, runs a transient about 1.4 times slower than the previous drawing on this machine. signoff/core.toml takes about 30 s.

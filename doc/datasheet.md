@@ -11,22 +11,22 @@ thetamix is a double-balanced active downconversion mixer for the 5 GHz WLAN rec
                │      │ t_p t_n ──┘     │ sense                (followers, mirror tails)
              R to vlo  gm M1 M2 + Cex   └─ servo amp ── vbld
   rf_p rf_n ─C─ Lg ─── gate        source ─ Ls ─ vss
-  iref ──── bias: mirrors, M1 gate bias, vlo, reference drop, servo amp, vtail
+  iref, en ─ bias: mirrors, M1 gate bias, vlo, servo amp, vtail, power-down switches
 ```
 
 | Block | Devices | Function |
 |---|---|---|
-| Transconductor (gm) | M1, M2: 90 um (18 fingers of 5 um), L = 0.13 um; Cex: 8 um square cap_cmim | Inductively degenerated common source, Ct = Cgs + Cex for the match |
+| Transconductor (gm) | M1, M2: 90 um (24 fingers of 3.75 um), L = 0.13 um; Cex: 8 um square cap_cmim | Inductively degenerated common source, Ct = Cgs + Cex for the match |
 | Switching quad | M3 to M6: 24 um (8 fingers of 3 um), L = 0.13 um | Gilbert switches, common centroid in the layout |
 | Bleed pair | M7, M8: 64 um pmos (16 fingers of 4 um), L = 0.2 um | Carries the transconductor current that the switches do not |
-| Loads | rppd, 350 ohm a side from unit strips | IF load, also the reference of the servo |
-| Bias | mirrors, M1 gate replica, vlo replica, servo amplifier | Holds the load drop to a reference made from iref, and with it the switch current |
+| Loads | rppd, 350 ohm a side from 2 um unit strips, with a ten-strip reference string and an eighteen-strip LO bias string of the same unit | IF load, the servo's reference drop and the LO bias, all from one vdd strap |
+| Bias | mirrors, M1 gate replica, vlo replica, servo amplifier, power-down switches | Holds the load drop to a reference made from iref, and with it the switch current; turns every bias off with en low |
 | IF buffer | AC coupling, source followers, mirror tails | Drives the IF load |
-| Lg, Ls | 3.6 nH and 0.4 nH lumped, Q of 10 at 5.4 GHz | Kept outside the drawn core |
+| Lg, Ls | 3.22 nH and 0.4 nH lumped, Q of 10 at 5.4 GHz | Kept outside the drawn core |
 
-The switch current is the transconductor current less the bleed current, so a slow servo holds it where it is used. It compares the common mode of the outputs with vdd less a reference drop, made by a copy of iref in a string of the load's own rppd strips, and drives the bleed gates (vbld). The load drop, and with it the switch current, then follows iref and the rppd ratio at every corner, whether the LO runs or rests.
+The switch current is the transconductor current less the bleed current, so a slow servo holds it where it is used. It compares the common mode of the outputs with vdd less a reference drop, made by a copy of iref in a string of the load's own rppd strips drawn beside the loads on the same vdd strap, and drives the bleed gates (vbld). The load drop, and with it the switch current, then follows iref and the rppd ratio at every corner, whether the LO runs or rests.
 
-The IP has three views. The schematic is cells/*.spice. The drawn core (transconductors, quad, bleed pair, loads) comes from layout/core.py and is simulated from its extracted netlist, with the bias, the buffer and the inductors as schematic around it. The Verilog-A model (model/thetamix.va) follows the signal path and is fitted at each corner from block benches on the extracted core.
+The IP has three views. The schematic is cells/*.spice. The drawn core (transconductors, quad, bleed pair, loads and strings) comes from layout/core.py and is simulated from its extracted netlist, with the bias, the buffer and the inductors as schematic around it. The Verilog-A model (model/thetamix.va) follows the signal path and is fitted at each corner from block benches on the extracted core.
 
 ## Ports
 
@@ -37,6 +37,7 @@ The IP has three views. The schematic is cells/*.spice. The drawn core (transcon
 | lo_p, lo_n | input | LO, 100 ohm differential, 0.6 V peak-to-peak a side at the source (about 0 dBm), AC-coupled on chip and biased at vlo |
 | if_p, if_n | output | IF, 300 MHz, into 1 kohm differential and 0.3 pF a side |
 | iref | input | 100 uA drawn from vdd into the pin |
+| en | input | 1.2 V CMOS, high for on, low for power-down |
 
 ## Operating conditions
 
@@ -48,29 +49,40 @@ The IP has three views. The schematic is cells/*.spice. The drawn core (transcon
 | LO | 5.1 GHz, trapezoid with 40 ps edges (10 to 90%), 0.212 to 0.424 V peak a side at the source |
 | Reference current | 100 uA |
 
-The supply current is 9.02 mA at typ (extracted core, current bench), of which the transconductors take about 5.2 mA (schematic), the followers 2.4 mA and the bias, the servo and iref the rest. Over 30 mismatch samples at typ it lies between 8.75 and 9.52 mA.
+The supply current is 9.13 mA at typ (extracted core, current bench), of which the transconductors take 5.6 mA (schematic, LO running), the followers 2.4 mA and the bias, the servo, the strings and iref the rest. Over 30 mismatch samples at typ it lies between 8.76 and 9.63 mA.
+
+## Power-down
+
+| Mode | en | Supply current (extracted core) |
+|---|---|---|
+| On | high | 9.13 mA at typ |
+| Power-down | low | 0.152 uA at typ, 0.0011 to 4.79 uA over the corners, 5.34 uA at fast_hot with 1.32 V |
+
+With en low the bias block ties every bias node to a rail: the iref pin, M1's gate bias, vlo and the tail master to vss, the pmos master gate and vbld to vdd. A reference current left on flows to vss through the iref switch at 13 to 22 mV on the pin, and the supply current then rises by at most 0.12 uA. The LO may keep running, and the switch gates then peak at 234 to 239 mV about vss, below threshold at every corner (standby bench). After en rises, with the LO and a -40 dBm tone running, every IF period lies within 0.5 dB of the settled amplitude after 127 ns at typ and at most 180 ns over the corners (wake bench), against the 2 us that the RX/TX turnaround of IEEE 802.11 (OFDM PHY characteristics) allows.
 
 ## Results
 
-The corners are typ (tt, 1.2 V, 27 C), slow_hot (ss, 1.08 V, 85 C, bcs passives), slow_cold (ss, 1.08 V, -20 C, wcs), fast_cold (ff, 1.32 V, -20 C, bcs) and fast_hot (ff, 1.08 V, 85 C, bcs). Every figure comes from `signoff run signoff/thetamix.toml` on 2026-12-23, except the two-tone row, which comes from `make twotone`. Extracted means the drawn core from its extracted netlist with the schematic of the blocks around it; model means the Verilog-A model fitted at that corner.
+The corners are typ (tt, 1.2 V, 27 C), slow_hot (ss, 1.08 V, 85 C, res bcs with cap and hbt wcs), slow_cold (ss, 1.08 V, -20 C, wcs), fast_cold (ff, 1.32 V, -20 C, bcs) and fast_hot (ff, 1.08 V, 85 C, bcs). Every figure comes from `signoff run signoff/thetamix.toml` in CI's job on 2026-12-23, except the two-tone row. Extracted means the drawn core from its extracted netlist with the schematic of the blocks around it; model means the Verilog-A model fitted at that corner.
 
 | Figure | Limit | typ | slow_hot | slow_cold | fast_cold | fast_hot | Source |
 |---|---|---|---|---|---|---|---|
-| Conversion gain (dB) | >= 8 | 11.21 | 9.19 | 11.50 | 11.62 | 9.63 | extracted |
-| Gain, LO 3 dB below / above nominal (dB) | >= 8 | 10.68 / 10.30 | 8.52 / 8.55 | 11.36 / 10.41 | 11.03 / 10.69 | 8.92 / 8.77 | extracted |
-| Differential S11 at 5.4 GHz (dB) | <= -8 | -18.2 | -16.1 | -15.5 | -20.2 | -22.5 | extracted |
-| SSB noise figure, estimate (dB) | <= 11 | 8.98 | 10.47 | 8.62 | 8.16 | 10.15 | extracted |
-| Compression at -20 dBm (dB) | <= 1 | 0.64 | | | | | extracted |
-| Offset sigma, 30 samples (mV) | <= 10 | 1.87 | | | | | extracted |
-| Supply current (mA) | <= 11 | 9.02 | | | | | extracted |
-| Servo phase margin (deg) | >= 60 | 78.8 | 85.1 | 80.5 | 74.4 | 80.5 | extracted |
-| Load drop after power-up (%) | <= 10 | 2.42 | 0.70 | 0.79 | 3.85 | 3.55 | extracted |
-| IIP3 (dBm) | >= -12 | -6.21 | -6.02 | -8.34 | -6.34 | -6.59 | model |
-| Model gain less transistor gain (dB) | within 1 | +0.01 | -0.06 | -0.06 | -0.14 | +0.08 | model |
-| Compression at -20 dBm, model (dB) | | 0.36 | 0.34 | 0.59 | 0.37 | 0.39 | model |
-| IIP3, two tones at -30 dBm (dBm) | | -8.82 | | -9.11 | | | extracted |
+| Conversion gain (dB) | >= 8 | 11.87 | 9.94 | 12.29 | 12.17 | 10.14 | extracted |
+| Gain, LO 3 dB below / above nominal (dB) | >= 8 | 11.32 / 10.95 | 9.28 / 9.27 | 12.16 / 11.16 | 11.55 / 11.26 | 9.38 / 9.30 | extracted |
+| Differential S11 at 5.4 GHz (dB) | <= -8 | -32.5 | -23.2 | -23.4 | -29.3 | -24.5 | extracted |
+| SSB noise figure, estimate (dB) | <= 11 | 8.81 | 10.29 | 8.46 | 8.00 | 9.98 | extracted |
+| Compression at -20 dBm (dB) | <= 1 | 0.67 | | | | | extracted |
+| Offset sigma, 30 samples (mV) | <= 10 | 1.69 | | | | | extracted |
+| Supply current (mA) | <= 11 | 9.13 | | | | | extracted |
+| Servo phase margin (deg) | >= 60 | 78.7 | 84.9 | 80.3 | 74.2 | 80.3 | extracted |
+| Load drop after power-up (%) | <= 10 | 2.37 | 0.61 | 0.85 | 3.81 | 3.47 | extracted |
+| Standby current, en low (uA) | <= 1 at typ, <= 10 | 0.152 | 0.321 | 0.0011 | 0.084 | 4.79 (5.34 at 1.32 V) | extracted |
+| Wake time (ns) | <= 2000 | 127 | 150 | 180 | 93 | 107 | extracted |
+| IIP3 (dBm) | >= -12 | -6.44 | -6.21 | -8.47 | -6.54 | -6.77 | model |
+| Model gain less transistor gain (dB) | within 1 | -0.02 | -0.09 | -0.07 | -0.19 | +0.03 | model |
+| Compression at -20 dBm, model (dB) | | 0.38 | 0.36 | 0.60 | 0.39 | 0.41 | model |
+| IIP3, two tones at -30 dBm a tone (dBm) | | -8.82 | -7.70 | -9.11 | -9.07 | -8.63 | extracted, previous drawing |
 
-The model's IIP3 is higher than the transistors' by 2.6 dB at typ and by 0.8 dB at slow_cold, so it is within 1 dB of them at slow_cold only. The model leaves out the products that already arise at M1's gate, part of the quad's and the buffer's mixing with the LO ripple (model fitting note). The stretch row of -8 dBm is missed by the model at slow_cold and by the transistors at both corners run. Its compression at -20 dBm (0.36 dB at typ) likewise reads lower than the transistors' 0.64 dB.
+The standby and wake rows are the project's own, beside the specification's. The two-tone row was run on the extracted core of the previous drawing (M1 in 18 fingers of 5 um, Lg 3.6 nH), at typ and slow_cold by `make twotone` and at the other corners in the same way, and was not rerun on the redrawn core. The model's IIP3 reads 0.8 to 2.7 dB above it, so the model is within 1 dB of the transistors at slow_cold only. The model leaves out the products that already arise at M1's gate, part of the quad's and the buffer's mixing with the LO ripple (model fitting note). The stretch IIP3 of -8 dBm is met by the model at four corners, but the transistors miss it at four of five corners (all but slow_hot), so the datasheet states the transistors' figure. The model's compression at -20 dBm (0.38 dB at typ) likewise reads lower than the transistors' 0.67 dB.
 
 The noise figure is an estimate. ngspice has no periodic noise analysis, so the noise bench takes the RF stage from .noise at 5.4 and 4.8 GHz with the quad held at balance, folds its internal noise to the IF by pi^2/4 (the RF and image bands and the odd LO harmonics of an ideally switched quad, for white noise), counts the source in the signal and image bands at 290 K, takes the IF side from .noise at 300 MHz, and refers both to the output through the conversion gain of a short transient in the same bench.
 
@@ -96,7 +108,7 @@ At typ the IF side (loads, quad, servo sense and buffer) gives 44% of the output
 
 ![Drawn core](core.png)
 
-The core measures 1318 um2, with 28.7 fF of wiring on t_p and 28.5 fF on t_n (`signoff run signoff/core.toml`).
+The core measures 1909 um2, with 30.9 fF of wiring on t_p and 30.4 fF on t_n (`signoff run signoff/core.toml`). Every strap, strip and via group carries at most 80% of its current-density limit at fast_cold (worst 76.8%, `make current-density`).
 
 ## Porting from 180 nm at 2 V
 
@@ -152,4 +164,5 @@ The model_gain and model_iip3 benches fit it at each corner from block benches o
 |---|---|---|
 | servo_inputs_swapped | the servo amplifier's inputs swapped in the bias block | servo_startup at every corner |
 | crossed_lo_layout | the LO of one switch pair crossed in the layout script | lvs in signoff/core.toml |
-| cex_decade_slip | both Cex 80 um wide instead of 8 um, in the netlist from which the layout script draws them | s11 (-1.7 dB at typ); the model's fitted c_in moves from 0.26 to 0.72 pF |
+| cex_decade_slip | both Cex 80 um wide instead of 8 um, in the netlist from which the layout script draws them | s11 (-1.97 dB at typ, -1.69 to -2.34 dB over the corners); the model's fitted c_in moved from 0.26 to 0.72 pF under it on the previous drawing |
+| bleed_pullup_on_enb | the bleed-gate pull-up driven from the inverter's output instead of en, so the bleed is off while the mixer is on | conversion_typ (2.62 dB) |
