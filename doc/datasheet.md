@@ -88,23 +88,23 @@ The noise figure is an estimate. ngspice has no periodic noise analysis, so the 
 
 ## Curves
 
-Each plot is made by `make plots` (meas/plots.py) on the extracted core, except the drawn core, which `make layout-png` draws.
+Each plot is made by the commands of `make plots` (meas/plots.py) on the extracted core, run on 2026-12-23 with the release's cells, except the drawn core, which `make layout-png` draws.
 
 ![Conversion gain against LO drive](gain_lo_drive.png)
 
-The gain against the LO amplitude at the source stays within 0.9 dB of nominal between the 3 dB points at every corner plotted. It falls below 8 dB at 0.15 V, and at 0.5 V it is 7.77 dB at slow_hot and 7.92 dB at fast_hot, where the on switch goes further into triode at the LO crest (LO drive note).
+The gain against the LO amplitude at the source stays within 0.93 dB of nominal between the 3 dB points at every corner plotted (0.92 dB at typ, 0.67 dB at slow_hot, 0.85 dB at fast_hot). It falls below 8 dB at 0.15 V at slow_hot and fast_hot (7.15 and 7.18 dB), and at 0.5 V it is 8.47 dB at slow_hot and 8.45 dB at fast_hot, where the on switch goes further into triode at the LO crest (LO drive note).
 
 ![Conversion gain against input power](compression.png)
 
-At typ the gain is 0.64 dB down at -20 dBm, and 1 dB down at -18.0 dBm.
+At typ the gain is 0.67 dB down at -20 dBm, and 1 dB down at -18.2 dBm.
 
 ![Differential S11](s11.png)
 
-The best match lies between 5.05 and 5.25 GHz over the corners, below the band, and S11 at 5.4 GHz lies between -15.5 and -22.5 dB over the corners.
+With Lg at 3.22 nH the best match lies at 5.40 GHz at typ and between 5.31 and 5.52 GHz over the corners (match note), and S11 at 5.4 GHz lies between -23.2 and -32.5 dB.
 
 ![Noise contributions](noise.png)
 
-At typ the IF side (loads, quad, servo sense and buffer) gives 44% of the output noise, the folded RF stage 28%, and the source in its image band 16%.
+At typ the IF side (loads, quad, servo sense and buffer) gives 42% of the output noise, the folded RF stage 29%, and the source in its image band 15%.
 
 ![Drawn core](core.png)
 
@@ -128,7 +128,7 @@ The servo sets the switch current, so the bleed share follows from the reference
 
 ### Cex sizing
 
-PCSNIM adds Cex across the gate and source so that, at the current that the power budget allows, Ct places the noise optimum and the match together with inductors that can be built. The Cex study sweeps Cex from none to 11 um square, re-tuning Lg at each point so that the input reactance at 5.4 GHz stays at the design's (schematic, typ and slow_hot).
+PCSNIM adds Cex across the gate and source so that, at the current that the power budget allows, Ct places the noise optimum and the match together with inductors that can be built. The Cex study sweeps Cex from none to 11 um square, re-tuning Lg at each point so that the input reactance at 5.4 GHz stays at the design's (schematic, typ and slow_hot). It was run by `make porting` on the schematic of the previous release, whose Lg was 3.6 nH, so the reactance it holds is that release's (+15.7 ohm differential at typ), before the match was centred at 5.4 GHz with Lg at 3.22 nH on the drawn core.
 
 | Cex side (um) | Lg (nH) | S11 typ (dB) | S11 slow_hot (dB) | NF typ (dB) | NF slow_hot (dB) | Gain typ (dB) |
 |---|---|---|---|---|---|---|
