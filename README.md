@@ -129,4 +129,4 @@ Each bench runs once a corner on one thread, on the extracted core. Times are th
 | model_gain | the block benches, the model at -40 and -20 dBm, the transistor conversion bench | 187 s |
 | model_iip3 | the block benches, the model two-tone of 220 ns at two levels, the model at -40 and -20 dBm | 120 s |
 
-The whole CI job took 55 minutes on 8 cores (302 processor minutes), of which the row benches took 39 minutes and the three faults 15. That is over the 40 minutes aimed at. The machine ran slower than when the previous release was timed: the previous drawing's offset run took 75 s here against the 33 s recorded for it then, and the redrawn core, with 150 devices (112 transistor fingers and 36 rppd strips) and 342 wiring capacitors in its extracted netlist against 108 devices and 77 capacitors, runs a transient about 1.4 times slower than the previous drawing on this machine. signoff/core.toml takes about 30 s.
+The whole CI job took 49 minutes on 8 cores in its last run on a fresh clone (277 processor minutes), of which the row benches took 36 minutes and the three faults 12; an earlier run of the same benches, with other simulations sharing the machine, took 55 minutes. That is over the 40 minutes aimed at, and on a machine of 2 cores the job would run past CI's limit. The machine ran slower than when the previous release was timed: the previous drawing's offset run took 75 s here against the 33 s recorded for it then, and the redrawn core, with 150 devices (112 transistor fingers and 36 rppd strips) and 342 wiring capacitors in its extracted netlist against 108 devices and 77 capacitors, runs a transient about 1.4 times slower than the previous drawing on this machine. signoff/core.toml takes about 30 s.
