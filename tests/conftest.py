@@ -3,6 +3,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -43,3 +44,27 @@ def figures(stdout):
         assert equals, f"not a figure line: {line!r}"
         result[name] = float(value)
     return result
+
+
+def ok(result):
+    """Figures of a command that must succeed."""
+    assert result.returncode == 0, result.stderr
+    return figures(result.stdout)
+
+
+def fails(result, *words):
+    """A command that must fail, print no figure and name each word in its error."""
+    assert result.returncode != 0
+    assert result.stdout == ""
+    for word in words:
+        assert word in result.stderr
+
+
+def write_binary_raw(path, vectors, title):
+    """A binary ngspice transient raw file of {name: values}, the first vector being time."""
+    names = list(vectors)
+    table = np.column_stack([vectors[name] for name in names])
+    header = [f"Title: {title}", "Date: none", "Plotname: Transient Analysis", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {len(table)}", "Variables:"]
+    header += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}" for index, name in enumerate(names)]
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + table.astype("<f8").tobytes())

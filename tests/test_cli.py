@@ -3,22 +3,10 @@ import math
 import pytest
 
 import make_records
-from conftest import CASES, figures
+from conftest import CASES, fails, ok
 
 GAIN_LO_DB = 20 * math.log10(5.0)
 GAIN_HI_DB = 20 * math.log10(4.5)
-
-
-def ok(result):
-    assert result.returncode == 0, result.stderr
-    return figures(result.stdout)
-
-
-def fails(result, *words):
-    assert result.returncode != 0
-    assert result.stdout == ""
-    for word in words:
-        assert word in result.stderr
 
 
 @pytest.mark.parametrize("raw", ["conversion_lo.raw", "conversion_ascii.raw"])

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from conftest import figures
+from conftest import fails, ok, write_binary_raw
 from meas import tone, wake
 
 IF_HZ = 300e6
@@ -15,24 +15,7 @@ STOP = 154 * PERIOD + 0.2e-9
 
 
 def write_raw(path, vectors):
-    names = list(vectors)
-    table = np.column_stack([vectors[name] for name in names])
-    header = ["Title: power-down case", "Date: none", "Plotname: Transient Analysis", "Flags: real",
-              f"No. Variables: {len(names)}", f"No. Points: {len(table)}", "Variables:"]
-    header += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}" for index, name in enumerate(names)]
-    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + table.astype("<f8").tobytes())
-
-
-def ok(result):
-    assert result.returncode == 0, result.stderr
-    return figures(result.stdout)
-
-
-def fails(result, *words):
-    assert result.returncode != 0
-    assert result.stdout == ""
-    for word in words:
-        assert word in result.stderr
+    write_binary_raw(path, vectors, "power-down case")
 
 
 # wake

@@ -4,7 +4,7 @@ import math
 import numpy as np
 import pytest
 
-from conftest import ROOT, figures
+from conftest import ROOT, figures, write_binary_raw
 from meas import servo_loop
 
 LO_HZ = 5.1e9
@@ -33,12 +33,7 @@ def record(gain, freq=10e6, settle=150e-9, stop=None, driven=3e-3, ripple=20e-3)
 
 
 def write_raw(path, vectors):
-    names = list(vectors)
-    table = np.column_stack([vectors[name] for name in names])
-    header = ["Title: fake loop", "Date: none", "Plotname: Transient Analysis", "Flags: real",
-              f"No. Variables: {len(names)}", f"No. Points: {len(table)}", "Variables:"]
-    header += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}" for index, name in enumerate(names)]
-    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + table.astype("<f8").tobytes())
+    write_binary_raw(path, vectors, "fake loop")
 
 
 @pytest.mark.parametrize("gain", [2 * cmath.exp(-1j * math.radians(100)), 0.5 * cmath.exp(-1j * math.radians(135))])

@@ -4,7 +4,7 @@ import re
 import numpy as np
 import pytest
 
-from conftest import ROOT, figures
+from conftest import ROOT, figures, write_binary_raw
 from meas import supply_wiring
 
 CELLS = ROOT / "cells"
@@ -117,11 +117,7 @@ def test_drop_error_refuses_a_string_that_does_not_drop():
 
 
 def write_raw(path, names, columns):
-    table = np.column_stack(columns)
-    header = ["Title: fake wiring", "Date: none", "Plotname: Transient Analysis", "Flags: real",
-              f"No. Variables: {len(names)}", f"No. Points: {len(table)}", "Variables:"]
-    header += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}" for index, name in enumerate(names)]
-    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + table.astype("<f8").tobytes())
+    write_binary_raw(path, dict(zip(names, columns)), "fake wiring")
 
 
 def conversion_columns(time, rf_peak, if_peak):
