@@ -190,3 +190,14 @@ current-density: setup layout model
 	{ cat signoff/thetamix.toml; printf '\n[[bench]]\nname = "current_density"\ndeck = "benches/current_density.sp"\npost = "python3 -m meas.current_density current_density.raw $(CURDIR)/build/gds/core.straps.json"\n'; } > $(DENSITY)/thetamix.toml
 	signoff sim $(DENSITY)/thetamix.toml current_density --corner fast_cold --schematic --out $(DENSITY)/run || true
 	$(PYTHON) -m meas.current_density $(DENSITY)/run/spec/current_density/fast_cold/current_density.raw build/gds/core.straps.json --notes notes/current-density.md --command "make current-density"
+
+# ci's simulation cost: accepted transient time points of every transistor-level run in the folders,
+# against the budget, with the job's processor time that .ci/run writes with bash's times first
+.PHONY: cost
+COST_FOLDERS := $(addprefix build/signoff/,$(notdir $(basename $(CONFIGS))))
+COST_TIMES ?= build/ci-times.txt
+COST_BUDGET ?= 1300000
+COST_NOTES ?= notes/ci-cost.md
+
+cost: setup
+	$(PYTHON) -m meas.cost $(COST_FOLDERS) --times $(COST_TIMES) --budget $(COST_BUDGET) --notes $(COST_NOTES) --command "make cost"

@@ -35,15 +35,18 @@ set num_threads=1
 
 * -20 dBm first, with the current of each switch pair: the kit's transistor
 * currents read zero or stale after a reset, so the probed run comes before it
+* both in the conversion bench's window and step
 save v(rf_p) v(rf_n) v(if_p) v(if_n) @n.xprobe3.nsg13_lv_nmos[ids] @n.xprobe4.nsg13_lv_nmos[ids] @n.xprobe5.nsg13_lv_nmos[ids] @n.xprobe6.nsg13_lv_nmos[ids]
-tran 2p 33.34n 0 2p
+tran 4p 23.4n 0 4p
+rusage accept
 let i_pair_p = 8*(@n.xprobe3.nsg13_lv_nmos[ids] + @n.xprobe4.nsg13_lv_nmos[ids])
 let i_pair_n = 8*(@n.xprobe5.nsg13_lv_nmos[ids] + @n.xprobe6.nsg13_lv_nmos[ids])
 write compression_hi.raw v(rf_p) v(rf_n) v(if_p) v(if_n) i_pair_p i_pair_n
 
 alterparam prf_dbm=-40
 reset
-tran 2p 33.34n 0 2p
+tran 4p 23.4n 0 4p
+rusage accept
 write compression_lo.raw v(rf_p) v(rf_n) v(if_p) v(if_n)
 .endc
 .end

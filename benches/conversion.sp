@@ -40,8 +40,10 @@ echo "m1_margin_mv = $&m1_margin_mv"
 echo "switch_margin_mv = $&switch_margin_mv"
 echo "tail_margin_mv = $&tail_margin_mv"
 
+* one if period after 20 ns of settling, 4 ps at most (notes/run-length.md)
 save v(rf_p) v(rf_n) v(if_p) v(if_n)
-tran 2p 33.34n 0 2p
+tran 4p 23.4n 0 4p
+rusage accept
 write conversion.raw v(rf_p) v(rf_n) v(if_p) v(if_n)
 .endc
 .end

@@ -34,9 +34,10 @@ noise v(if_p, if_n) vrf_p lin 3 2.9e8 3.1e8 1
 setplot noise3
 write noise_if.raw all
 
-* conversion gain for referring the rf stage to if
+* conversion gain for referring the rf stage to if, in the conversion bench's window and step
 save v(rf_p) v(rf_n) v(if_p) v(if_n)
-tran 2p 33.34n 0 2p
+tran 4p 23.4n 0 4p
+rusage accept
 write noise_conversion.raw v(rf_p) v(rf_n) v(if_p) v(if_n)
 .endc
 .end

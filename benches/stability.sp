@@ -34,14 +34,53 @@ set num_threads=1
 ac dec 40 1e3 10e9
 let loop = -v(vbld_amp)/v(vbld)
 let loop_db = db(loop)
-let loop_deg = 180/pi*cph(loop)
-meas ac dc_gain_db find loop_db at=1e3
-meas ac unity_hz when loop_db=0
-meas ac unity_deg find loop_deg at=unity_hz
-let margin = 180 + unity_deg
+
+* phase change from the lowest frequency; the loop's sign comes from its real part there.
+* a loop of the wrong sign (positive feedback) starts from -180 degrees, so its margin reads
+* negative where a right loop would read 180 degrees more
+let change = 180/pi*(cph(loop) - cph(loop)[0])
+let sign = 1
+if real(loop[0]) < 0
+  let sign = -1
+end
+let start = 0
+if sign < 0
+  let start = -180
+end
+
+* first unity crossing by hand, interpolated in log frequency: a failed measure would void the run
+let points = length(loop_db)
+let k = 1
+let found = 0
+let unity_hz = 0
+let unity_change = 0
+while k < points
+  if found = 0
+    if loop_db[k-1] >= 0
+      if loop_db[k] < 0
+        let part = loop_db[k-1]/(loop_db[k-1] - loop_db[k])
+        let unity_hz = exp(ln(real(frequency[k-1])) + part*(ln(real(frequency[k])) - ln(real(frequency[k-1]))))
+        let unity_change = change[k-1] + part*(change[k] - change[k-1])
+        let found = 1
+      end
+    end
+  end
+  let k = k + 1
+end
+
+* no crossing: the loop never holds the drop, or never lets go of it; both fail the row
+let margin = -180
+if found > 0
+  let margin = 180 + start + unity_change
+end
+let dc_gain_db = loop_db[0]
 echo "phase_margin_deg = $&margin"
 echo "loop_gain_db = $&dc_gain_db"
-let unity_mhz = unity_hz/1e6
-echo "unity_mhz = $&unity_mhz"
+echo "loop_sign = $&sign"
+echo "unity_found = $&found"
+if found > 0
+  let unity_mhz = unity_hz/1e6
+  echo "unity_mhz = $&unity_mhz"
+end
 .endc
 .end

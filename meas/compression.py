@@ -24,7 +24,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m meas.compression", description=__doc__)
     parser.add_argument("low", help="raw file at the low input power")
     parser.add_argument("high", help="raw file at the high input power")
-    cli.add_window(parser)
+    cli.add_window(parser, start=conversion.START, periods=conversion.PERIODS)
     conversion.add_tones(parser)
     args = parser.parse_args(argv)
 

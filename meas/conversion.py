@@ -5,6 +5,11 @@ import math
 
 from meas import cli, rawfile, tone
 
+# window of the conversion, compression and noise transients: one if period after 20 ns of
+# settling (notes/run-length.md)
+START = 20e-9
+PERIODS = 1
+
 
 def differential(vectors, positive, negative, path):
     return rawfile.vector(vectors, positive, path) - rawfile.vector(vectors, negative, path)
@@ -43,7 +48,7 @@ def add_tones(parser):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m meas.conversion", description=__doc__)
     parser.add_argument("raw")
-    cli.add_window(parser)
+    cli.add_window(parser, start=START, periods=PERIODS)
     add_tones(parser)
     args = parser.parse_args(argv)
 

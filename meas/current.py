@@ -1,8 +1,6 @@
 """Mean supply current of a transient record."""
 
-import argparse
-
-from meas import cli, rawfile, tone
+from meas import rawfile, tone
 
 # ngspice names a source's current i(vdd) when written by name, vdd#branch otherwise
 NAMES = ("i(vdd)", "vdd#branch")
@@ -26,17 +24,3 @@ def supply_current(vectors, start, periods, period, path="record"):
         raise tone.RecordError(
             f"{path}: mean {name} is {drawn:.6g} A, not negative, so vdd feeds no current into the circuit")
     return -drawn
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m meas.current", description=__doc__)
-    parser.add_argument("raw")
-    cli.add_window(parser)
-    args = parser.parse_args(argv)
-
-    path = cli.locate(args.raw)
-    cli.report({"idd_ma": supply_current(rawfile.read(path), args.start, args.periods, args.period, path) * 1e3})
-
-
-if __name__ == "__main__":
-    cli.run(main)

@@ -1,7 +1,7 @@
 """Command benches of the Verilog-A model, each fitting the model at its corner first.
 
-    python3 -m meas.model gain     model and transistor conversion gain, and their difference
-    python3 -m meas.model iip3     the model's IIP3 from two tones, and its compression at -20 dBm
+    python3 -m meas.model bench    the fit, then model against transistor gain, the model's compression
+                                   at -20 dBm and its IIP3 from two tones
     python3 -m meas.model fit      the fit alone, with its parameters printed
 """
 
@@ -23,6 +23,9 @@ TWO_TONES = (5.400e9, 5.410e9)
 TWO_TONE_LEVELS = (-30.0, -36.0)
 # the second 100 ns window: the first still holds the onset's tail near the products
 TWO_TONE_START = 120e-9
+# fit_tnode's window: four if periods, which part its test tones 75 MHz apart
+TNODE_START = 20e-9
+TNODE_PERIODS = 4
 
 OPERATING_POINT = ("switch_id_gm", "switch_vdsat", "v_t0", "v_out0", "v_if0", "v_g0", "v_lo0", "v_bld0",
                    "v_iref0", "v_dd0", "v_fg0")
@@ -71,7 +74,7 @@ def fit(folder, header, netlist):
 
     def tone_of(first, second, sign, freq):
         wave = (rawfile.vector(running, first, path) + sign * rawfile.vector(running, second, path)) / 2
-        return tone.phasor(time, wave, freq, 20e-9, 4 / cli.IF_HZ, 1)
+        return tone.phasor(time, wave, freq, TNODE_START, TNODE_PERIODS / cli.IF_HZ, 1)
 
     t_nodes = ("v(xdut.xcore.t_p)", "v(xdut.xcore.t_n)")
     outputs = ("v(xdut.out_p)", "v(xdut.out_n)")
@@ -143,21 +146,22 @@ def fit(folder, header, netlist):
 
 def _gain(path):
     vectors = rawfile.read(path)
-    return 20 * math.log10(conversion.conversion(vectors, 20e-9, 4, path=path)[2])
+    return 20 * math.log10(conversion.conversion(vectors, conversion.START, conversion.PERIODS, path=path)[2])
 
 
-def gain(folder, header, netlist):
-    fit(folder, header, netlist)
+def _agreement(folder, header, netlist):
+    """Model and transistor conversion gain at -40 dBm, and the model's compression at -20 dBm."""
     _run("model_conversion.sp", folder, header, netlist, ["model_m40.raw", "model_m20.raw"], with_netlist=False)
     _run("conversion.sp", folder, header, netlist, ["conversion.raw"])
     model_db = _gain(folder / "model_m40.raw")
     transistor_db = _gain(folder / "conversion.raw")
     return {"gain_error_db": model_db - transistor_db, "gain_model_db": model_db,
-            "gain_transistor_db": transistor_db}
+            "gain_transistor_db": transistor_db,
+            "compression_model_db": model_db - _gain(folder / "model_m20.raw")}
 
 
-def iip3(folder, header, netlist):
-    fit(folder, header, netlist)
+def _iip3(folder, header, netlist):
+    """The model's worse IIP3 from two tones at two levels, with the products' slopes."""
     _run("model_twotone.sp", folder, header, netlist, ["model_twotone_m30.raw", "model_twotone_m36.raw"],
          with_netlist=False)
     high, low = TWO_TONE_LEVELS
@@ -168,24 +172,24 @@ def iip3(folder, header, netlist):
                                       TWO_TONE_START, 100e-9, 1)
     slopes = [20 * math.log10(levels_high[key] / levels_low[key]) / (high - low)
               for key in ("product_lower", "product_upper")]
+    return {"iip3_dbm": worst, "im3_slope_min": min(slopes), "im3_slope_max": max(slopes)}
 
-    _run("model_conversion.sp", folder, header, netlist, ["model_m40.raw", "model_m20.raw"], with_netlist=False)
-    compression = _gain(folder / "model_m40.raw") - _gain(folder / "model_m20.raw")
-    return {"iip3_dbm": worst, "im3_slope_min": min(slopes), "im3_slope_max": max(slopes),
-            "compression_model_db": compression}
+
+def bench(folder, header, netlist):
+    """Fit once at this corner, then every figure that the model rows read."""
+    fit(folder, header, netlist)
+    return {**_agreement(folder, header, netlist), **_iip3(folder, header, netlist)}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m meas.model", description=__doc__,
                                      formatter_class=argparse.RawDescriptionHelpFormatter)
-    parser.add_argument("bench", choices=("gain", "iip3", "fit"))
+    parser.add_argument("bench", choices=("bench", "fit"))
     args = parser.parse_args(argv)
 
     folder, header, netlist = spicerun.environment()
-    if args.bench == "gain":
-        cli.report(gain(folder, header, netlist))
-    elif args.bench == "iip3":
-        cli.report(iip3(folder, header, netlist))
+    if args.bench == "bench":
+        cli.report(bench(folder, header, netlist))
     else:
         for key, value in sorted(fit(folder, header, netlist).items()):
             print(f"# {key} {value:.6g}")

@@ -195,7 +195,7 @@ def main(argv=None):
                         help="simulation temperature in C (default $SIGNOFF_TEMP)")
     parser.add_argument("--folding", type=float, default=FOLDING, help="default pi^2/4")
     parser.add_argument("--t-pair", nargs=2, default=("v(t_p)", "v(t_n)"), metavar=("POS", "NEG"))
-    cli.add_window(parser)
+    cli.add_window(parser, start=conversion.START, periods=conversion.PERIODS)
     conversion.add_tones(parser)
     args = parser.parse_args(argv)
 

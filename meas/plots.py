@@ -41,10 +41,9 @@ GAIN_ROW = "conversion_gain"
 S11_ROW = "s11"
 NF_ROW = "noise_figure"
 
-# the conversion post script's default window, 20 ns and four IF periods, split in halves
-WINDOW_START = 20e-9
+# the conversion post script's window and the if period before it
 IF_PERIOD = 1 / cli.IF_HZ
-HALVES = ((WINDOW_START, 2), (WINDOW_START + 2 * IF_PERIOD, 2))
+HALVES = ((conversion.START - IF_PERIOD, 1), (conversion.START, 1))
 
 # a level that the deck did not apply shows tens of dB off, a changing match a fraction
 LEVEL_TOLERANCE_DB = 3.0
@@ -453,7 +452,7 @@ def draw_compression(table, path):
     figure, axes = new_figure(
         "Conversion gain against input power",
         f"{table.source}, conversion bench (benches/conversion.sp), typ, LO {table.lo_amp:g} V\n"
-        f"gain over each half of the 20 to 33.3 ns window agrees within {spread:.2f} dB")
+        f"gain over the 20 to 23.3 ns window and the IF period before it agrees within {spread:.2f} dB")
     axes.plot(table.levels, table.gains, marker="o", markersize=3.5, linewidth=1.2, color="tab:blue",
               label="gain")
     axes.axhline(table.reference_db - 1, color="0.4", linewidth=0.8, linestyle="--",

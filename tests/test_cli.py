@@ -25,8 +25,8 @@ def test_conversion_without_signoff_dir(records, meas_cli):
 
 def test_conversion_failures(records, meas_cli):
     fails(meas_cli("conversion", "absent.raw", folder=records), "absent.raw", "no such file")
-    fails(meas_cli("conversion", "offset.raw", folder=records), "no vector 'v(rf_p)'")
-    fails(meas_cli("conversion", "conversion_lo.raw", "--start", 25e-9, folder=records), "window needs")
+    fails(meas_cli("conversion", "idle.raw", folder=records), "no vector 'v(rf_p)'")
+    fails(meas_cli("conversion", "conversion_lo.raw", "--start", 31e-9, folder=records), "window needs")
 
 
 def test_compression(records, meas_cli):
@@ -42,18 +42,24 @@ def test_compression_needs_both_records(records, meas_cli):
     fails(meas_cli("compression", "conversion_lo.raw", folder=records), "high")
 
 
-def test_offset_is_signed(records, meas_cli):
-    printed = ok(meas_cli("offset", "offset.raw", folder=records))
-    assert printed == {"offset_mv": pytest.approx(make_records.OFFSET_V * 1e3, abs=1e-4)}
+def test_idle_offset_is_signed_and_current_feeds(records, meas_cli):
+    printed = ok(meas_cli("idle", "idle.raw", folder=records))
+    assert printed == {"offset_mv": pytest.approx(make_records.OFFSET_V * 1e3, abs=1e-4),
+                       "idd_ma": pytest.approx(make_records.SUPPLY_A * 1e3, rel=1e-5),
+                       "idd_before_ma": pytest.approx(make_records.SUPPLY_A * 1e3, rel=1e-5),
+                       "idd_drift_ratio": pytest.approx(1, abs=1e-5)}
 
 
-def test_current_of_a_feeding_supply(records, meas_cli):
-    printed = ok(meas_cli("current", "current.raw", folder=records))
-    assert printed == {"idd_ma": pytest.approx(make_records.SUPPLY_A * 1e3, rel=1e-5)}
+def test_idle_of_an_absorbing_supply_fails(records, meas_cli):
+    fails(meas_cli("idle", "idle_reversed.raw", folder=records), "not negative")
 
 
-def test_current_of_an_absorbing_supply_fails(records, meas_cli):
-    fails(meas_cli("current", "current_reversed.raw", folder=records), "not negative")
+def test_idle_window_past_the_record_fails(records, meas_cli):
+    fails(meas_cli("idle", "idle.raw", "--start", "40e-9", folder=records), "window needs")
+
+
+def test_idle_needs_a_period_before_its_window(records, meas_cli):
+    fails(meas_cli("idle", "idle.raw", "--start", "2e-9", folder=records), "less than its own length")
 
 
 def test_sparam(meas_cli):

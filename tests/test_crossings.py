@@ -201,3 +201,9 @@ def test_records_notes_say_what_was_not_run(tmp_path, meas_cli):
     assert result.returncode != 0
     assert "12 of 30 samples" in result.stderr
     assert "12 of 30 samples" in (tmp_path / "records.md").read_text()
+
+
+def test_records_offset_deck_runs_four_periods_from_20_ns(tmp_path):
+    path = records.long_idle(tmp_path)
+    assert "tran 4p 33.4n 0 4p" in path.read_text()
+    assert 20e-9 + 4 / 300e6 < 33.4e-9

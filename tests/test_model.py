@@ -69,7 +69,7 @@ def test_figures_reads_each_name_once_and_refuses_gaps():
 def test_command_fails_outside_a_bench(meas_cli, monkeypatch):
     for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         monkeypatch.delenv(key, raising=False)
-    result = meas_cli("model", "gain")
+    result = meas_cli("model", "bench")
     assert result.returncode == 1
     assert "SIGNOFF_HEADER" in result.stderr or "SIGNOFF_DIR" in result.stderr
 

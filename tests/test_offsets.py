@@ -5,7 +5,7 @@ from conftest import figures
 
 
 def test_two_windows_of_a_steady_offset(records, meas_cli):
-    result = meas_cli("offsets", "offset.raw", folder=records)
+    result = meas_cli("offsets", "idle.raw", folder=records)
     assert result.returncode == 0, result.stderr
     printed = figures(result.stdout)
     assert set(printed) == {"offset_short_mv", "offset_long_mv", "offset_gap_mv"}
@@ -15,12 +15,12 @@ def test_two_windows_of_a_steady_offset(records, meas_cli):
 
 
 def test_windows_out_of_order_fail(records, meas_cli):
-    result = meas_cli("offsets", "offset.raw", "--short", 4, "--long", 2, folder=records)
+    result = meas_cli("offsets", "idle.raw", "--short", 4, "--long", 2, folder=records)
     assert result.returncode != 0
     assert result.stdout == ""
 
 
 def test_long_window_past_the_record_fails(records, meas_cli):
-    result = meas_cli("offsets", "offset.raw", "--long", 8, folder=records)
+    result = meas_cli("offsets", "idle.raw", "--long", 8, folder=records)
     assert result.returncode != 0
     assert "window needs" in result.stderr

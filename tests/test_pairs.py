@@ -60,6 +60,6 @@ def test_pair_window_past_the_record_fails(pair_record, meas_cli):
 
 
 def test_pair_record_without_currents_fails(records, meas_cli):
-    result = meas_cli("pairs", "offset.raw", folder=records)
+    result = meas_cli("pairs", "idle.raw", folder=records)
     assert result.returncode != 0
     assert "i_pair_p" in result.stderr

@@ -151,6 +151,6 @@ def test_trailing_bytes_fail(records, tmp_path):
 
 
 def test_missing_vector_names_what_is_held(records):
-    vectors = rawfile.read(records / "offset.raw")
-    with pytest.raises(RawFileError, match=r"no vector 'v\(rf_p\)' \(holds time, v\(if_p\), v\(if_n\)\)"):
-        rawfile.vector(vectors, "v(rf_p)", "offset.raw")
+    vectors = rawfile.read(records / "idle.raw")
+    with pytest.raises(RawFileError, match=r"no vector 'v\(rf_p\)' \(holds time, v\(if_p\), v\(if_n\), i\(vdd\)\)"):
+        rawfile.vector(vectors, "v(rf_p)", "idle.raw")

@@ -87,23 +87,17 @@ def conversion_deck(rf_amplitude, if_amplitude, write):
     return netlist + CONTROL.format(body=body)
 
 
-def offset_deck(offset):
-    netlist = "offset record\n" + STEPS
+def idle_deck(offset, feeds):
+    netlist = "idle record\n" + STEPS
     netlist += differential_pair("i", "if", 40e-3, 300e6, leak=20e-3, offset=offset)
-    body = "\n".join([transient(START + 4 * IF_PERIOD + 0.5e-9), "write offset.raw v(if_p) v(if_n)"])
-    return netlist + CONTROL.format(body=body)
-
-
-def current_deck(feeds):
-    netlist = "current record\n" + STEPS
     netlist += "vdd vdd 0 dc 1.2\n"
     if feeds:
         netlist += f"rload vdd 0 {1.2 / SUPPLY_A:.9g}\n"
         netlist += "iripple vdd 0 dc 0 sin(0 2m 5.1e9)\n"
     else:
         netlist += f"rback vdd high {1.0 / SUPPLY_A:.9g}\nvhigh high 0 dc 2.2\n"
-    name = "current.raw" if feeds else "current_reversed.raw"
-    body = "\n".join([transient(START + 4 * IF_PERIOD + 0.5e-9), f"write {name} i(vdd)"])
+    name = "idle.raw" if feeds else "idle_reversed.raw"
+    body = "\n".join([transient(START + 4 * IF_PERIOD + 0.5e-9), f"write {name} v(if_p) v(if_n) i(vdd)"])
     return netlist + CONTROL.format(body=body)
 
 
@@ -167,9 +161,8 @@ def decks():
     ]))
     yield "conversion_hi.cir", conversion_deck(
         *CONVERSION["hi"], "write conversion_hi.raw v(rf_p) v(rf_n) v(if_p) v(if_n) i_pair_p i_pair_n")
-    yield "offset.cir", offset_deck(OFFSET_V)
-    yield "current.cir", current_deck(feeds=True)
-    yield "current_reversed.cir", current_deck(feeds=False)
+    yield "idle.cir", idle_deck(OFFSET_V, feeds=True)
+    yield "idle_reversed.cir", idle_deck(OFFSET_V, feeds=False)
     for name, tones in TWO_TONE.items():
         yield f"two_tone_{name}.cir", two_tone_deck(tones, f"two_tone_{name}.raw")
     yield "noise.cir", noise_deck()

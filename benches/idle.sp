@@ -1,4 +1,4 @@
-thetamix if output offset, lo running, no rf
+thetamix idle: lo running, no rf; if offset and supply current from one record
 .include cells/thetamix.spice
 
 xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n iref vdd thetamix
@@ -13,8 +13,10 @@ rrf_n rf_n 0 50
 
 .control
 set num_threads=1
-save v(if_p) v(if_n)
-tran 2p 33.34n 0 2p
-write offset.raw v(if_p) v(if_n)
+* two if periods from 20 ns, 4 ps at most (notes/run-length.md)
+save v(if_p) v(if_n) i(vdd)
+tran 4p 26.7n 0 4p
+rusage accept
+write idle.raw v(if_p) v(if_n) i(vdd)
 .endc
 .end
