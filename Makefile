@@ -201,3 +201,17 @@ COST_NOTES ?= notes/ci-cost.md
 
 cost: setup
 	$(PYTHON) -m meas.cost $(COST_FOLDERS) --times $(COST_TIMES) --budget $(COST_BUDGET) --notes $(COST_NOTES) --command "make cost"
+
+# settled standby current at every standby condition, from a long reference-off transient beside the
+# standby bench as CI runs it, into the generated section of notes/power-down.md; run outside CI.
+# the raised supply is a second run, because a row's 'at' would apply to every corner.
+# about an hour on 2 cores (about 300,000 time points a long run)
+.PHONY: standby-settled
+SETTLED_OUT ?= build/standby-settled
+
+standby-settled: setup layout model
+	$(PYTHON) -m meas.standby_settled config $(SETTLED_OUT)/settled.toml
+	status=0; \
+	signoff sim $(SETTLED_OUT)/settled.toml standby standby_settled --corner typ,slow_hot,slow_cold,fast_cold,fast_hot -j 2 --out $(SETTLED_OUT)/run || status=$$?; \
+	signoff sim $(SETTLED_OUT)/settled.toml standby standby_settled --corner fast_hot --at vdd=1.32 -j 2 --out $(SETTLED_OUT)/high_supply || status=$$?; \
+	$(PYTHON) -m meas.standby_settled notes $(SETTLED_OUT)/run $(SETTLED_OUT)/high_supply notes/power-down.md --command "make standby-settled" && exit $$status

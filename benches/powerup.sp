@@ -19,25 +19,28 @@ rrf_n rf_n 0 50
 set num_threads=1
 
 * lo running, probed before any reset because the kit's device parameters can
-* read stale after one. the lo forces about 90 steps a period, so the ramp is
+* read stale after one. the lo forces about 25 steps a period, so the ramp is
 * short, and the servo then needs about 250 ns to slew vbld down from the supply
-* reltol 1e-3 for this run alone: 2.6 times faster on the extracted core, and the drop
-* error moves by 0.04 points at typ against the run at 1e-4
-option reltol=1e-3
+* loose tolerance for this run alone: the lo's breakpoints hold the step below about
+* 25 ps anyway. window and tolerance together move the drop error by at most 0.17
+* points against a run at 5 ps, reltol 1e-4 and 400 ns (slow_cold, where the drop
+* still settles after the slew)
+option reltol=2e-3 trtol=30
 save v(vdd) v(xdut.out_p) v(xdut.out_n) v(xdut.vbld) v(xdut.ref) @n.xdut.xbias.xmnc2.nsg13_lv_nmos[vds] @n.xdut.xbias.xmnc2.nsg13_lv_nmos[vdss]
-tran 10p 320n 0 uic
+tran 50p 280n 0 50p uic
+rusage accept
 let out_cm = (v(xdut.out_p) + v(xdut.out_n))/2
 let sink_headroom = @n.xdut.xbias.xmnc2.nsg13_lv_nmos[vds] - @n.xdut.xbias.xmnc2.nsg13_lv_nmos[vdss]
 
 * means over the last 20 lo periods, and over 20 periods 30 ns earlier
-let late = 320e-9 - 20/5.1e9
+let late = 280e-9 - 20/5.1e9
 let early = late - 30e-9
-let early_end = 290e-9
-meas tran lo_vdd avg v(vdd) from=$&late to=320e-9
-meas tran lo_cm avg out_cm from=$&late to=320e-9
-meas tran lo_ref avg v(xdut.ref) from=$&late to=320e-9
-meas tran lo_vbld avg v(xdut.vbld) from=$&late to=320e-9
-meas tran lo_sink avg sink_headroom from=$&late to=320e-9
+let early_end = 250e-9
+meas tran lo_vdd avg v(vdd) from=$&late to=280e-9
+meas tran lo_cm avg out_cm from=$&late to=280e-9
+meas tran lo_ref avg v(xdut.ref) from=$&late to=280e-9
+meas tran lo_vbld avg v(xdut.vbld) from=$&late to=280e-9
+meas tran lo_sink avg sink_headroom from=$&late to=280e-9
 meas tran lo_cm_early avg out_cm from=$&early to=$&early_end
 meas tran lo_ref_early avg v(xdut.ref) from=$&early to=$&early_end
 let error_lo = 100*((lo_vdd - lo_cm) - (lo_vdd - lo_ref))/(lo_vdd - lo_ref)
@@ -52,21 +55,23 @@ echo "sink_margin_lo_mv = $&margin_lo"
 echo "drop_drift_lo_pct = $&drift_lo"
 
 * lo at rest, slow ramp. the lo sources are flattened because at zero
-* amplitude their breakpoints would still force steps every 50 ps
+* amplitude their breakpoints would still force steps every 50 ps. the drop
+* settles within 0.4 us of the ramp's end
 alterparam tramp=1u
 option reltol=1e-4
 reset
 alter @vlo_p[pwl] = [ 0 0 1e-6 0 ]
 alter @vlo_n[pwl] = [ 0 0 1e-6 0 ]
 save v(vdd) v(xdut.out_p) v(xdut.out_n) v(xdut.vbld) v(xdut.ref) @n.xdut.xbias.xmnc2.nsg13_lv_nmos[vds] @n.xdut.xbias.xmnc2.nsg13_lv_nmos[vdss]
-tran 1n 3u 0 1n uic
+tran 10n 2u 0 10n uic
+rusage accept
 let out_cm = (v(xdut.out_p) + v(xdut.out_n))/2
 let sink_headroom = @n.xdut.xbias.xmnc2.nsg13_lv_nmos[vds] - @n.xdut.xbias.xmnc2.nsg13_lv_nmos[vdss]
-meas tran rest_vdd avg v(vdd) from=2.9e-6 to=3e-6
-meas tran rest_cm avg out_cm from=2.9e-6 to=3e-6
-meas tran rest_ref avg v(xdut.ref) from=2.9e-6 to=3e-6
-meas tran rest_vbld avg v(xdut.vbld) from=2.9e-6 to=3e-6
-meas tran rest_sink avg sink_headroom from=2.9e-6 to=3e-6
+meas tran rest_vdd avg v(vdd) from=1.9e-6 to=2e-6
+meas tran rest_cm avg out_cm from=1.9e-6 to=2e-6
+meas tran rest_ref avg v(xdut.ref) from=1.9e-6 to=2e-6
+meas tran rest_vbld avg v(xdut.vbld) from=1.9e-6 to=2e-6
+meas tran rest_sink avg sink_headroom from=1.9e-6 to=2e-6
 let error_rest = 100*abs((rest_vdd - rest_cm) - (rest_vdd - rest_ref))/(rest_vdd - rest_ref)
 let margin_rest = 1e3*rest_sink
 echo "drop_error_rest_pct = $&error_rest"

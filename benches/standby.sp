@@ -26,14 +26,21 @@ rrf_n rf_n 0 50
 .control
 set num_threads=1
 
-* from the off state's operating point; the mean is taken over 102 lo periods from 10 ns
+* reltol 3e-4 for this run: the mean current then agrees within 1.1% with a run at half the step
+* and reltol 1e-5 at typ, fast_cold and fast_hot, and 1e-3 reads 2.2% high at fast_cold
+option reltol=3e-4
+
+* from the off state's operating point; the mean is taken over 40 lo periods from 8 ns, after the
+* start-up peak. where the t nodes charge the current then falls, so the mean bounds the settled current
 save i(vdd) v(vdd) v(en) v(iref) v(xdut.lg_p) v(xdut.lg_n) v(xdut.g_p) v(xdut.g_n) v(xdut.vbld) v(xdut.xbias.vlo) v(xdut.xcore.t_p) v(xdut.xcore.t_n)
-tran 2p 31n 0 2p
+tran 20p 16n 0 20p
+rusage accept
 write standby_off.raw i(vdd) v(vdd) v(en) v(iref) v(xdut.lg_p) v(xdut.lg_n) v(xdut.g_p) v(xdut.g_n) v(xdut.vbld) v(xdut.xbias.vlo) v(xdut.xcore.t_p) v(xdut.xcore.t_n)
 
 * the same with a reference current of 100 ua left on
 alter iiref dc=100u
-tran 2p 31n 0 2p
+tran 20p 16n 0 20p
+rusage accept
 write standby_on.raw i(vdd) v(vdd) v(en) v(iref) v(xdut.lg_p) v(xdut.lg_n) v(xdut.g_p) v(xdut.g_n) v(xdut.vbld) v(xdut.xbias.vlo) v(xdut.xcore.t_p) v(xdut.xcore.t_n)
 .endc
 .end

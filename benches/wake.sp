@@ -29,11 +29,13 @@ rrf_n rfs_n rf_n 50
 set num_threads=1
 
 * the run starts from the off state's operating point
-* reltol 1e-3 for this run: the wake time is read in whole if periods against a 0.5 db band
-option reltol=1e-3
+* loose tolerance for this run alone: the lo's breakpoints hold the step below about 25 ps
+* anyway, and the wake is read against the settled level, which moves by about -0.7 db
+option reltol=5e-3 trtol=50
 save v(vdd) v(en) v(if_p) v(if_n) v(xdut.vbld) v(xdut.g_p)
-* 150 if periods after the edge
-tran 10p 513.6n 0
+* 300 ns after the edge, so a wake of up to 200 ns leaves the 100 ns that meas/wake.py needs
+tran 50p 313.5n 0 50p
+rusage accept
 write wake.raw v(vdd) v(en) v(if_p) v(if_n) v(xdut.vbld) v(xdut.g_p)
 .endc
 .end

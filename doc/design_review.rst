@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it. Each finding below was shown with a failing case, and the plan was mended before the limits were locked. The first cut, with every block as transistors, was then reviewed by simulation, and findings 13 to 18 come from that review. Findings 19 to 24 come from a review of the signed-off release with the core drawn, which simulated small decks of its own and read the netlists, the layout script and the sign-off logs. The table carries each finding by its number, with the test or run that covers it and its state in this release. Each figure quoted names its bench and says whether it comes from the schematic or from the extracted core (the drawn core of signoff/core.toml, simulated by signoff/thetamix.toml).
+The plan was reviewed before any design work by reviewers who had no part in it. Each finding below was shown with a failing case, and the plan was mended before the limits were locked. The first cut, with every block as transistors, was then reviewed by simulation, and findings 13 to 18 come from that review. Findings 19 to 24 come from a review of the signed-off release with the core drawn, which simulated small decks of its own and read the netlists, the layout script and the sign-off logs. Findings 25 to 28 come from a review of the release with the redrawn core and the power-down mode, and findings 29 to 33 from a review of the plan for the steps after it. The table carries each finding by its number, with the test or run that covers it and its state in this release. Each figure quoted names its bench and says whether it comes from the schematic or from the extracted core (the drawn core of signoff/core.toml, simulated by signoff/thetamix.toml).
 
 .. list-table::
    :header-rows: 1
@@ -101,7 +101,7 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - The crossed LO and the Cex slip, if made in the schematic, cannot fail once the quad is drawn.
      - serious
      - The crossed LO as a patch to the layout script, the servo's inputs swapped in the bias block, and the Cex slip in both views.
-     - [[fault]] crossed_lo_layout fails lvs in signoff/core.toml, servo_inputs_swapped fails servo_startup in signoff/thetamix.toml, and cex_decade_slip (both Cex 80 um wide in cells/gm.spice, which layout/core.py draws from) fails s11 in signoff/thetamix.toml (-1.7 dB at typ). Under that slip the model's fitted c_in moves from 0.26 to 0.72 pF (model fitting note). Done.
+     - [[fault]] crossed_lo_layout fails lvs in signoff/core.toml, servo_inputs_swapped fails servo_startup in signoff/thetamix.toml (servo_stability since finding 29), and cex_decade_slip (both Cex 80 um wide in cells/gm.spice, which layout/core.py draws from) fails s11 in signoff/thetamix.toml (-1.7 dB at typ). Under that slip the model's fitted c_in moves from 0.26 to 0.72 pF (model fitting note). Done.
    * - 19
      - The drawn core broke the kit's current-density limits (SG13G2 Process Specification, section 2.15): each t node left M1's 0.2 um Metal2 drain bar through one Via2 into a 0.3 um Metal3 trunk carrying 3.11 mA at fast_cold, against 0.4 and 0.6 mA, and M1's finger strips carried 96% of the narrow Metal1 limit.
      - serious
@@ -132,3 +132,48 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - minor
      - A switch from the iref pin to vss that carries the reference current; the wake measured as a settling time; the loop gain read with the LO running by injection at the servo amplifier's gate.
      - Standby bench with the reference off and on (iref pin at 13 to 22 mV with 100 uA, supply current unchanged within 0.12 uA). Wake bench at every corner: 93 to 180 ns against 2000 ns. ``make servo-loop`` (schematic, run with Lg at 3.35 nH and the earlier replica of two 5 um fingers): with the LO running the unity-gain frequency moves by +0.6% at slow_hot and -2.3% at fast_cold and the phase margin by 0.2 deg or less, 85.9 and 75.6 deg (servo-loop note). Done.
+   * - 25
+     - The current-density record took its currents at fast_cold only. At ff, 85 C, 1.32 V with the LO 3 dB above nominal M1 carries 3.45 mA and each bleed side 2.21 mA, and 20 pieces exceed 80% (bleed drain bars 84.2%).
+     - serious
+     - Straps sized for the worst condition over ss and ff, -20 and 85 C, 1.08 and 1.32 V, the LO nominal and 3 dB above, in the redraw that resizes the t node.
+     - ``make current-density`` over those conditions. Open: the redraw comes with the t-node resize (pending: current-density).
+   * - 26
+     - In standby vlo sits at vss, so the running LO takes the switch gates to -0.33 V with their drains at vdd: 1.659 V gate-drain at ss, -20 C, 1.32 V with the LO 3 dB above, against the 1.6 V of the lv MOS cards. The standby reading is also taken before the off state settles.
+     - serious
+     - The LO bias parked above vss, or an equivalent, with the standby rows still met; the standby window as an upper bound (finding 32).
+     - The reading is an upper bound with its drift row (finding 32). The stress row is not built yet. Open.
+   * - 27
+     - CI's job wrote 3.53 million transistor-level time points and took 49 minutes and 277 processor-minutes on 8 cores, so a 2-core machine runs past CI's 120 minutes.
+     - serious
+     - One idle bench for the offset and supply-current rows and one model bench for every model row; each transient's step, window and tolerance cut to the cheapest that agrees with a reference run; the swapped-servo fault moved to the stability row.
+     - Run-length note (each cut against its reference, cuts not made listed) and ``make cost`` in CI (ci-cost note): see the README for the job's count. Done.
+   * - 28
+     - The split at t costs more gain than planned: the model fitted at typ has c_t = 0.32 pF and g_node = 3.76 mS against g_sw = 8.72 mS, so the pair takes about 0.53 of the RF current at 5.4 GHz.
+     - minor now, the next lever for margin
+     - The t node's capacitance and conductance reduced by sizing, with a record of each attempt.
+     - Not started; it follows the cost cut. Open.
+   * - 29
+     - The stability bench printed 180 degrees plus the loop's phase at unity gain, so a loop of the wrong sign read about 259 degrees and passed, and at two corners its measure found no crossing and voided the run.
+     - serious
+     - The loop's sign read from its real part at 1 kHz, the phase taken as its change from there, the crossing found by a loop in the control block with no measure that can fail, and -180 degrees printed when there is none.
+     - ``signoff sim signoff/thetamix.toml stability`` at every corner: 74.3 to 85.1 degrees on the extracted core. On a copy patched with the swapped servo inputs: -101.2 degrees at typ and -180 degrees at the other four corners (stability-sign note). The fault servo_inputs_swapped now names servo_stability. Done.
+   * - 30
+     - Once the bias block and buffer are simulated from their layouts, the faults that patch only cells/bias.spice reach no simulated netlist, and the by-name reads in powerup.sp and conversion.sp void their runs.
+     - serious
+     - Each bias fault planted in both views, replica probes in place of by-name reads, before thetamix.toml takes the drawn blocks.
+     - Not started; it comes with the drawn bias block and buffer. Open.
+   * - 31
+     - The plan's budget of 2.0 million points was about 157 processor-minutes, not 80, and the count left out runs outside signoff and points before a transient's first saved time.
+     - serious
+     - Budgets of 1.3 million points after the cut and 1.6 million with the blocks drawn, counted from t = 0 over every transistor-level transient that CI starts, with the job's processor time beside the count.
+     - ``make cost`` counts "Accepted timepoints" that ``rusage accept`` prints after every transient, fails on a transient with no reading, an unknown ngspice log or a count over the budget, and records the processor time that .ci/run takes from bash's times. Done.
+   * - 32
+     - A settled standby reading does not fit the budget: at typ the mean still falls 0.1% a nanosecond after 25 ns.
+     - serious
+     - The short window from the off state's operating point read as an upper bound, with a row that holds the window's second half at or below its first; settled values recorded outside CI.
+     - Row standby_drift and ``make standby-settled`` (power-down note). Done.
+   * - 33
+     - Sizing the t node last would redo the straps, the LO gate divider, the records, the model's fitted g_sw, g_node and c_t, and anything published from them.
+     - serious
+     - The t-node sizing directly after the cost cut, in the same redraw as the range's straps, with each t node held to 30 fF of wiring.
+     - The order is kept: the cost cut comes first, and the resize is next. Open.

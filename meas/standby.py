@@ -37,6 +37,16 @@ def enable_low(vectors, start, period, periods, path):
         raise tone.RecordError(f"{path}: en reaches {level:.4g} V against vdd {supply:.4g} V, so it is not low")
 
 
+def halves(vectors, start, period, periods, path="record"):
+    """Mean supply current in A over the first and the second half of the window."""
+    if periods % 2:
+        raise tone.RecordError(f"the window must hold an even number of periods to be halved, got {periods}")
+    half = periods // 2
+    first = supply_current(vectors, start, half, period, path)
+    second = supply_current(vectors, start + half * period, half, period, path)
+    return first, second
+
+
 def standby(vectors, start, period, periods, path="record"):
     """Mean supply current in A and the off-state levels in V over the window."""
     enable_low(vectors, start, period, periods, path)
@@ -55,16 +65,24 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m meas.standby", description=__doc__)
     parser.add_argument("off", help="raw file with the reference current off")
     parser.add_argument("on", help="raw file with the reference current left on")
-    cli.add_window(parser, start=10e-9, periods=102, period=1 / LO_HZ)
+    cli.add_window(parser, start=8e-9, periods=40, period=1 / LO_HZ)
     args = parser.parse_args(argv)
 
     off_path = cli.locate(args.off)
     on_path = cli.locate(args.on)
-    off = standby(rawfile.read(off_path), args.start, args.period, args.periods, off_path)
+    off_vectors = rawfile.read(off_path)
+    off = standby(off_vectors, args.start, args.period, args.periods, off_path)
     on = standby(rawfile.read(on_path), args.start, args.period, args.periods, on_path)
+
+    # the current falls while the t nodes charge, so the window's mean bounds the settled current
+    # only if the second half draws no more than the first
+    first, second = halves(off_vectors, args.start, args.period, args.periods, off_path)
     cli.report({
         "standby_ua": off["current"] * 1e6,
         "standby_ref_on_ua": on["current"] * 1e6,
+        "standby_first_half_ua": first * 1e6,
+        "standby_second_half_ua": second * 1e6,
+        "standby_drift_ratio": second / first,
         "lo_gate_max_mv": max(off["lo_gate"], on["lo_gate"]) * 1e3,
         "rf_gate_max_mv": max(off["rf_gate"], on["rf_gate"]) * 1e3,
         "vlo_max_mv": max(off["vlo"], on["vlo"]) * 1e3,

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from conftest import fails, ok, write_binary_raw
+from conftest import ROOT, fails, ok, write_binary_raw
 from meas import tone, wake
 
 IF_HZ = 300e6
@@ -146,11 +146,15 @@ NODES = ("v(xdut.lg_p)", "v(xdut.lg_n)", "v(xdut.g_p)", "v(xdut.g_n)", "v(xdut.x
          "v(xdut.xcore.t_p)", "v(xdut.xcore.t_n)")
 
 
-def standby_vectors(current, peaks, vbld=(1.2, 1.19), iref=0.0, enable=0.0):
-    """i(vdd) draws current with a large lo-rate displacement current on top, which averages out."""
+def standby_vectors(current, peaks, vbld=(1.2, 1.19), iref=0.0, enable=0.0, slope=0.0):
+    """i(vdd) draws current with a large lo-rate displacement current on top, which averages out.
+
+    slope (A/s) tilts the drawn current about 20 ns.
+    """
     time = np.arange(0, 31e-9, 2e-12)
     swing = np.sin(2 * math.pi * LO_HZ * time)
-    vectors = {"time": time, "i(vdd)": -current + 7e-6 * swing, "v(vdd)": np.full_like(time, 1.2),
+    drawn = current + slope * (time - 20e-9)
+    vectors = {"time": time, "i(vdd)": -drawn + 7e-6 * swing, "v(vdd)": np.full_like(time, 1.2),
                "v(en)": np.full_like(time, enable), "v(iref)": np.full_like(time, iref)}
     for name in NODES:
         vectors[name] = peaks.get(name, 0.01) * swing
@@ -170,6 +174,32 @@ def test_standby_command(tmp_path, meas_cli):
     assert printed["vbld_min_v"] == pytest.approx(1.18, rel=1e-6)
     assert printed["iref_on_mv"] == pytest.approx(15, rel=1e-6)
     assert printed["iref_off_mv"] == pytest.approx(0, abs=1e-9)
+    assert printed["standby_first_half_ua"] == pytest.approx(0.2, rel=1e-3)
+    assert printed["standby_second_half_ua"] == pytest.approx(0.2, rel=1e-3)
+    assert printed["standby_drift_ratio"] == pytest.approx(1, abs=1e-3)
+
+
+def half_means(current, slope, start, periods):
+    """Exact means of a current that falls in a straight line, over each half of the window."""
+    half = periods // 2 * LO_PERIOD
+    middle = [start + half / 2, start + 1.5 * half]
+    return [current + slope * (time - 20e-9) for time in middle]
+
+
+# 20 na/ns falling and 3 na/ns rising
+@pytest.mark.parametrize("slope", [-20e-9 / 1e-9, 3e-9 / 1e-9], ids=["falling", "rising"])
+def test_standby_halves_follow_the_drift(tmp_path, meas_cli, slope):
+    # the reference-off record alone sets the halves; the on record tilts the other way
+    write_raw(tmp_path / "off.raw", standby_vectors(2e-6, {}, slope=slope))
+    write_raw(tmp_path / "on.raw", standby_vectors(3e-6, {}, slope=-slope))
+    start, periods = 6e-9, 52
+    printed = ok(meas_cli("standby", "off.raw", "on.raw", "--start", start, "--periods", periods, folder=tmp_path))
+    first, second = half_means(2e-6, slope, start, periods)
+    assert printed["standby_first_half_ua"] == pytest.approx(first * 1e6, rel=1e-4)
+    assert printed["standby_second_half_ua"] == pytest.approx(second * 1e6, rel=1e-4)
+    assert printed["standby_drift_ratio"] == pytest.approx(second / first, rel=1e-4)
+    assert (printed["standby_drift_ratio"] > 1) == (slope > 0)
+    assert printed["standby_ua"] == pytest.approx((first + second) / 2 * 1e6, rel=1e-4)
 
 
 def test_standby_picks_the_worst_in_either_order(tmp_path, meas_cli):
@@ -205,3 +235,142 @@ def test_standby_failures(tmp_path, meas_cli):
     del vectors["v(xdut.vbld)"]
     write_raw(tmp_path / "no_vbld.raw", vectors)
     fails(meas_cli("standby", "no_vbld.raw", "off.raw", folder=tmp_path), "no vector 'v(xdut.vbld)'")
+
+    fails(meas_cli("standby", "off.raw", "off.raw", "--periods", 51, folder=tmp_path), "even number")
+
+    # a first half that feeds the supply voids the ratio, though the whole window draws current
+    write_raw(tmp_path / "crossing.raw", standby_vectors(0.1e-6, {}, slope=0.1e-6 / 4e-9))
+    fails(meas_cli("standby", "crossing.raw", "off.raw", "--start", 10e-9, "--periods", 102, folder=tmp_path),
+          "not negative")
+
+
+# settled standby record
+
+SETTLED_STEP = 20e-12
+SETTLED_STOP = 1420e-9
+
+
+def settled_vectors(drawn, stop=SETTLED_STOP, enable=0.0):
+    """A long reference-off record whose drawn current is drawn(time), with the lo's displacement current on top."""
+    time = np.arange(0, stop + SETTLED_STEP / 2, SETTLED_STEP)
+    swing = np.sin(2 * math.pi * LO_HZ * time)
+    return {"time": time, "i(vdd)": -drawn(time) + 7e-6 * swing, "v(vdd)": np.full_like(time, 1.2),
+            "v(en)": np.full_like(time, enable)}
+
+
+def exponential(settled, excess, tau):
+    return lambda time: settled + excess * np.exp(-time / tau)
+
+
+def exact_window_mean(settled, excess, tau, begin, end):
+    return settled + excess * tau * (np.exp(-begin / tau) - np.exp(-end / tau)) / (end - begin)
+
+
+def test_settle_takes_the_last_window(tmp_path, meas_cli):
+    write_raw(tmp_path / "settled.raw", settled_vectors(exponential(4.5e-6, 0.5e-6, 150e-9)))
+    printed = ok(meas_cli("standby_settled", "settle", "settled.raw", folder=tmp_path))
+    assert printed["settled_window_ns"] == pytest.approx(100, rel=1e-9)
+    assert printed["settled_end_ns"] == pytest.approx(1420, rel=1e-9)
+    last = exact_window_mean(4.5e-6, 0.5e-6, 150e-9, 1320e-9, 1420e-9)
+    before = exact_window_mean(4.5e-6, 0.5e-6, 150e-9, 1220e-9, 1320e-9)
+    assert printed["settled_ua"] == pytest.approx(last * 1e6, rel=1e-5)
+    assert printed["settled_change_pct"] == pytest.approx((last / before - 1) * 100, abs=1e-4)
+
+
+def test_settle_fails_on_a_current_still_falling(tmp_path, meas_cli):
+    # 0.2 ua of excess with 600 ns to fall still moves 2.4 % between the last two windows
+    write_raw(tmp_path / "slow.raw", settled_vectors(exponential(0.13e-6, 0.2e-6, 600e-9)))
+    fails(meas_cli("standby_settled", "settle", "slow.raw", folder=tmp_path), "not settled")
+    # the same record passes a looser tolerance
+    ok(meas_cli("standby_settled", "settle", "slow.raw", "--tolerance", 0.03, folder=tmp_path))
+
+
+def test_settle_failures(tmp_path, meas_cli):
+    fails(meas_cli("standby_settled", "settle", "absent.raw", folder=tmp_path), "no such file")
+
+    write_raw(tmp_path / "short.raw", settled_vectors(exponential(1e-6, 0, 1e-9), stop=200e-9))
+    fails(meas_cli("standby_settled", "settle", "short.raw", folder=tmp_path), "fewer than two windows")
+
+    write_raw(tmp_path / "high.raw", settled_vectors(exponential(1e-6, 0, 1e-9), enable=1.2))
+    fails(meas_cli("standby_settled", "settle", "high.raw", folder=tmp_path), "not low")
+
+    # a supply that feeds no current in one window voids the record
+    write_raw(tmp_path / "feeding.raw", settled_vectors(lambda time: np.where(time > 1000e-9, -1e-9, 1e-6)))
+    fails(meas_cli("standby_settled", "settle", "feeding.raw", folder=tmp_path), "not negative")
+
+
+CONDITIONS = ["typ", "slow_hot", "slow_cold", "fast_cold", "fast_hot", "fast_hot_vdd_1.32"]
+NOTE = "# Power-down mode\n\nHand-written text.\n\n## Results\n\nMore text.\n"
+
+
+def settled_run(folder, high_supply, skip=(), unsettled=()):
+    """Two run folders as signoff leaves them, the second for the raised supply: the bench's figure and the
+    settled figures at every condition."""
+    for index, condition in enumerate(CONDITIONS):
+        if condition.endswith("_vdd_1.32"):
+            folder = high_supply
+        bench = folder / "spec" / "standby" / condition
+        bench.mkdir(parents=True)
+        (bench / "post.log").write_text(f"standby_ua = {1.05 + index}\nstandby_drift_ratio = 0.99\n")
+        if condition in skip:
+            continue
+        settled = folder / "spec" / "standby_settled" / condition
+        settled.mkdir(parents=True)
+        (settled / "run.log").write_text("Accepted timepoints = 410000\n")
+        if condition not in unsettled:
+            (settled / "post.log").write_text(f"settled_ua = {1.0 + index}\nsettled_change_pct = -0.4\n"
+                                              "settled_window_ns = 100\nsettled_end_ns = 1420\n")
+
+
+@pytest.fixture
+def settled_config(tmp_path, meas_cli):
+    path = tmp_path / "settled.toml"
+    ok(meas_cli("standby_settled", "config", path))
+    return path
+
+
+def test_settled_config_and_conditions(settled_config, monkeypatch):
+    from meas import runs, standby_settled
+
+    data = runs.load(settled_config)
+    assert data["name"] == standby_settled.NAME
+    assert [bench["name"] for bench in data["bench"]] == ["standby", "standby_settled"]
+    # no row names an 'at', or signoff sim would run every corner at it
+    assert not any("at" in row for row in data["spec"])
+    monkeypatch.chdir(ROOT)
+    wanted = standby_settled.conditions(*runs.project())
+    assert [standby_settled.folder_name(*condition) for condition in wanted] == CONDITIONS
+
+
+def test_settled_notes_replace_their_section(tmp_path, meas_cli):
+    settled_run(tmp_path / "run", tmp_path / "high")
+    note = tmp_path / "note.md"
+    note.write_text(NOTE)
+    args = ("standby_settled", "notes", tmp_path / "run", tmp_path / "high", note, "--command", "make x")
+    assert ok(meas_cli(*args)) == {}
+    first = note.read_text()
+    assert first.startswith(NOTE)
+    assert "`make x`" in first
+    assert "| fast_hot at 1.32 V | 6.05 | 6 | +0.83 | -0.4000 | 410,000 |" in first
+    assert "| typ | 1.05 | 1 | +5.00 |" in first
+
+    # a second run replaces the section in place and keeps what follows it
+    note.write_text(first + "\n## Later\n\nKept.\n")
+    ok(meas_cli(*args))
+    second = note.read_text()
+    assert second.count("## Settled standby current") == 1
+    assert second.endswith("## Later\n\nKept.\n")
+    assert second.startswith(NOTE)
+
+
+@pytest.mark.parametrize("case, words", [
+    ({"skip": ["fast_hot_vdd_1.32"]}, ["fast_hot at 1.32 V", "was not run"]),
+    ({"unsettled": ["slow_cold"]}, ["slow_cold", "printed no settled_ua"]),
+], ids=["missing", "never settled"])
+def test_settled_notes_fail_and_leave_the_note(tmp_path, meas_cli, case, words):
+    settled_run(tmp_path / "run", tmp_path / "high", **case)
+    note = tmp_path / "note.md"
+    note.write_text(NOTE)
+    fails(meas_cli("standby_settled", "notes", tmp_path / "run", tmp_path / "high", note, "--command", "make x"),
+          *words)
+    assert note.read_text() == NOTE

@@ -145,7 +145,7 @@ Without Cex, gm Ls / Ct sets too high an input resistance and Lg grows to 5.3 nH
 
 model/thetamix.va has the ports of the thetamix subcircuit. Each side holds a series R, L and C input network, a transconductor i = gm v - g3 v^3 on the voltage across that C, a t node of g_node and C_t against a switch pair that follows a square law from its sources and never carries negative current, switching by tanh(a_lo v_lo / v_k), switches that leave saturation as their drains near their sources, loads with the buffer's input behind its coupling, and the buffer's gain, cubic, coupling and output pole. `make model` compiles it with OpenVAF into build/model/thetamix.osdi.
 
-The model_gain and model_iip3 benches fit it at each corner from block benches on the extracted core (meas/model.py), write the .model card into the run folder and run it there:
+The model bench fits it once at each corner from block benches on the extracted core (meas/model.py), write the .model card into the run folder and run it there:
 
 | Parameter | Block bench |
 |---|---|
@@ -162,7 +162,7 @@ The model_gain and model_iip3 benches fit it at each corner from block benches o
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| servo_inputs_swapped | the servo amplifier's inputs swapped in the bias block | servo_startup at every corner |
+| servo_inputs_swapped | the servo amplifier's inputs swapped in the bias block | servo_stability at every corner (the loop's sign reads negative, -101 degrees at typ and -180 degrees at the other corners on the extracted core); servo_startup fails too |
 | crossed_lo_layout | the LO of one switch pair crossed in the layout script | lvs in signoff/core.toml |
 | cex_decade_slip | both Cex 80 um wide instead of 8 um, in the netlist from which the layout script draws them | s11 (-1.97 dB at typ, -1.69 to -2.34 dB over the corners); the model's fitted c_in moved from 0.26 to 0.72 pF under it on the previous drawing |
 | bleed_pullup_on_enb | the bleed-gate pull-up driven from the inverter's output instead of en, so the bleed is off while the mixer is on | conversion_typ (2.62 dB) |

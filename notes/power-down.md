@@ -22,13 +22,21 @@ With en high the switches are off and add only their junction and gate capacitan
 
 ## Benches
 
-benches/standby.sp holds en low from a PWL source through 1 kohm, runs the LO with the RF sources at rest, and starts the transient from the off state's operating point. The reference is fed from a supply of its own, so the vdd current is the IP's alone. meas/standby.py takes the mean vdd current over 102 LO periods from 10 to 30 ns, once with the reference off (standby_ua) and once with 100 uA into iref (standby_ref_on_ua). It also prints the highest LO gate, RF gate, vlo and t-node voltages, the least vbld, and the iref pin's voltage over the same window. It fails if en is not low. At slow_cold the off state's operating point needs ngspice's dynamic gmin stepping, which completes, and the rppd models print vmax warnings from its iterations; the transient's levels show the settled off state.
+benches/standby.sp holds en low from a PWL source through 1 kohm, runs the LO with the RF sources at rest, and starts the transient from the off state's operating point. The reference is fed from a supply of its own, so the vdd current is the IP's alone. meas/standby.py takes the mean vdd current over 40 LO periods from 8 to 15.8 ns, once with the reference off (standby_ua) and once with 100 uA into iref (standby_ref_on_ua). It also prints the highest LO gate, RF gate, vlo and t-node voltages, the least vbld, and the iref pin's voltage over the same window. It fails if en is not low. At slow_cold the off state's operating point needs ngspice's dynamic gmin stepping, which completes, and the rppd models print vmax warnings from its iterations; the transient's levels show the settled off state.
 
-benches/wake.sp starts from the off state's operating point with the LO and a -40 dBm RF tone running and 100 uA into iref. en rises after 4 IF periods, with a 100 ps edge through 1 kohm, and the run continues for 150 IF periods (500 ns). meas/wake.py finds en's edge at half the supply and fits each whole 300 MHz period after it with a tone and a straight line (the line takes up any level drifting while the bias settles). The settled amplitude is the mean of the last 10 periods. wake_ns is the time from the edge to the end of the last period that lies outside 0.5 dB of it. The script prints no figure and exits non-zero if fewer than 100 ns of record follow that point (which includes an amplitude that never settles), if the period before the edge already lies within the band, or if any vector is missing.
+The window is short because the bench is read as an upper bound. From the off state's operating point the current rises for a few nanoseconds while the LO starts and the supply filter follows, peaks about 6.5 ns after the start at typ and fast_cold (3 ns at fast_hot), and then falls for hundreds of nanoseconds while the floating t nodes charge. Every standby row is a maximum, so the mean over a window after the peak bounds the settled current, provided that the current does not rise across the window. For the reference-off transient the bench therefore also prints the mean of each half of the window (standby_first_half_ua, standby_second_half_ua) and the second over the first (standby_drift_ratio), which the drift rows hold at or below 1. The ratio is printed rather than the difference, because signoff fails a figure that meets a lone maximum only by being negative. The window must hold an even number of LO periods, and the script fails otherwise.
 
-The wake bench runs at reltol 1e-3, set in the deck for that run alone. The tolerance was checked at typ on a 120-period form of the run (413 ns after the start, 94,801 time points, 106 s). At reltol 1e-4 the same run takes 281 s and 193,529 points, the wake time is unchanged at 126.7 ns, and the settled amplitude moves from 19.28 to 19.53 mV (0.11 dB). A band of 0.25 dB instead of 0.5 dB lengthens the wake by 3 to 7 ns at every corner (typ 126.7 to 133.3 ns, slow_cold 180.0 to 183.3 ns).
+At slow_hot and slow_cold the t nodes already sit at their settled level in the operating point (390 and 503 mV), so nothing falls. There the current rises from the start with a time constant of about 5 ns, while vbld and vlo settle by a few microvolts through their switches, and it is flat from about 30 ns on. Over the bench's window the ratio reads 1.0001 at slow_hot and 1.059 at slow_cold, so the window's mean lies a little below the settled current at these two corners, where it is 0.32 uA at slow_hot and 1.2 nA at slow_cold against a limit of 10 uA (extracted, the bench as it is now, run by `signoff sim CONFIG standby --corner typ,slow_hot,slow_cold,fast_cold,fast_hot` on a copy of the configuration). The drift rows are therefore set at typ, fast_cold and fast_hot, and at fast_hot with 1.32 V, and the settled record below gives the settled current at every standby condition.
 
-The 150-period run takes 113,000 to 122,000 time points over the five corners, and 124 to 289 s of one core on the schematic on a loaded machine (about 1.1 ms a point when the machine was quiet). The extracted core took 1.5 to 1.9 times the schematic's time on the conversion and powerup benches, so a run on it should stay within about 5 minutes at the slowest corner. A wake longer than about 400 ns leaves less than 100 ns of record and prints no figure, so the row then fails rather than passing unmeasured.
+The bench runs at reltol 3e-4, set in the deck for both transients, with a largest step of 20 ps, and each transient takes about 3,500 time points. The choice and its reference runs are recorded in Transient step, window and tolerance of each bench, section Standby.
+
+`make standby-settled` runs benches/standby_settled.sp, the same circuit with the reference off in one transient of 1420 ns at the bench's step and tolerance, at every standby condition, beside the standby bench itself. meas/standby_settled.py takes the mean over back-to-back windows of 100 ns from 20 ns and prints the last one as settled_ua, provided it lies within 1% of the one before. Otherwise it prints no figure, and the target fails and leaves the note as it was, as it does when any run is missing. Because the current still falls, a settled figure taken this way lies at or slightly above the final current.
+
+benches/wake.sp starts from the off state's operating point with the LO and a -40 dBm RF tone running and 100 uA into iref. en rises after 4 IF periods, with a 100 ps edge through 1 kohm, and the run continues for 300 ns after the edge. meas/wake.py finds en's edge at half the supply and fits each whole 300 MHz period after it with a tone and a straight line (the line takes up any level drifting while the bias settles). The settled amplitude is the mean of the last 10 periods. wake_ns is the time from the edge to the end of the last period that lies outside 0.5 dB of it. The script prints no figure and exits non-zero if fewer than 100 ns of record follow that point (which includes an amplitude that never settles), if the period before the edge already lies within the band, or if any vector is missing.
+
+The wake bench runs at tmax 50 ps, reltol 5e-3 and trtol 50, set in the deck for that run alone, and takes about 36,000 time points a corner. At that tolerance the LO's PWL corners set the step, and the wake time agrees with a reference at 5 ps, reltol 1e-4 and 513.6 ns at typ and slow_cold and reads one IF period later at fast_cold. The settled amplitude (settled_if_mv) then reads about 0.7 dB low, an error common to the whole record, so it must not be read as a gain. The choice and its reference runs are recorded in Transient step, window and tolerance of each bench, section Wake. Earlier, at reltol 1e-3 and 1e-4 on a 120-period form of the run, the wake time was the same 126.7 ns at typ, and a band of 0.25 dB instead of 0.5 dB lengthened the wake by 3 to 7 ns at every corner (typ 126.7 to 133.3 ns, slow_cold 180.0 to 183.3 ns).
+
+A wake longer than 200 ns leaves less than 100 ns of record and prints no figure, so the row then fails rather than passing unmeasured.
 
 ## Results
 
@@ -45,9 +53,24 @@ Every figure below is from the schematic (core, bias, IF buffer and inductors, w
 
 The rows are standby_current (at most 1 uA at typ), standby_current_hot (at most 10 uA at every corner), standby_current_high_supply (at most 10 uA at fast_hot with 1.32 V) and wake_time (at most 2000 ns at every corner). All are met on the schematic, with the aim of 1 us for the wake met by a factor of five.
 
-The standby bench feeds vdd through 10 ohm with 100 pF at the pin, so that the LO's displacement current (about 7 uA peak at the pin) circulates in the capacitor. At typ the mean then reads 0.1544 uA in the bench's own steps (2 ps, reltol 1e-4) and 0.1542 uA at 1 ps and reltol 1e-5. It still falls by about 0.003 uA over the 20 ns window while the floating t nodes settle on leakage.
+The standby bench feeds vdd through 10 ohm with 100 pF at the pin, so that the LO's displacement current (about 7 uA peak at the pin) circulates in the capacitor. At typ the mean then read 0.1544 uA in the steps that the bench used at the time (2 ps, reltol 1e-4, 102 LO periods from 10 ns) and 0.1542 uA at 1 ps and reltol 1e-5.
 
 At typ the wake follows two slow parts. M1's gate bias rises through the 10 kohm feeds (g_p reaches 0.41 V 30 ns after the edge and 0.62 V after 110 ns), and vbld stays within 50 mV of vdd for the first 60 ns. The servo then slews vbld down on its 40 uA (1.18 V 50 ns after the edge, 0.51 V after 130 ns). Meanwhile M1's current flows through the switches alone, so the loads pull out_p and out_n down and the IF dips to 3.8 dB below its settled value about 100 ns after the edge, before it recovers as the bleed takes its share.
+
+## Settled standby current
+
+This section is written by `make standby-settled` (meas/standby_settled.py) from the run folders build/runlength_b/settled/run and build/runlength_b/settled/high_supply, last on 2026-12-24. The rest of the note is written by hand.
+
+Every figure is from the extracted core. The standby bench ran as CI runs it, and benches/standby_settled.sp ran a single reference-off transient from the same operating point, with the same supply filter and LO. Its mean current was taken over back-to-back windows of 100 ns from 20 ns, and the settled figure is the last window's mean, ending at 1420 ns. A run counts as settled when that mean lies within 1% of the window before it, and otherwise it prints no figure. The overstatement is the bench's standby_ua over the settled current, less one.
+
+| Condition | standby_ua, bench (uA) | Settled (uA) | Overstatement (%) | Last window against the one before (%) | Time points, long run |
+|---|---|---|---|---|---|
+| typ | 0.15436 | 0.12421 | +24.27 | -0.2404 | 296,932 |
+| slow_hot | 0.32099 | 0.32104 | -0.01 | -0.0000 | 296,930 |
+| slow_cold | 0.0012098 | 0.0012964 | -6.68 | +0.0006 | 296,930 |
+| fast_cold | 0.086234 | 0.057563 | +49.81 | -0.4731 | 311,415 |
+| fast_hot | 4.8941 | 4.5375 | +7.86 | -0.0002 | 313,401 |
+| fast_hot at 1.32 V | 5.4337 | 5.0904 | +6.74 | -0.0002 | 311,172 |
 
 ## The supply current and servo with en high
 

@@ -17,3 +17,7 @@
 - signoff takes a subcircuit named `inductor` under a listed cell for the kit's inductor device and drops its definition. The porting study's cell copies therefore rename it.
 - The internal nodes of an OSDI device are saved as `v(nxdut#t_p)`, not `v(nxdut.t_p)`, and `op` with `print all` lists them.
 - A two-tone record on the transistors is read from its second 100 ns window (120 to 220 ns): the first still holds a settling tail at about -100 dBV, which moved a product at -36 dBm a tone by 2.2 dB at slow_cold.
+- The powerup run above is now cut to 280 ns at tmax 50 ps, reltol 2e-3 and trtol 30 with the LO running (about 37,000 points a corner), and the conversion, noise, compression and idle transients to 4 ps; each cut and its reference are in the run-length note.
+- `option` set in a control block does not outlast `reset`, which re-loads the circuit with the deck's and the configuration's options.
+- "No. of Data Rows" counts the rows saved after a transient's start time, and every analysis prints it. `rusage accept` prints "Accepted timepoints = N", counted from t = 0 and cumulative until the circuit is loaded again or reset ("Reset re-loads circuit" in the log). Every transient in a deck that CI runs is followed by it, and `make cost` reads it.
+- With the LO running and reltol 1e-4, the step is set by the truncation error: a 33.3 ns conversion run took 16,867 points at tmax 4 ps and 17,012 at 8 ps. At a loose tolerance the LO's PWL corners set it instead, about 22 steps an LO period (115 points a nanosecond), whatever tmax is.
