@@ -146,7 +146,7 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - CI's job wrote 3.53 million transistor-level time points and took 49 minutes and 277 processor-minutes on 8 cores, so a 2-core machine runs past CI's 120 minutes.
      - serious
      - One idle bench for the offset and supply-current rows and one model bench for every model row; each transient's step, window and tolerance cut to the cheapest that agrees with a reference run; the swapped-servo fault moved to the stability row.
-     - Run-length note (each cut against its reference, cuts not made listed) and ``make cost`` in CI (ci-cost note): see the README for the job's count. Done.
+     - Run-length note (each cut against its reference, cuts not made listed) and ``make cost`` in CI (ci-cost note): the job on a fresh clone wrote 1,210,042 points (93% of the 1.3 million budget) and took 9 minutes 10 seconds and 60.8 processor-minutes on 8 cores, every row, corner, sample and fault kept. Done.
    * - 28
      - The split at t costs more gain than planned: the model fitted at typ has c_t = 0.32 pF and g_node = 3.76 mS against g_sw = 8.72 mS, so the pair takes about 0.53 of the RF current at 5.4 GHz.
      - minor now, the next lever for margin
@@ -171,7 +171,7 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - A settled standby reading does not fit the budget: at typ the mean still falls 0.1% a nanosecond after 25 ns.
      - serious
      - The short window from the off state's operating point read as an upper bound, with a row that holds the window's second half at or below its first; settled values recorded outside CI.
-     - Row standby_drift and ``make standby-settled`` (power-down note). Done.
+     - Rows standby_drift (typ, fast_cold, fast_hot) and standby_drift_high_supply (fast_hot at 1.32 V), 0.985 to 0.996 on the extracted core; ``make standby-settled`` (power-down note): the window reads 24% above the settled current at typ and 7.9% at fast_hot. At slow_hot and slow_cold the current rises for about 5 ns and is then flat, so the window reads 0.01% and 6.7% low there; those corners are left out of the drift row (pending: standby-drift-slow). Partly done.
    * - 33
      - Sizing the t node last would redo the straps, the LO gate divider, the records, the model's fitted g_sw, g_node and c_t, and anything published from them.
      - serious

@@ -16,32 +16,36 @@ The IP has three views: the schematic (cells/), the drawn core (layout/core.py, 
 
 ## Results
 
-The core (gm, quad, bleed and load, with the reference and LO bias strings) is drawn by layout/core.py, and signoff simulates it from its extracted netlist (Magic, capacitance only). The bias network, the IF buffer and the lumped Lg and Ls stay schematic, and their blocks carry estimated wire loads in cells/thetamix.spice. Every figure below comes from one run of `signoff run signoff/thetamix.toml` in CI's job (`bash .ci/run` on a fresh clone) on 2026-12-23, whose verdict was SIGNOFF PASS, unless its bench column names another command. The transistor figures are marked extracted: the drawn core with the schematic of the blocks around it. signoff's own table says "met on the schematic" for these rows, because the blocks around the core have no layout yet. The model figures come from the Verilog-A model, fitted in the same run at the same corner.
+The core (gm, quad, bleed and load, with the reference and LO bias strings) is drawn by layout/core.py, and signoff simulates it from its extracted netlist (Magic, capacitance only). The bias network, the IF buffer and the lumped Lg and Ls stay schematic, and their blocks carry estimated wire loads in cells/thetamix.spice. Every figure below comes from one run of `signoff run signoff/thetamix.toml` in CI's job (`bash .ci/run` on a fresh clone) on 2026-12-24, whose verdict was SIGNOFF PASS, unless its bench column names another command. The transistor figures are marked extracted: the drawn core with the schematic of the blocks around it. signoff's own table says "met on the schematic" for these rows, because the blocks around the core have no layout yet. The model figures come from the Verilog-A model, fitted in the same run at the same corner.
 
 The corners are typ (tt, 1.2 V, 27 C), slow_hot (ss, 1.08 V, 85 C, res bcs with cap and hbt wcs), slow_cold (ss, 1.08 V, -20 C, wcs), fast_cold (ff, 1.32 V, -20 C, bcs) and fast_hot (ff, 1.08 V, 85 C, bcs).
 
 | Row | Limit | typ | slow_hot | slow_cold | fast_cold | fast_hot | Source | Bench |
 |---|---|---|---|---|---|---|---|---|
-| Conversion gain | >= 8 dB | 11.87 | 9.94 | 12.29 | 12.17 | 10.14 | extracted | conversion |
-| Gain, LO 3 dB below / above nominal | >= 8 dB | 11.32 / 10.95 | 9.28 / 9.27 | 12.16 / 11.16 | 11.55 / 11.26 | 9.38 / 9.30 | extracted | conversion |
+| Conversion gain | >= 8 dB | 11.85 | 9.93 | 12.27 | 12.16 | 10.12 | extracted | conversion |
+| Gain, LO 3 dB below / above nominal | >= 8 dB | 11.30 / 10.92 | 9.25 / 9.25 | 12.14 / 11.12 | 11.54 / 11.24 | 9.37 / 9.27 | extracted | conversion |
 | Differential S11 at 5.4 GHz | <= -8 dB | -32.5 | -23.2 | -23.4 | -29.3 | -24.5 | extracted | sparam |
-| SSB noise figure, estimate | <= 11 dB | 8.81 | 10.29 | 8.46 | 8.00 | 9.98 | extracted | noise |
-| Compression at -20 dBm | <= 1 dB | 0.67 | | | | | extracted | compression |
-| Offset sigma, 30 samples | <= 10 mV | 1.69 | | | | | extracted | offset |
-| Supply current | <= 11 mA | 9.13 | | | | | extracted | current |
-| Supply current, every one of 30 samples (stretch) | <= 11 mA | 8.76 to 9.63 | | | | | extracted | current |
-| Servo phase margin | >= 60 deg | 78.7 | 84.9 | 80.3 | 74.2 | 80.3 | extracted | stability |
-| Load drop after power-up, worse of LO at rest and running | <= 10 % | 2.37 | 0.61 | 0.85 | 3.81 | 3.47 | extracted | powerup |
-| Standby current, en low, LO running | <= 1 uA at typ, <= 10 uA | 0.152 | 0.321 | 0.0011 | 0.084 | 4.79 (5.34 at 1.32 V) | extracted | standby |
-| Wake time, en rising to the IF within 0.5 dB | <= 2000 ns | 127 | 150 | 180 | 93 | 107 | extracted | wake |
-| IIP3 | >= -12 dBm | -6.44 | -6.21 | -8.47 | -6.54 | -6.77 | model | model_iip3 |
-| Model gain less transistor gain | within 1 dB | -0.02 | -0.09 | -0.07 | -0.19 | +0.03 | model | model_gain |
-| Compression at -20 dBm, model | | 0.38 | 0.36 | 0.60 | 0.39 | 0.41 | model | model_iip3 |
+| SSB noise figure, estimate | <= 11 dB | 8.82 | 10.30 | 8.46 | 8.01 | 9.99 | extracted | noise |
+| Compression at -20 dBm | <= 1 dB | 0.69 | | | | | extracted | compression |
+| Offset sigma, 30 samples | <= 10 mV | 1.69 | | | | | extracted | idle |
+| Supply current | <= 11 mA | 9.14 | | | | | extracted | idle |
+| Supply current, every one of 30 samples (stretch) | <= 11 mA | 8.77 to 9.63 | | | | | extracted | idle |
+| Supply current over the idle window against the periods before | <= 1 | 0.9990 | | | | | extracted | idle |
+| Servo phase margin | >= 60 deg | 78.8 | 85.1 | 80.4 | 74.3 | 80.4 | extracted | stability |
+| Load drop after power-up, worse of LO at rest and running | <= 10 % | 2.37 | 0.61 | 0.95 | 3.81 | 3.47 | extracted | powerup |
+| Standby current, en low, LO running | <= 1 uA at typ, <= 10 uA | 0.154 | 0.321 | 0.0012 | 0.086 | 4.89 (5.43 at 1.32 V) | extracted | standby |
+| Standby current, second half of the window against the first | <= 1 at typ, fast_cold, fast_hot | 0.996 | 1.0002 | 1.059 | 0.993 | 0.985 (0.988 at 1.32 V) | extracted | standby |
+| Wake time, en rising to the IF within 0.5 dB | <= 2000 ns | 127 | 150 | 180 | 97 | 107 | extracted | wake |
+| IIP3 | >= -12 dBm | -6.44 | -6.21 | -8.47 | -6.54 | -6.77 | model | model |
+| Model gain less transistor gain | within 1 dB | -0.01 | -0.07 | -0.05 | -0.18 | +0.05 | model | model |
+| Compression at -20 dBm, model | | 0.38 | 0.36 | 0.60 | 0.39 | 0.41 | model | model |
 | IIP3, two tones at -30 dBm a tone | | -8.82 | -7.70 | -9.11 | -9.07 | -8.63 | extracted, previous drawing | two-tone |
 
-The standby, standby-at-1.32 V and wake rows are the project's own, in signoff/thetamix.toml beside the locked ones: standby_current at most 1 uA at typ, standby_current_hot at most 10 uA at every corner, standby_current_high_supply at most 10 uA at fast_hot with the supply at 1.32 V, and wake_time at most 2000 ns at every corner (IEEE 802.11, OFDM PHY characteristics: RX/TX turnaround below 2 us; the aim is 1 us).
+The standby, standby-at-1.32 V, wake and drift rows are the project's own, in signoff/thetamix.toml beside the locked ones: standby_current at most 1 uA at typ, standby_current_hot at most 10 uA at every corner, standby_current_high_supply at most 10 uA at fast_hot with the supply at 1.32 V, wake_time at most 2000 ns at every corner (IEEE 802.11, OFDM PHY characteristics: RX/TX turnaround below 2 us; the aim is 1 us), and the drift rows below.
 
-The stretch noise figure (9 dB at typ) is met at 8.81 dB. The stretch IIP3 of -8 dBm is judged on the model, which meets it at four corners and misses it at slow_cold with -8.47 dBm. That is true of the model only: the transistors miss -8 dBm at four of the five corners. The transistor two-tone in the last row was run on the extracted core of the previous drawing (M1 in 18 fingers of 5 um, Lg 3.6 nH) at all five corners, at typ and slow_cold by `make twotone` (notes/twotone.md) and at the other three in the same way during the review of that release; it was not rerun on the redrawn core. The model's IIP3 reads 0.8 to 2.7 dB above those figures, and its compression at -20 dBm is 0.38 dB at typ against the transistors' 0.67 dB, so the model's linearity does not yet track the transistors' (notes/model.md, pending as review-21). The compression bench also prints the least current of each switch pair at the -20 dBm crest, 69 uA at typ. With the LO running the powerup bench reads vbld at 0.31 V at slow_hot and slow_cold, and the servo's output sink keeps at least 157 mV of VDS less VDSAT at every corner. All three planted faults were caught in the same run: the swapped servo inputs fail servo_startup at every corner (104 to 115%), the Cex slip fails s11 at every corner (-1.7 to -2.3 dB), and the bleed pull-up driven from enb fails conversion_typ (2.62 dB).
+The idle and standby benches read a short window of a current that is still settling, as an upper bound. After the LO starts, M1's gate bias settles through its feeds with a time constant of about 29 ns, so the supply current still falls by about 0.03% each IF period at 45 ns, and the settled current lies about 0.5% below the idle bench's figure. In standby the floating t nodes charge for hundreds of nanoseconds, and the bench's window reads 24% above the settled current at typ and 7.9% above it at fast_hot (`make standby-settled`, notes/power-down.md). Both rows are maxima, so each bench prints its window's mean against the mean before it (supply_current_drift, at most 1 at typ) or its window's second half against its first (standby_drift and standby_drift_high_supply, at most 1 at typ, fast_cold and fast_hot, and at fast_hot with 1.32 V), so that a current rising across the window would fail. At slow_hot and slow_cold the standby current instead rises for about 5 ns after the start and is then flat, so the window reads the settled current 0.01% and 6.7% low there (0.321 uA and 1.3 nA settled). Those two corners are left out of the drift row and listed in signoff/pending. Each bench's step, window and tolerance and the runs that justify them are in notes/run-length.md.
+
+The stretch noise figure (9 dB at typ) is met at 8.82 dB. The stretch IIP3 of -8 dBm is judged on the model, which meets it at four corners and misses it at slow_cold with -8.47 dBm. That is true of the model only: the transistors miss -8 dBm at four of the five corners. The transistor two-tone in the last row was run on the extracted core of the previous drawing (M1 in 18 fingers of 5 um, Lg 3.6 nH) at all five corners, at typ and slow_cold by `make twotone` (notes/twotone.md) and at the other three in the same way during the review of that release; it was not rerun on the redrawn core. The model's IIP3 reads 0.8 to 2.7 dB above those figures, and its compression at -20 dBm is 0.38 dB at typ against the transistors' 0.69 dB, so the model's linearity does not yet track the transistors' (notes/model.md, pending as review-21). The compression bench also prints the least current of each switch pair at the -20 dBm crest, 73 uA at typ. With the LO running the powerup bench reads vbld at 0.31 V at slow_hot and slow_cold, and the servo's output sink keeps at least 157 mV of VDS less VDSAT at every corner. All three planted faults were caught in the same run: the swapped servo inputs fail servo_stability at every corner (the stability bench reads the loop's sign: -101 degrees at typ and -180 degrees at the other four corners, where the latched loop never crosses unity), the Cex slip fails s11 at every corner (-1.7 to -2.3 dB), and the bleed pull-up driven from enb fails conversion_typ (2.59 dB).
 
 Each bench can be run alone at one corner with `make sim BENCH=NAME CORNER=typ`, which builds the layout and calls `signoff sim signoff/thetamix.toml NAME --corner typ`. The rows that are not met or not built, and every part of the specification not built yet, are listed in signoff/pending, which CI prints. `make crossings` runs the shortest benches at the crossings of the corner ranges (notes/crossings.md), and `make records` runs the one-off mismatch records of the switch-pair current, the offset at two window lengths and the drop error at slow_hot (notes/mismatch-records.md). Both were last run on the previous drawing.
 
@@ -51,10 +55,10 @@ The noise figure is an estimate. ngspice has no periodic noise analysis, so the 
 
 | Mode | en | Supply current | Notes |
 |---|---|---|---|
-| On | high (vdd) | 9.13 mA at typ | every locked row |
-| Power-down | low (vss) | 0.152 uA at typ, at most 4.79 uA over the corners and 5.34 uA at fast_hot with 1.32 V | LO may keep running; a reference current left on flows to vss through the iref switch |
+| On | high (vdd) | 9.14 mA at typ | every locked row |
+| Power-down | low (vss) | 0.154 uA at typ, at most 4.89 uA over the corners and 5.43 uA at fast_hot with 1.32 V (upper bounds; 0.124, 4.54 and 5.09 uA settled) | LO may keep running; a reference current left on flows to vss through the iref switch |
 
-With en low, an inverter in the bias block makes enb, a switch pulls the iref pin to vss (and carries a reference current left on, at 13 to 22 mV on the pin), the pmos master gate goes to vdd, M1's gate bias, vlo and the tail master go to vss, and vbld goes to vdd, so the bleed, the servo, both strings and the buffer tails stop. With the LO running the switch gates then swing about vss and peak at 234 to 239 mV, below threshold at every corner (standby bench). The wake time runs from en's edge with the LO and a -40 dBm tone running. It is set by M1's gate bias rising through its 10 kohm feeds and by the servo slewing vbld down from vdd on its 40 uA. notes/power-down.md records the design and its checks.
+With en low, an inverter in the bias block makes enb, a switch pulls the iref pin to vss (and carries a reference current left on, at 13 to 22 mV on the pin), the pmos master gate goes to vdd, M1's gate bias, vlo and the tail master go to vss, and vbld goes to vdd, so the bleed, the servo, both strings and the buffer tails stop. With the LO running the switch gates then swing about vss and peak at 235 to 240 mV, below threshold at every corner (standby bench). The wake time runs from en's edge with the LO and a -40 dBm tone running. It is set by M1's gate bias rising through its 10 kohm feeds and by the servo slewing vbld down from vdd on its 40 uA. notes/power-down.md records the design and its checks.
 
 ## The drawn core
 
@@ -70,7 +74,7 @@ Lg is 3.22 nH a side, which centres the extracted match at 5.404 GHz at typ (not
 
 model/thetamix.va is continuous-time Verilog-A with the ports of the thetamix subcircuit, en last, compiled by OpenVAF (`make model`, build/model/thetamix.osdi) and loaded by signoff through the osdi key of [spice]. Each side holds a series R, L and C input network, a transconductor i = gm v - g3 v^3 on the voltage across that C, the t node as g_node and C_t against a switch pair that follows a square law from its sources and never carries negative current, switching by tanh(a_lo v_lo / v_k), switches that leave saturation as their drains near their sources, loads with the buffer's input behind its coupling, and the buffer's gain, cubic, coupling and output pole. With en low the transconductor and buffer gains fall to zero through a tanh of en against half the supply, so the output rests at its bias.
 
-The command benches model_gain and model_iip3 (`python3 -m meas.model gain` and `iip3`) first fit every parameter at their corner from block benches on the netlist under test (benches/fit_*.sp and benches/sparam.sp, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST), then write the .model card into the run folder. model_gain runs the model and the transistor conversion bench and prints the difference. model_iip3 runs the model with two tones at 5.400 and 5.410 GHz, at -30 and -36 dBm a tone, reads both products at 290 and 320 MHz over the second 100 ns window, prints the worse IIP3 at -30 dBm with the products' slopes, and prints the model's compression at -20 dBm. The fitting code is meas/modelfit.py, and the datasheet lists which bench gives each parameter. Each attempt at the fit is in notes/model.md.
+The command bench model (`python3 -m meas.model bench`) first fits every parameter at its corner from block benches on the netlist under test (benches/fit_*.sp and benches/sparam.sp, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST), once for every row that reads it, then writes the .model card into the run folder. It runs the model and the transistor conversion bench and prints the difference (gain_error_db) and the model's compression at -20 dBm. It then runs the model with two tones at 5.400 and 5.410 GHz, at -30 and -36 dBm a tone, reads both products at 290 and 320 MHz over the second 100 ns window, and prints the worse IIP3 at -30 dBm (iip3_dbm) with the products' slopes. The fitting code is meas/modelfit.py, and the datasheet lists which bench gives each parameter. Each attempt at the fit is in notes/model.md.
 
 ## Use
 
@@ -81,7 +85,7 @@ On a fresh machine, from the project's root:
 | `make convert` | sets up the Python environment, draws the core and runs the whole mixer at the typical corner on it; it prints gain_db |
 | `make test` | sets up the Python environment and runs the pytest tests of the measurement code |
 
-`bash .ci/run` is the CI job: it installs what it needs, runs the tests, draws the core and runs `signoff run` on both configurations in signoff/ (core.toml and thetamix.toml), and prints signoff/pending. `make twotone` runs the transistor two-tone at typ and slow_cold into notes/twotone.md, `make plots` redraws the datasheet's curves from short runs on the extracted core, and `make porting` runs the studies of the datasheet's porting section into notes/porting.md. `make gmid` repeats the gm/id sweep that sized the transconductor and the bleed pair (doc/gmid.png), and `make devices` prints the junction capacitance of M1 and the noise and temperature coefficient of rppd. `make current-density` writes notes/current-density.md, `make supply-wiring` the supply-wiring record (notes/supply-wiring.md), `make servo-loop` the servo's loop gain with the LO running at slow_hot and fast_cold (notes/servo-loop.md, about 25 minutes on 2 cores), and `make match` the input match at every corner (notes/match.md). These run outside CI.
+`bash .ci/run` is the CI job: it installs what it needs, runs the tests, draws the core, runs `signoff run` on both configurations in signoff/ (core.toml and thetamix.toml), runs `make cost`, and prints signoff/pending. `make cost` counts the accepted transient time points of every transistor-level run in the job from the `rusage accept` line that follows each transient, fails above the budget of 1.3 million, and writes notes/ci-cost.md with the job's processor time. `make twotone` runs the transistor two-tone at typ and slow_cold into notes/twotone.md, `make plots` redraws the datasheet's curves from short runs on the extracted core, and `make porting` runs the studies of the datasheet's porting section into notes/porting.md. `make gmid` repeats the gm/id sweep that sized the transconductor and the bleed pair (doc/gmid.png), and `make devices` prints the junction capacitance of M1 and the noise and temperature coefficient of rppd. `make standby-settled` records the settled standby current at every standby condition beside the standby bench's figure (notes/power-down.md, about an hour on 2 cores), `make current-density` writes notes/current-density.md, `make supply-wiring` the supply-wiring record (notes/supply-wiring.md), `make servo-loop` the servo's loop gain with the LO running at slow_hot and fast_cold (notes/servo-loop.md, about 25 minutes on 2 cores), and `make match` the input match at every corner (notes/match.md). These run outside CI.
 
 The project needs these tools on the machine: ngspice 45 with the OSDI models of the IHP SG13G2 kit under $PDK_ROOT (/opt/pdk by default), OpenVAF (openvaf) for the model, Python 3 with venv (the KLayout Python module comes from PyPI into the project's environment), make, and signoff. signoff is the project's sign-off tool: it runs DRC, LVS and extraction on the drawn core, runs the benches at every corner and holds each figure to the locked limits in signoff/thetamix.limits.toml and signoff/core.limits.toml. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
@@ -103,7 +107,7 @@ The project needs these tools on the machine: ngspice 45 with the OSDI models of
 | cells/ | one subcircuit a block: gm, quad, bleed, load, bias, ifbuf, inductor (lumped Lg and Ls, Q of 10 at 5.4 GHz), and the levels core (which includes gm, quad, bleed and load) and thetamix |
 | model/ | thetamix.va, the Verilog-A model |
 | layout/ | core.py, the klayout.db script that draws the core on the kit's PCells and lists its straps for the current-density record, and plot.py, which draws doc/core.png |
-| benches/ | ngspice decks, one a bench, named as the rows name them; lo_drive.inc, the LO drive and IF load that the running-LO benches share; fit_*.sp, the model's block benches, and model_*.sp, the decks that run the fitted model; standby.sp and wake.sp for the power-down rows; twotone.sp, study_*.sp, gmid.sp, devices.sp, current_density.sp, supply_wiring.sp and servo_loop*.sp for the make targets |
+| benches/ | ngspice decks, one a bench, named as the rows name them; lo_drive.inc, the LO drive and IF load that the running-LO benches share; idle.sp, the offset and supply current from one record; fit_*.sp, the model's block benches, and model_*.sp, the decks that run the fitted model; standby.sp and wake.sp for the power-down rows, and standby_settled.sp for its settled record; twotone.sp, study_*.sp, gmid.sp, devices.sp, current_density.sp, supply_wiring.sp and servo_loop*.sp for the make targets |
 | meas/ | measurement code (numpy, scipy, scikit-rf) used by the benches' post scripts, the model's fitting and command benches (modelfit.py, model.py), and the make targets' generators of notes and plots |
 | signoff/ | the two configurations (core.toml, the drawn core's DRC, LVS and S11; thetamix.toml, every row), the locked limits and the pending list |
 | tests/ | pytest tests of meas/, with the inputs they use in tests/cases/, and the planted faults in tests/faults/ |
@@ -112,21 +116,19 @@ The project needs these tools on the machine: ngspice 45 with the OSDI models of
 
 ## Processor time
 
-Each bench runs once a corner on one thread, on the extracted core. Times are the wall time of one run at typ in the CI run above, including the post script, with eight runs sharing the machine's 8 cores.
+Each bench runs once a corner on one thread, on the extracted core. Times are the mean wall time of one run in the CI run above, including the post script, with eight runs sharing the machine's 8 cores. Points are the accepted transient time points of one run (notes/ci-cost.md), and each transient's step, window and tolerance are justified in notes/run-length.md.
 
-| Bench | Analyses | Time per run |
-|---|---|---|
-| conversion | operating point, transient of 33 ns at -40 dBm | 164 s |
-| sparam | .sp from 4.5 to 6.5 GHz, LO at rest | 2 s |
-| noise | .ac, two .noise runs, transient of 33 ns | 147 s |
-| compression | transients at -20 and -40 dBm | 213 s |
-| offset | transient of 33 ns, no RF, 30 mismatch samples at typ | 112 s a sample |
-| current | transient of 33 ns, LO running, nominal and 30 mismatch samples at typ | 99 s a run |
-| stability | .ac with the servo loop broken at vbld | 1 s |
-| powerup | 320 ns with the LO running after a 20 ns ramp, then 3 us with the LO at rest after a 1 us ramp | 344 s |
-| standby | two transients of 31 ns with en low and the LO running, reference off and on | 158 s |
-| wake | transient of 513 ns, en rising after 13 ns with the LO and a -40 dBm tone running | 643 s |
-| model_gain | the block benches, the model at -40 and -20 dBm, the transistor conversion bench | 187 s |
-| model_iip3 | the block benches, the model two-tone of 220 ns at two levels, the model at -40 and -20 dBm | 120 s |
+| Bench | Analyses | Points per run | Time per run |
+|---|---|---|---|
+| conversion | operating point, transient of 23.4 ns at -40 dBm | 9,264 to 12,900 | 36 s |
+| sparam | .sp from 4.5 to 6.5 GHz, LO at rest | 0 | 1 s |
+| noise | .ac, two .noise runs, transient of 23.4 ns | 11,140 to 12,251 | 42 s |
+| compression | transients of 23.4 ns at -20 and -40 dBm, typ only | 19,670 | 60 s |
+| idle | transient of 26.7 ns with the LO running and no RF, nominal and 30 mismatch samples at typ | 12,263 to 12,709 | 40 s |
+| stability | .ac with the servo loop broken at vbld | 0 | 1 s |
+| powerup | 280 ns with the LO running after a 20 ns ramp, then 2 us with the LO at rest after a 1 us ramp | 36,258 to 37,953 | 84 s |
+| standby | two transients of 16 ns with en low and the LO running, reference off and on | 6,706 to 7,048 | 19 s |
+| wake | transient of 313.5 ns, en rising after 13 ns with the LO and a -40 dBm tone running | 35,908 to 36,495 | 85 s |
+| model | the block benches (fit_tnode's transient of 33.3 ns), the conversion bench, the model at -40 and -20 dBm and its two-tone | 30,972 to 32,728 | 97 s |
 
-The whole CI job took 49 minutes on 8 cores in its last run on a fresh clone (277 processor minutes), of which the row benches took 36 minutes and the three faults 12; an earlier run of the same benches, with other simulations sharing the machine, took 55 minutes. That is over the 40 minutes aimed at, and on a machine of 2 cores the job would run past CI's limit. The machine ran slower than when the previous release was timed: the previous drawing's offset run took 75 s here against the 33 s recorded for it then, and the redrawn core, with 150 devices (112 transistor fingers and 36 rppd strips) and 342 wiring capacitors in its extracted netlist against 108 devices and 77 capacitors, runs a transient about 1.4 times slower than the previous drawing on this machine. signoff/core.toml takes about 30 s.
+The whole CI job wrote 1,210,042 transistor-level time points, 93% of its budget of 1.3 million, against 3.53 million before the cut (notes/ci-cost.md, `make cost`). It took 9 minutes 10 seconds on 8 cores on a fresh clone with an empty HOME, and 60.8 processor-minutes (bash's `times` for the job), against 49 minutes and 277 processor-minutes before. The three faults took 26 s, since the swapped servo inputs are now caught by the stability bench's .ac instead of a powerup run at every corner. On a machine of 2 cores the same job needs about 31 minutes of wall time at this machine's speed. signoff/core.toml takes about 30 s.

@@ -49,46 +49,46 @@ The IP has three views. The schematic is cells/*.spice. The drawn core (transcon
 | LO | 5.1 GHz, trapezoid with 40 ps edges (10 to 90%), 0.212 to 0.424 V peak a side at the source |
 | Reference current | 100 uA |
 
-The supply current is 9.13 mA at typ (extracted core, current bench), of which the transconductors take 5.6 mA (schematic, LO running), the followers 2.4 mA and the bias, the servo, the strings and iref the rest. Over 30 mismatch samples at typ it lies between 8.76 and 9.63 mA.
+The supply current is 9.14 mA at typ (extracted core, idle bench), an upper bound of the settled current, which lies about 0.5% lower (run-length note), of which the transconductors take 5.6 mA (schematic, LO running), the followers 2.4 mA and the bias, the servo, the strings and iref the rest. Over 30 mismatch samples at typ it lies between 8.77 and 9.63 mA.
 
 ## Power-down
 
 | Mode | en | Supply current (extracted core) |
 |---|---|---|
-| On | high | 9.13 mA at typ |
-| Power-down | low | 0.152 uA at typ, 0.0011 to 4.79 uA over the corners, 5.34 uA at fast_hot with 1.32 V |
+| On | high | 9.14 mA at typ |
+| Power-down | low | 0.154 uA at typ, 0.0012 to 4.89 uA over the corners, 5.43 uA at fast_hot with 1.32 V; settled 0.124 uA, 0.0013 to 4.54 uA and 5.09 uA (`make standby-settled`) |
 
-With en low the bias block ties every bias node to a rail: the iref pin, M1's gate bias, vlo and the tail master to vss, the pmos master gate and vbld to vdd. A reference current left on flows to vss through the iref switch at 13 to 22 mV on the pin, and the supply current then rises by at most 0.12 uA. The LO may keep running, and the switch gates then peak at 234 to 239 mV about vss, below threshold at every corner (standby bench). After en rises, with the LO and a -40 dBm tone running, every IF period lies within 0.5 dB of the settled amplitude after 127 ns at typ and at most 180 ns over the corners (wake bench), against the 2 us that the RX/TX turnaround of IEEE 802.11 (OFDM PHY characteristics) allows.
+With en low the bias block ties every bias node to a rail: the iref pin, M1's gate bias, vlo and the tail master to vss, the pmos master gate and vbld to vdd. A reference current left on flows to vss through the iref switch at 13 to 22 mV on the pin, and the supply current then rises by at most 0.12 uA. The LO may keep running, and the switch gates then peak at 235 to 240 mV about vss, below threshold at every corner (standby bench). After en rises, with the LO and a -40 dBm tone running, every IF period lies within 0.5 dB of the settled amplitude after 127 ns at typ and at most 180 ns over the corners (wake bench), against the 2 us that the RX/TX turnaround of IEEE 802.11 (OFDM PHY characteristics) allows.
 
 ## Results
 
-The corners are typ (tt, 1.2 V, 27 C), slow_hot (ss, 1.08 V, 85 C, res bcs with cap and hbt wcs), slow_cold (ss, 1.08 V, -20 C, wcs), fast_cold (ff, 1.32 V, -20 C, bcs) and fast_hot (ff, 1.08 V, 85 C, bcs). Every figure comes from `signoff run signoff/thetamix.toml` in CI's job on 2026-12-23, except the two-tone row. Extracted means the drawn core from its extracted netlist with the schematic of the blocks around it; model means the Verilog-A model fitted at that corner.
+The corners are typ (tt, 1.2 V, 27 C), slow_hot (ss, 1.08 V, 85 C, res bcs with cap and hbt wcs), slow_cold (ss, 1.08 V, -20 C, wcs), fast_cold (ff, 1.32 V, -20 C, bcs) and fast_hot (ff, 1.08 V, 85 C, bcs). Every figure comes from `signoff run signoff/thetamix.toml` in CI's job on 2026-12-24, except the two-tone row. Extracted means the drawn core from its extracted netlist with the schematic of the blocks around it; model means the Verilog-A model fitted at that corner.
 
 | Figure | Limit | typ | slow_hot | slow_cold | fast_cold | fast_hot | Source |
 |---|---|---|---|---|---|---|---|
-| Conversion gain (dB) | >= 8 | 11.87 | 9.94 | 12.29 | 12.17 | 10.14 | extracted |
-| Gain, LO 3 dB below / above nominal (dB) | >= 8 | 11.32 / 10.95 | 9.28 / 9.27 | 12.16 / 11.16 | 11.55 / 11.26 | 9.38 / 9.30 | extracted |
+| Conversion gain (dB) | >= 8 | 11.85 | 9.93 | 12.27 | 12.16 | 10.12 | extracted |
+| Gain, LO 3 dB below / above nominal (dB) | >= 8 | 11.30 / 10.92 | 9.25 / 9.25 | 12.14 / 11.12 | 11.54 / 11.24 | 9.37 / 9.27 | extracted |
 | Differential S11 at 5.4 GHz (dB) | <= -8 | -32.5 | -23.2 | -23.4 | -29.3 | -24.5 | extracted |
-| SSB noise figure, estimate (dB) | <= 11 | 8.81 | 10.29 | 8.46 | 8.00 | 9.98 | extracted |
-| Compression at -20 dBm (dB) | <= 1 | 0.67 | | | | | extracted |
+| SSB noise figure, estimate (dB) | <= 11 | 8.82 | 10.30 | 8.46 | 8.01 | 9.99 | extracted |
+| Compression at -20 dBm (dB) | <= 1 | 0.69 | | | | | extracted |
 | Offset sigma, 30 samples (mV) | <= 10 | 1.69 | | | | | extracted |
-| Supply current (mA) | <= 11 | 9.13 | | | | | extracted |
-| Servo phase margin (deg) | >= 60 | 78.7 | 84.9 | 80.3 | 74.2 | 80.3 | extracted |
-| Load drop after power-up (%) | <= 10 | 2.37 | 0.61 | 0.85 | 3.81 | 3.47 | extracted |
-| Standby current, en low (uA) | <= 1 at typ, <= 10 | 0.152 | 0.321 | 0.0011 | 0.084 | 4.79 (5.34 at 1.32 V) | extracted |
-| Wake time (ns) | <= 2000 | 127 | 150 | 180 | 93 | 107 | extracted |
+| Supply current (mA) | <= 11 | 9.14 | | | | | extracted |
+| Servo phase margin (deg) | >= 60 | 78.8 | 85.1 | 80.4 | 74.3 | 80.4 | extracted |
+| Load drop after power-up (%) | <= 10 | 2.37 | 0.61 | 0.95 | 3.81 | 3.47 | extracted |
+| Standby current, en low (uA) | <= 1 at typ, <= 10 | 0.154 | 0.321 | 0.0012 | 0.086 | 4.89 (5.43 at 1.32 V) | extracted |
+| Wake time (ns) | <= 2000 | 127 | 150 | 180 | 97 | 107 | extracted |
 | IIP3 (dBm) | >= -12 | -6.44 | -6.21 | -8.47 | -6.54 | -6.77 | model |
-| Model gain less transistor gain (dB) | within 1 | -0.02 | -0.09 | -0.07 | -0.19 | +0.03 | model |
+| Model gain less transistor gain (dB) | within 1 | -0.01 | -0.07 | -0.05 | -0.18 | +0.05 | model |
 | Compression at -20 dBm, model (dB) | | 0.38 | 0.36 | 0.60 | 0.39 | 0.41 | model |
 | IIP3, two tones at -30 dBm a tone (dBm) | | -8.82 | -7.70 | -9.11 | -9.07 | -8.63 | extracted, previous drawing |
 
-The standby and wake rows are the project's own, beside the specification's. The two-tone row was run on the extracted core of the previous drawing (M1 in 18 fingers of 5 um, Lg 3.6 nH), at typ and slow_cold by `make twotone` and at the other corners in the same way, and was not rerun on the redrawn core. The model's IIP3 reads 0.8 to 2.7 dB above it, so the model is within 1 dB of the transistors at slow_cold only. The model leaves out the products that already arise at M1's gate, part of the quad's and the buffer's mixing with the LO ripple (model fitting note). The stretch IIP3 of -8 dBm is met by the model at four corners, but the transistors miss it at four of five corners (all but slow_hot), so the datasheet states the transistors' figure. The model's compression at -20 dBm (0.38 dB at typ) likewise reads lower than the transistors' 0.67 dB.
+The standby and wake rows are the project's own, beside the specification's. The transistor figures come from transients cut to the shortest window and loosest tolerance that agree with a reference run at half the step and a tighter tolerance (run-length note): the conversion gain reads 0.02 to 0.03 dB below such a reference, and the standby and supply currents are read before they settle, as upper bounds. The two-tone row was run on the extracted core of the previous drawing (M1 in 18 fingers of 5 um, Lg 3.6 nH), at typ and slow_cold by `make twotone` and at the other corners in the same way, and was not rerun on the redrawn core. The model's IIP3 reads 0.8 to 2.7 dB above it, so the model is within 1 dB of the transistors at slow_cold only. The model leaves out the products that already arise at M1's gate, part of the quad's and the buffer's mixing with the LO ripple (model fitting note). The stretch IIP3 of -8 dBm is met by the model at four corners, but the transistors miss it at four of five corners (all but slow_hot), so the datasheet states the transistors' figure. The model's compression at -20 dBm (0.38 dB at typ) likewise reads lower than the transistors' 0.69 dB.
 
 The noise figure is an estimate. ngspice has no periodic noise analysis, so the noise bench takes the RF stage from .noise at 5.4 and 4.8 GHz with the quad held at balance, folds its internal noise to the IF by pi^2/4 (the RF and image bands and the odd LO harmonics of an ideally switched quad, for white noise), counts the source in the signal and image bands at 290 K, takes the IF side from .noise at 300 MHz, and refers both to the output through the conversion gain of a short transient in the same bench.
 
 ## Curves
 
-Each plot is made by the commands of `make plots` (meas/plots.py) on the extracted core, run on 2026-12-23 with the release's cells, except the drawn core, which `make layout-png` draws.
+Each plot is made by the commands of `make plots` (meas/plots.py) on the extracted core, run on 2026-12-23 with the release's cells, except the drawn core, which `make layout-png` draws. The plots were made with the conversion bench's previous window (four IF periods from 20 ns at 2 ps) and were not redrawn after the cut to one IF period at 4 ps, which moves the gain by 0.02 to 0.03 dB at the points checked (run-length note).
 
 ![Conversion gain against LO drive](gain_lo_drive.png)
 
@@ -165,4 +165,4 @@ The model bench fits it once at each corner from block benches on the extracted 
 | servo_inputs_swapped | the servo amplifier's inputs swapped in the bias block | servo_stability at every corner (the loop's sign reads negative, -101 degrees at typ and -180 degrees at the other corners on the extracted core); servo_startup fails too |
 | crossed_lo_layout | the LO of one switch pair crossed in the layout script | lvs in signoff/core.toml |
 | cex_decade_slip | both Cex 80 um wide instead of 8 um, in the netlist from which the layout script draws them | s11 (-1.97 dB at typ, -1.69 to -2.34 dB over the corners); the model's fitted c_in moved from 0.26 to 0.72 pF under it on the previous drawing |
-| bleed_pullup_on_enb | the bleed-gate pull-up driven from the inverter's output instead of en, so the bleed is off while the mixer is on | conversion_typ (2.62 dB) |
+| bleed_pullup_on_enb | the bleed-gate pull-up driven from the inverter's output instead of en, so the bleed is off while the mixer is on | conversion_typ (2.59 dB) |

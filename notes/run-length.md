@@ -105,7 +105,7 @@ The four-period window is kept because the test tones lie 75 MHz apart, which on
 
 fast_cold has the largest gain error. Reference: the previous model_gain command on a copy of the previous commit with reltol 1e-5 set before each transient of fit_tnode.sp and conversion.sp. Chosen: `signoff sim signoff/thetamix.toml model --corner typ,fast_cold`.
 
-Cuts tried and not made: fit_tnode at 4 ps from 20 ns moved the fitted g_node and g_sw (3.657 and 8.896 mS against 3.756 and 8.718 mS at typ) and the model gain by +0.049 dB, so gain_error_db read +0.043 against -0.021 dB at typ (a difference of 0.064 dB). fit_tnode from 10 ns at 4 ps moved it by +0.11 dB.
+Cuts tried and not made: fit_tnode at 4 ps from 20 ns moved the fitted g_node and g_sw (3.657 and 8.896 mS against 3.756 and 8.718 mS at typ) and the model gain by +0.049 dB, so gain_error_db read +0.043 dB at typ against -0.021 dB at the previous setting (a difference of 0.064 dB). fit_tnode from 10 ns at 4 ps moved it by +0.11 dB.
 
 ## Wake
 
