@@ -45,7 +45,7 @@ xmrs ref vtail vss vss sg13_lv_nmos w=10u l=0.5u ng=2
 * 50 uA replica feed; near triode where vdd - vlo falls under 0.15 V (21 uA at slow_cold),
 * which lowers vlo by a few tens of mV
 xmpl vlo pd vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
-* one 3 um finger, as the switches' fingers
+* one 3 um finger at 17 uA/um, the switches' density at balance, so t sits about one switch vds below the outputs
 xmlo vlo vlo tlo vss sg13_lv_nmos w=3u l=0.13u ng=1
 * the 18-strip string sits in the load block (tlo)
 * 1.5 master units: 100 uA through the string and 50 uA from the replica

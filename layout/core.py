@@ -329,6 +329,7 @@ def build():
     gm_rows[-1].place(-gm_gap / 2 - gm_width, 0)
     gm_rows[1].place(gm_gap / 2, 0)
     height = gm_rows[1].height
+    islands = {}
     t_risers = {}
     t_reach = 0
     for side, (g, s, t, name) in {-1: ("g_p", "s_p", "t_p", "m1"), 1: ("g_n", "s_n", "t_n", "m2")}.items():
@@ -369,6 +370,7 @@ def build():
         bridge_x = snap(mim_inner + side * 1.22)
         island_y = snap(mim_bottom - 1.5)
         box(METAL[5], bridge_x - 0.5, island_y - 0.5, bridge_x + 0.5, island_y + 0.5)
+        islands[side] = (bridge_x, island_y, mim_outer)
         core.square(VIA[5], bridge_x, island_y, 0.42)
         box(METAL[6], mim_inner + side * 0.22, mim_bottom + 0.72, mim_inner + side * 2.22, island_y - 0.7)
         stack(bridge_x, island_y, 2, 5)
@@ -467,6 +469,41 @@ def build():
         trunk(core, x, tail_y[t], bleed_y, {bleed_name: 1.0}, ("bleed", t, "trunk, quad to bleed"))
         core.riser(x, tail_y[t] + (0.2 if side < 0 else -0.2), 2, 3, switches, ("quad", t, "source bar riser"), rows=2)
         core.riser(x, bleed_y, 2, 3, {bleed_name: 1.0}, ("bleed", t, "drain bar riser"), rows=2)
+
+    # neutralization: each cn sits beside its t trunk with its top plate on t, and its bottom
+    # plate runs on Metal5 to the far gate's island below the far cex, so no t wiring leaves the trunk
+    cn = gm["xcn1"]
+    cex_top = snap(mim_bottom + cex["l"] + 0.6)
+    lines = {-1: snap(max(cex_top, ptap_y + 1.0) + 1.6), 1: snap(max(cex_top, ptap_y + 1.0) + 0.6)}
+    plate_y = snap(max(lines.values()) + 0.25 + 0.6 + 0.6)
+    trunk_half = max(metal_width({"m1": 1.0}), TRUNK) / 2
+    for side, t in ((-1, "t_p"), (1, "t_n")):
+        inner = side * snap(trunk_x + trunk_half + 0.3 + 0.6)
+        outer = inner + side * cn["w"]
+        core.pcell("cmim", {"w": um(cn["w"]), "l": um(cn["l"])}, min(inner, outer), plate_y)
+        centre_y = snap(plate_y + cn["l"] / 2)
+        x = side * trunk_x
+        stack(x, centre_y, 3, 5)
+        core.square(METAL[5], x, centre_y, 1.0)
+        core.square(VIA[5], x, centre_y, 0.42)
+        box(METAL[6], x - side * 0.63, centre_y - 0.82, inner + side * 1.0, centre_y + 0.82)
+
+        # the bottom plate's tab drops to its line; the right one passes under the left line on Metal4
+        tab_x = snap((inner + outer) / 2)
+        line_y = lines[side]
+        if side < 0:
+            box(METAL[5], tab_x - 0.25, line_y, tab_x + 0.25, plate_y - 0.3)
+        else:
+            via(4, tab_x, plate_y - 0.35)
+            core.square(METAL[4], tab_x, plate_y - 0.35, PAD)
+            box(METAL[4], tab_x - 0.25, line_y, tab_x + 0.25, plate_y - 0.35)
+            via(4, tab_x, line_y)
+            core.square(METAL[4], tab_x, line_y, PAD)
+        far_x, far_y, far_outer = islands[-side]
+        drop_x = snap(far_outer - side * 1.4)
+        box(METAL[5], tab_x + side * 0.35, line_y - 0.25, drop_x, line_y + 0.25)
+        box(METAL[5], drop_x - 0.25, far_y - 0.25, drop_x + 0.25, line_y + 0.25)
+        box(METAL[5], far_x, far_y - 0.25, drop_x, far_y + 0.25)
 
     # bleed sources: each strip rises into the well tie and through its own Via1 onto the vdd bus above it
     ntap_y = snap(bleed_row.top + 0.6)

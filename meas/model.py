@@ -1,7 +1,7 @@
 """Command benches of the Verilog-A model, each fitting the model at its corner first.
 
-    python3 -m meas.model bench    the fit, then model against transistor gain, the model's compression
-                                   at -20 dBm and its IIP3 from two tones
+    python3 -m meas.model bench    the fit, with its t node's c_t, g_node and g_sw, then model against
+                                   transistor gain, the model's compression at -20 dBm and its IIP3 from two tones
     python3 -m meas.model fit      the fit alone, with its parameters printed
 """
 
@@ -177,8 +177,9 @@ def _iip3(folder, header, netlist):
 
 def bench(folder, header, netlist):
     """Fit once at this corner, then every figure that the model rows read."""
-    fit(folder, header, netlist)
-    return {**_agreement(folder, header, netlist), **_iip3(folder, header, netlist)}
+    params = fit(folder, header, netlist)
+    t_node = {"c_t_ff": params["c_t"] * 1e15, "g_node_ms": params["g_node"] * 1e3, "g_sw_ms": params["g_sw"] * 1e3}
+    return {**t_node, **_agreement(folder, header, netlist), **_iip3(folder, header, netlist)}
 
 
 def main(argv=None):

@@ -41,7 +41,7 @@ def test_gm_copy_resizes_or_removes_cex():
     assert resized.count("cap_cmim w=9.5u l=9.5u") == 2
     assert "w=8u l=8u" not in resized
     removed = porting.gm_copy(text, 0)
-    assert "cap_cmim" not in removed
+    assert "xcex" not in removed
     assert "xm1 " in removed and "xm2 " in removed
 
 
@@ -55,7 +55,7 @@ def test_thetamix_copy_retunes_lg_and_renames_the_coil():
     lines = element_lines(text)
     assert ["xlg_p", "rfi_p", "g_p", "coil", "ind=4.25n"] in lines
     assert ["xlg_n", "rfi_n", "g_n", "coil", "ind=4.25n"] in lines
-    assert ["xls_p", "s_p", "vss", "coil", "ind=0.4n"] in lines
+    assert ["xls_p", "s_p", "vss", "coil", "ind=0.45n"] in lines
     assert " inductor " not in text
     assert text.index(".include coil.spice") < text.index(".subckt thetamix")
 
