@@ -179,22 +179,32 @@ match: setup model $(if $(filter extracted,$(MATCH_VIEW)),layout)
 	signoff sim signoff/thetamix.toml sparam --corner typ,slow_hot,slow_cold,fast_cold,fast_hot $(if $(filter schematic,$(MATCH_VIEW)),--schematic) -j 2 --out $(MATCH_OUT) || status=$$?; \
 	$(PYTHON) -m meas.match notes $(MATCH_OUT) notes/match.md --command "make match MATCH_VIEW=$(MATCH_VIEW)" && exit $$status
 
-# current density of the drawn core's straps, vias and strips against the device currents at fast_cold
-# with the lo running (schematic, read by device name), into notes/current-density.md. the bench is added
-# to a scratch copy of the configuration. the notes are written even when a piece is over, and the target then fails
-.PHONY: current-density
+# current density of the drawn core's straps, vias and strips against the device currents over the operating
+# range: ss and ff, -20 and 85 C, 1.08 and 1.32 V, the lo nominal and 3 dB above (schematic, read by device name),
+# into notes/current-density.md. the notes are written even when a run is missing or a piece is over, and the
+# target then fails
+.PHONY: current-density tnode-wiring
 DENSITY := build/current_density
 
 current-density: setup layout model
 	rm -rf $(DENSITY) && mkdir -p $(DENSITY)
-	{ cat signoff/thetamix.toml; printf '\n[[bench]]\nname = "current_density"\ndeck = "benches/current_density.sp"\npost = "python3 -m meas.current_density current_density.raw $(CURDIR)/build/gds/core.straps.json"\n'; } > $(DENSITY)/thetamix.toml
-	signoff sim $(DENSITY)/thetamix.toml current_density --corner fast_cold --schematic --out $(DENSITY)/run || true
-	$(PYTHON) -m meas.current_density $(DENSITY)/run/spec/current_density/fast_cold/current_density.raw build/gds/core.straps.json --notes notes/current-density.md --command "make current-density"
+	$(PYTHON) -m meas.current_density config $(DENSITY)/current_density.toml
+	status=0; \
+	signoff sim $(DENSITY)/current_density.toml current_density --corner $$($(PYTHON) -m meas.current_density corners) \
+	  --at lo_amp=$$($(PYTHON) -m meas.current_density levels) --schematic -j 2 --out $(DENSITY)/run || status=$$?; \
+	$(PYTHON) -m meas.current_density record $(DENSITY)/run build/gds/core.straps.json --notes notes/current-density.md --command "make current-density" && exit $$status
+
+# wiring on each t node from the core's extracted netlist as signoff run signoff/core.toml leaves it, into
+# notes/tnode-wiring.md; fails on a t node over 30 fF and on a netlist that is missing, unread or older than the GDS
+TNODE_NETLIST ?= build/signoff/core/netlists/core.spice
+
+tnode-wiring: setup
+	$(PYTHON) -m meas.tnode_wiring $(TNODE_NETLIST) --gds build/gds/core.gds --notes notes/tnode-wiring.md --command "make tnode-wiring"
 
 # ci's simulation cost: accepted transient time points of every transistor-level run in the folders,
 # against the budget, with the job's processor time that .ci/run writes with bash's times first
 .PHONY: cost
-COST_FOLDERS := $(addprefix build/signoff/,$(notdir $(basename $(CONFIGS))))
+COST_FOLDERS := $(addprefix build/signoff/,$(notdir $(basename $(CONFIGS)))) $(DENSITY)/run
 COST_TIMES ?= build/ci-times.txt
 COST_BUDGET ?= 1300000
 COST_NOTES ?= notes/ci-cost.md

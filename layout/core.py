@@ -34,12 +34,18 @@ PAD = 0.5
 TRUNK = 0.3
 VIA_PITCH = 0.41
 
-# device currents in mA that the straps are sized for: fast_cold with the lo running, with a
-# few percent over the simulated figures; meas/current_density.py checks against the simulation
-DESIGN_MA = {"m1": 3.4, "m2": 3.4, "m3": 0.65, "m4": 0.65, "m5": 0.65, "m6": 0.65,
-             "m7": 2.1, "m8": 2.1, "r1": 1.3, "r2": 1.3, "rs": 0.14, "rl": 0.14}
+# device currents in mA that the straps are sized for, about 2% over the most that the current-density
+# record finds over the operating range. m1 and the bleed peak at ff, 85 C, 1.32 V with the lo 3 dB above
+# (3.44 and 2.20 mA), the switches and loads at ff, -20 C, 1.32 V with the lo 3 dB above (0.637 and 1.273 mA),
+# the strings at ff and 1.32 V (0.134 mA)
+DESIGN_MA = {"m1": 3.5, "m2": 3.5, "m3": 0.65, "m4": 0.65, "m5": 0.65, "m6": 0.65,
+             "m7": 2.25, "m8": 2.25, "r1": 1.3, "r2": 1.3, "rs": 0.14, "rl": 0.14}
 # share of each limit that a piece may use
 DERATE = 0.8
+# a bar's stretch between two groups of its own strips longer than this goes up to Metal4, where crossing
+# the other strips and gates couples less
+BRIDGE_MIN = 3.0
+BRIDGE_LEVEL = 4
 
 
 def microns(text):
@@ -238,21 +244,25 @@ class Row:
         self.core.record(block, net, f"{piece}, contacts", "Cont", current, count=self.contacts)
         self.core.record(block, net, f"{piece}, Via1", "Via1", current, count=1)
 
-    def bus(self, strips, y, tap, grow, where):
+    def bus(self, strips, y, tap, grow, where, bridge=False):
         # a Metal2 bar that widens, away from its fixed edge, only where the strips' current adds up on its way to tap
         core = self.core
         block, net, piece = where
         y = snap(self.bottom + y)
         self.landings(strips, y)
         edge = y - grow * BAR / 2
-        points = sorted({self.strips[index] for index in strips} | {tap})
+        own = {self.strips[index] for index in strips}
+        points = sorted(own | {tap})
         sections = []
         for a, b in zip(points, points[1:]):
             far = [index for index in strips if (self.strips[index] <= a if b <= tap else self.strips[index] >= b)]
             current = add(*[self.strip_current(index) for index in far])
             width = metal_width(current)
+            if bridge and b - a > BRIDGE_MIN and a in own and b in own:
+                self.bridge(a, b, edge, grow, width, current, where)
+                continue
             core.box(METAL[2], a - 0.2, edge, b + 0.2, edge + grow * width)
-            if sections and sections[-1][2] == width:
+            if sections and sections[-1][2] == width and sections[-1][1] == a:
                 a0, _, _, before = sections[-1]
                 sections[-1] = (a0, b, width, current if design(current) > design(before) else before)
             else:
@@ -261,6 +271,21 @@ class Row:
             core.record(block, net, f"{piece}, x {a:.2f} to {b:.2f}", "Metal2", current, width=width)
         self.record_strips(strips, (block, net, piece.replace("bar", "strips")))
         return y
+
+    def bridge(self, a, b, edge, grow, width, current, where):
+        # the bar's stretch between two groups of its own strips, on Metal4 over the other strips and gates
+        core = self.core
+        block, net, piece = where
+        middle = edge + grow * width / 2
+        ends = []
+        for x, inward in ((a, 1), (b, -1)):
+            pad_w, _ = core.riser(x + inward * 0.5, middle, 2, BRIDGE_LEVEL, current,
+                                  (block, net, f"{piece}, bridge end at x {x:.2f}"), rows=2)
+            core.box(METAL[2], x - inward * 0.2, edge, x + inward * (0.5 + pad_w / 2), edge + grow * width)
+            ends.append(x + inward * 0.5)
+        core.box(METAL[BRIDGE_LEVEL], ends[0], middle - width / 2, ends[1], middle + width / 2)
+        core.record(block, net, f"{piece}, bridge, x {a:.2f} to {b:.2f}", METAL_NAME[BRIDGE_LEVEL], current,
+                    width=width)
 
     def gate(self, first, last, side):
         core = self.core
@@ -299,8 +324,9 @@ def build():
     assert all(load[name] == resistor for names in strings.values() for name in names)
     assert len([name for name in load if name.startswith("xr")]) == 2 + sum(len(names) for names in strings.values())
 
-    # each quad row holds two switches split in halves that end on source strips
-    assert switch["ng"] % 4 == 0 and m7["ng"] % 2 == 0
+    # each quad row holds two switches split in halves that end on source strips, and the bleed row splits
+    # its drains a quarter, a half and a quarter
+    assert switch["ng"] % 4 == 0 and m7["ng"] % 4 == 0
 
     core = Core()
     box, via, stack, label = core.box, core.via, core.stack, core.label
@@ -312,18 +338,23 @@ def build():
     quad_rows = [Row(core, "nmos", switch["w"] / switch["ng"], switch["l"], 2 * switch["ng"],
                      [quad_owners[net][finger // slot] for finger in range(2 * switch["ng"])])
                  for net in ("t_n", "t_p")]
+    # the bleed pair shares one row about a common centre: m7 (t_p) in the middle half of the drains and m8
+    # (t_n) in the outer quarters, so that t_p's bar spans half the row and t_n's crosses t_p's strips only
+    # on its Metal4 bridge
     bleed_fingers = 2 * m7["ng"]
-    bleed_owners = []
-    for finger in range(bleed_fingers):
-        drain = finger if finger % 2 else finger + 1
-        bleed_owners.append("m7" if "ABBA"[((drain - 1) // 2) % 4] == "A" else "m8")
+    bleed_drains = m7["ng"]
+
+    def bleed_device(drain_count):
+        return "m7" if bleed_drains // 4 <= drain_count < 3 * bleed_drains // 4 else "m8"
+
+    bleed_owners = [bleed_device(finger // 2) for finger in range(bleed_fingers)]
     bleed_row = Row(core, "pmos", m7["w"] / m7["ng"], m7["l"], bleed_fingers, bleed_owners)
 
-    # the t trunks run beside the quad, over the middle of each transconductor row
+    # the t trunks run just beside the quad
     gm_gap = 1.2
     gm_width = gm_rows[1].width
-    trunk_x = snap(gm_gap / 2 + gm_width / 2)
-    assert trunk_x > quad_rows[0].width / 2 + 1.6
+    trunk_x = snap(quad_rows[0].width / 2 + 1.65)
+    assert gm_gap / 2 + 1.0 < trunk_x < gm_gap / 2 + gm_width - 1.0
 
     # transconductors, cex outside each
     gm_rows[-1].place(-gm_gap / 2 - gm_width, 0)
@@ -340,15 +371,15 @@ def build():
 
         # the source bar leaves at the outer end and widens downward, over the gate strap and away from the t strips
         stack_x = snap(outer + side * 1.0)
-        source_y = row.bus(sources, 0.5, stack_x, -1, ("gm", s, "source bar"))
+        source_y = row.bus(sources, 0.3, stack_x, -1, ("gm", s, "source bar"))
         line_y = snap(source_y + BAR / 2 - metal_width({name: 1.0}) - 0.4)
         stack(stack_x, source_y, 2, 5, 0.8, 2)
         core.square(METAL[2], stack_x, source_y, 0.8)
         label(2, s, stack_x, source_y)
 
-        # the t bar widens upward toward the substrate tie and rises at the row's middle
+        # the t bar widens upward toward the substrate tie and rises beside the quad
         x = side * trunk_x
-        t_y = row.bus(drains, height - 0.5, x, 1, ("gm", t, "drain bar"))
+        t_y = row.bus(drains, height - 0.3, x, 1, ("gm", t, "drain bar"))
         t_risers[side] = snap(t_y + 0.3)
         _, pad_h = core.riser(x, t_risers[side], 2, 3, {name: 1.0}, ("gm", t, "drain bar riser"), rows=2)
         t_reach = max(t_reach, t_risers[side] + pad_h / 2, t_y - 0.1 + metal_width({name: 0.5}))
@@ -397,7 +428,7 @@ def build():
         sources = list(range(0, row.fingers + 1, 2))
         # row_p's bar widens upward, away from its gates; row_n's downward, toward the substrate tie
         grow = 1 if row is row_p else -1
-        tail_y[t] = row.bus(sources, 0.45 if row is row_p else 0.55, tail * trunk_x, grow, ("quad", t, "source bar"))
+        tail_y[t] = row.bus(sources, 0.45 if row is row_p else 0.25, tail * trunk_x, grow, ("quad", t, "source bar"))
         # the bar next to the t bar couples more, so the two rows swap their out bars
         inner, outer = ("out_n", "out_p") if row is row_p else ("out_p", "out_n")
         for net, y in ((inner, 1.6 if row is row_p else 1.5), (outer, row.height - 0.5)):
@@ -444,10 +475,15 @@ def build():
     assert bleed_row.right > trunk_x + 1.5
     pattern = {"t_p": [], "t_n": []}
     for count, index in enumerate(range(1, bleed_row.fingers + 1, 2)):
-        pattern["t_p" if "ABBA"[count % 4] == "A" else "t_n"].append(index)
+        pattern["t_p" if bleed_device(count) == "m7" else "t_n"].append(index)
+    # each bleed bar is tapped at its own strip nearest the trunk
+    bleed_tap = {side: min((bleed_row.strips[index] for index in pattern[t]), key=lambda x: abs(x - side * trunk_x))
+                 for side, t in ((-1, "t_p"), (1, "t_n"))}
     bleed_t = {
-        -1: bleed_row.bus(pattern["t_p"], bleed_row.height / 4 + 0.2, -trunk_x, -1, ("bleed", "t_p", "drain bar")),
-        1: bleed_row.bus(pattern["t_n"], bleed_row.height * 3 / 4 - 0.2, trunk_x, 1, ("bleed", "t_n", "drain bar")),
+        -1: bleed_row.bus(pattern["t_p"], bleed_row.height / 4 + 0.2, bleed_tap[-1], -1,
+                          ("bleed", "t_p", "drain bar")),
+        1: bleed_row.bus(pattern["t_n"], bleed_row.height * 3 / 4 - 0.2, bleed_tap[1], 1,
+                         ("bleed", "t_n", "drain bar"), bridge=True),
     }
     # vbld carries no current, so a short Metal2 stub on the gate strap is enough and keeps clear of the t bars
     bias_y = bleed_row.gate(0, bleed_row.fingers - 1, -1)
@@ -464,9 +500,18 @@ def build():
         switches = {"t_p": {"m3": 1.0, "m4": 1.0}, "t_n": {"m5": 1.0, "m6": 1.0}}[t]
         bleed_y = bleed_t[side] + side * 0.2
         trunk(core, x, t_risers[side], tail_y[t], {gm_name: 1.0}, ("gm", t, "trunk, transconductor to quad"))
-        trunk(core, x, tail_y[t], bleed_y, {bleed_name: 1.0}, ("bleed", t, "trunk, quad to bleed"))
+        tap = bleed_tap[side]
+        if abs(tap - x) > 0.01:
+            # the trunk steps across above the quad and rises into the bleed at the tap
+            step_y = snap((row_p.top + bleed_row.bottom) / 2)
+            width = trunk(core, x, tail_y[t], step_y, {bleed_name: 1.0}, ("bleed", t, "trunk, quad to bleed"))
+            box(METAL[3], min(x, tap) - width / 2, step_y - width / 2, max(x, tap) + width / 2, step_y + width / 2)
+            core.record("bleed", t, "trunk, step to the bleed's tap", "Metal3", {bleed_name: 1.0}, width=width)
+            trunk(core, tap, step_y, bleed_y, {bleed_name: 1.0}, ("bleed", t, "trunk, into the bleed"))
+        else:
+            trunk(core, x, tail_y[t], bleed_y, {bleed_name: 1.0}, ("bleed", t, "trunk, quad to bleed"))
         core.riser(x, tail_y[t] + (0.2 if side < 0 else -0.2), 2, 3, switches, ("quad", t, "source bar riser"), rows=2)
-        core.riser(x, bleed_y, 2, 3, {bleed_name: 1.0}, ("bleed", t, "drain bar riser"), rows=2)
+        core.riser(tap, bleed_y, 2, 3, {bleed_name: 1.0}, ("bleed", t, "drain bar riser"), rows=2)
 
     # bleed sources: each strip rises into the well tie and through its own Via1 onto the vdd bus above it
     ntap_y = snap(bleed_row.top + 0.6)
@@ -508,13 +553,22 @@ def build():
     # loads hang below the vdd strap, out at their lower heads above the bleed's well tie
     load_y = snap(ntap_y + 2.8)
     loads = resistor_row(["", "xr1", "xr2", ""], load_y)
-    strap_low = snap(load_y + high_b)
-    string_y = snap(load_y + 3.65 + 1.4)
-    strap_high = snap(string_y + low_t)
-    upper_y = snap(string_y + row_step)
     rs_low, rl_low = strings["rs"][4::-1], strings["rl"][:9]
     rs_high, rl_high = strings["rs"][5:], strings["rl"][17:8:-1]
-    placed = resistor_row([""] + rs_low + rl_low + [""], string_y)
+    lower = [""] + rs_low + rl_low + [""]
+
+    # the strap's worse half carries a column's share of the bleed and every strip that hangs from that half,
+    # and the strings sit far enough above the loads for the strap to be as wide as that needs
+    half = {"m7": 0.5, "m8": 0.5}
+    near = {"r1": 1.0} if loads["xr1"][0] < 0 else {"r2": 1.0}
+    near = add(near, *[{device: 1.0} for device, first in (("rs", "xrs1"), ("rl", "xrl1"))
+                       if lower.index(first) < (len(lower) - 1) / 2])
+    strap_current = add(half, near)
+    strap_low = snap(load_y + high_b)
+    string_y = snap(max(load_y + 3.65 + 1.4, strap_low + metal_width(strap_current) - low_t))
+    strap_high = snap(string_y + low_t)
+    upper_y = snap(string_y + row_step)
+    placed = resistor_row(lower, string_y)
     dummies = {name: placed.pop(name) for name in list(placed) if name.startswith("dummy")}
     upper = resistor_row([""] + rs_high + rl_high + [""], upper_y)
     dummies.update({f"upper {name}": upper.pop(name) for name in list(upper) if name.startswith("dummy")})
@@ -544,17 +598,13 @@ def build():
     box(METAL[2], -bleed_row.width / 2, bus_y - bus_half, bleed_row.width / 2, bus_y + bus_half)
     for side in (-1, 1):
         box(METAL[2], side * column_in, bus_y - bus_half, side * column_out, strap_low + 0.5)
-    half = {"m7": 0.5, "m8": 0.5}
     core.record("load", "vdd", "columns, strap to the bleed's bus, each", "Metal2", half, width=column_out - column_in)
     for group, piece in ((inside, "between the columns"), (outside, "beyond a column")):
         left = [index for index in group if bleed_row.strips[index] < 0] if piece.startswith("between") else group
         current = add(*[bleed_row.strip_current(index) for index in left])
         core.record("bleed", "vdd", f"bus over the well tie, {piece}", "Metal2", current, width=2 * bus_half)
 
-    # the strap's worst half: a column's share and every strip that hangs from that half
-    near = {"r1": 1.0} if loads["xr1"][0] < 0 else {"r2": 1.0}
-    near = add(near, *[{device: 1.0} for device, first in (("rs", "xrs1"), ("rl", "xrl1")) if placed[first][0] < 0])
-    core.record("load", "vdd", "strap, worse half", "Metal2", add(half, near), width=strap_high - strap_low)
+    core.record("load", "vdd", "strap, worse half", "Metal2", strap_current, width=strap_high - strap_low)
 
     unit = {"r1": {"r1": 1.0}, "r2": {"r2": 1.0}, "rs": {"rs": 1.0}, "rl": {"rl": 1.0}}
     for name, device, net in (("xr1", "r1", "out_p"), ("xr2", "r2", "out_n")):

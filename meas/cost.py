@@ -1,6 +1,6 @@
 """CI's simulation cost: accepted transient time points from the ngspice logs of CI's runs.
 
-    python3 -m meas.cost build/signoff/core build/signoff/thetamix --notes notes/ci-cost.md
+    python3 -m meas.cost build/signoff/core build/signoff/thetamix build/current_density/run --notes notes/ci-cost.md
 
 Every transient must be followed by a reading of `rusage accept`. A deck run's log sits beside
 its deck (run.sp and run.log from signoff, DECK.sp and DECK.log from a command bench). The decks
@@ -141,6 +141,8 @@ def scan(folder, model_decks=MODEL_DECKS):
             result.config = f"signoff run of {data['name']}, {data['verdict']}"
         except (ValueError, KeyError, TypeError):
             raise CostError(f"{report}: unreadable") from None
+    elif (folder / "spec" / "values.csv").is_file():
+        result.config = "signoff sim, no verdict"
     faults = folder / "faults"
     if faults.is_dir():
         result.faults = sorted(path.name for path in faults.iterdir() if path.is_dir())

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from conftest import ROOT
-from meas import tone, wake
+from meas import current_density, tone, wake
 
 IF_HZ = 300e6
 PERIOD = 1 / IF_HZ
@@ -53,7 +53,7 @@ def wake_record(delay, stop, step=10e-12):
 
 
 @pytest.mark.parametrize("name", ["conversion.sp", "noise.sp", "compression.sp", "idle.sp", "fit_tnode.sp",
-                                  "standby.sp", "wake.sp", "powerup.sp"])
+                                  "standby.sp", "wake.sp", "powerup.sp", "current_density.sp"])
 def test_every_transient_reports_its_accepted_points(name):
     lines = control_lines(name)
     trans = [index for index, line in enumerate(lines) if line.startswith("tran ")]
@@ -108,3 +108,24 @@ def test_powerup_means_end_where_each_transient_ends():
         assert seconds(end) == pytest.approx(resting)
         # the drop reads settled from 0.4 us after the ramp's end
         assert seconds(start) >= ramp + 0.4e-6
+
+
+# the current-density bench releases its start-state holds at trelease; the servo then takes about 8 ns to bring
+# the switch currents within 0.3% of the reference (Transient step, window and tolerance of each bench)
+SERVO_RESIDUAL = 8e-9
+
+
+def test_current_density_window_starts_after_the_servo_settles():
+    deck = (ROOT / "benches" / "current_density.sp").read_text()
+    release = re.search(r"^\.param trelease=(\S+)", deck, re.MULTILINE)
+    assert release
+    [stop] = tran_stops("current_density.sp")
+    start = stop - current_density.PERIODS / current_density.LO_HZ
+    assert start - seconds(release.group(1).split()[0]) >= SERVO_RESIDUAL
+
+
+def test_current_density_holds_are_released_by_a_source_that_ends_at_zero():
+    deck = (ROOT / "benches" / "current_density.sp").read_text()
+    assert re.search(r"^vrelease release 0 pwl\(0 1 \{trelease\} 1 \{trelease\+10p\} 0\)$", deck, re.MULTILINE)
+    holds = [line for line in deck.splitlines() if line.startswith("b")]
+    assert len(holds) == 3 and all("v(release)*" in line for line in holds)

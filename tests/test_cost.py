@@ -5,7 +5,7 @@ import pytest
 
 from meas import cost
 
-from conftest import CASES, fails, ok
+from conftest import CASES, ROOT, fails, ok
 
 COST = CASES / "cost"
 
@@ -294,3 +294,42 @@ def test_command_with_the_model_alone(tmp_path, meas_cli):
 
 def test_command_with_a_missing_folder(tmp_path, meas_cli):
     fails(meas_cli("cost", tmp_path / "absent", "--times", times_file(tmp_path / "times.txt")), "no such folder")
+
+
+# the current-density runs that ci starts with signoff sim
+
+def sim_tree(root):
+    """A signoff sim run folder of the current-density bench: spec/ with values.csv, no report.json."""
+    spec = root / "spec"
+    for name, points in (("ff_hot_1v32_lo_amp_0.424", 2900), ("ss_cold_1v08_lo_amp_0.3", 2700)):
+        put(spec / "current_density" / name, "run.sp", log_text=reading_log(points), cells=SCHEMATIC_CELLS)
+        (spec / "current_density" / name / "post.log").write_text("worst_use_pct = 79.5\n")
+    (spec / "values.csv").write_text("bench,corner,figure,value\n")
+    return root
+
+
+def test_sim_folder_is_counted_and_named(tmp_path, meas_cli):
+    tree = signoff_tree(tmp_path / "thetamix")
+    sim = sim_tree(tmp_path / "current_density")
+    notes = tmp_path / "ci-cost.md"
+    result = meas_cli("cost", tree, sim, "--times", times_file(tmp_path / "times.txt"), "--notes", notes)
+    total = RC_RESET_POINTS + 1000 + 300 + 500 + 700 + 900 + 2900 + 2700
+    assert ok(result)["time_points"] == total
+    text = notes.read_text()
+    assert f"| {sim} | signoff sim, no verdict | 2 | 5,600 |" in text
+    assert "|  | current_density | run.sp | schematic | 2 | 2,700 | 2,800 | 2,900 | 5,600 |" in text
+
+
+def test_make_cost_counts_the_current_density_runs():
+    makefile = (ROOT / "Makefile").read_text()
+    assert "DENSITY := build/current_density" in makefile
+    folders = next(line for line in makefile.splitlines() if line.startswith("COST_FOLDERS :="))
+    assert folders.split()[-1] == "$(DENSITY)/run"
+    assert "--out $(DENSITY)/run" in makefile
+
+
+def test_ci_runs_the_records_between_signoff_and_cost():
+    steps = [line.strip() for line in (ROOT / ".ci" / "run").read_text().splitlines()
+             if line.strip().startswith("make ")]
+    assert steps.index("make signoff") < steps.index("make current-density") < steps.index("make cost")
+    assert steps.index("make signoff") < steps.index("make tnode-wiring") < steps.index("make cost")

@@ -2,13 +2,15 @@ import json
 import math
 import shutil
 
+import tomllib
+
 import numpy as np
 import pytest
 
 from meas import current_density as density
-from meas import rawfile
+from meas import rawfile, runs
 
-from conftest import CASES, figures
+from conftest import CASES, ROOT, figures, ok
 
 LO_PERIOD = 1 / 5.1e9
 
@@ -109,30 +111,118 @@ def test_table_of_the_case():
     assert [row[2] for row in density.over(rows)] == ["drain bar"]
 
 
-@pytest.mark.parametrize("order", [1, -1])
-def test_worst_piece_in_either_order(tmp_path, meas_cli, order):
-    straps = json.loads((CASES / "current_density_straps.json").read_text())
-    straps["pieces"] = straps["pieces"][::order]
-    path = tmp_path / "straps.json"
-    path.write_text(json.dumps(straps))
-    raw = write_raw(tmp_path / "case.raw")
+def scaled(factor, **changes):
+    return {name: value * changes.get(name, factor) for name, value in CURRENTS_MA.items()}
+
+
+def run_folder(root, currents=None, skip=(), drift=None):
+    """A signoff sim run folder with a record at every condition of the range, the currents scaled by each."""
+    names = [name for name, _, _ in density.conditions(density.corners(runs.load(ROOT / runs.LIMITS)))]
+    for number, name in enumerate(names):
+        if name in skip:
+            continue
+        folder = root / "spec" / density.NAME / name
+        folder.mkdir(parents=True)
+        write_raw(folder / density.RAW, (currents or {}).get(name, scaled(0.7 + 0.01 * number)),
+                  drift=(drift or {}).get(name))
+    return names
+
+
+def test_corners_take_the_passives_of_the_locked_corners():
+    corners = {corner["name"]: corner for corner in density.corners(runs.load(ROOT / runs.LIMITS))}
+    assert sorted(corners) == sorted(f"{process}_{temp}_{vdd}" for process in ("ss", "ff") for temp in ("cold", "hot")
+                                     for vdd in ("1v08", "1v32"))
+    assert {key: corners["ss_hot_1v32"][key] for key in ("process", "vdd", "temp", "res", "cap", "hbt")} == {
+        "process": "ss", "vdd": 1.32, "temp": 85, "res": "bcs", "cap": "wcs", "hbt": "wcs"}
+    assert {key: corners["ss_cold_1v32"][key] for key in ("res", "cap", "hbt")} == {"res": "wcs", "cap": "wcs", "hbt": "wcs"}
+    assert all(corners[name][key] == "bcs" for name in corners if name.startswith("ff") for key in ("res", "cap", "hbt"))
+    assert len(density.conditions(list(corners.values()))) == 16
+
+
+def test_corner_without_a_locked_twin_fails():
+    limits = {"corner": [{"name": "slow_hot", "process": "ss", "vdd": 1.08, "temp": 85, "res": "bcs"}]}
+    with pytest.raises(density.DensityError, match="ss and -20 C"):
+        density.corners(limits)
+
+
+def test_config_runs_the_bench_at_every_corner(tmp_path, meas_cli):
+    output = tmp_path / "current_density.toml"
+    assert meas_cli("current_density", "config", output).returncode == 0
+    data = tomllib.loads(output.read_text())
+    assert data["name"] == "current_density" and data["kind"] == "models"
+    assert [bench["name"] for bench in data["bench"]] == ["current_density"]
+    assert data["bench"][0]["deck"] == "benches/current_density.sp"
+    assert len(data["corner"]) == 8 and "spec" not in data
+    corners = meas_cli("current_density", "corners")
+    assert corners.stdout.strip() == ",".join(corner["name"] for corner in data["corner"])
+    assert meas_cli("current_density", "levels").stdout.strip() == "0.3,0.424"
+
+
+def test_post_prints_one_run(tmp_path, meas_cli):
+    result = meas_cli("current_density", "post", write_raw(tmp_path / "case.raw"), CASES / "current_density_straps.json")
+    found = ok(result)
+    assert found["worst_use_pct"] == pytest.approx(83.333, rel=1e-3) and found["pieces_over"] == 1
+    assert found["m7_ma"] == pytest.approx(0.6, rel=1e-3)
+
+
+def test_record_takes_each_piece_at_its_worst_run(tmp_path, meas_cli):
+    # the drain bar (m1) peaks at one run, the strap (m7, m8, r1) at another
+    currents = {"ff_hot_1v32_lo_amp_0.424": scaled(0.9, m1=0.95), "ff_cold_1v32_lo_amp_0.424": scaled(0.9, m7=1.2)}
+    names = run_folder(tmp_path / "run", currents)
     notes = tmp_path / "notes.md"
-    result = meas_cli("current_density", raw, path, "--notes", notes, "--command", "make current-density")
-    assert result.returncode == 1
-    assert figures(result.stdout) == pytest.approx({"worst_use_pct": 83.333, "pieces_over": 1}, rel=1e-3)
-    assert "drain bar" in result.stderr
+    result = meas_cli("current_density", "record", tmp_path / "run", CASES / "current_density_straps.json",
+                      "--notes", notes, "--command", "make current-density")
+    assert ok(result) == pytest.approx({"worst_use_pct": 79.1667, "pieces_over": 0, "runs_read": 16}, rel=1e-3)
     text = notes.read_text()
-    assert "1 of 5 pieces are over 80%" in text and "| gm | t_p | drain bar | Metal2 | 0.20 | 0.500 | 0.600 | 83.3 |" in text
+    assert len(names) == 16 and "All 5 pieces are within 80%" in text
+    assert "| gm | t_p | drain bar | Metal2 | 0.20 | 0.475 | 0.600 | 79.2 | ff, 85 C, 1.32 V, LO 0.424 V |" in text
+    assert "| load | vdd | strap | Metal2 | 2.00 | 1.148 | 4.000 | 28.7 | ff, -20 C, 1.32 V, LO 0.424 V |" in text
+    assert text.count("| ss, -20 C, 1.08 V, LO 0.3 V |") == 1
+    assert "Made by `make current-density`" in text
 
 
-def test_all_within_passes(tmp_path, meas_cli):
-    straps = json.loads((CASES / "current_density_straps.json").read_text())
-    straps["pieces"][0]["width_um"] = 0.4
-    path = tmp_path / "straps.json"
-    path.write_text(json.dumps(straps))
-    result = meas_cli("current_density", write_raw(tmp_path / "case.raw"), path)
-    assert result.returncode == 0, result.stderr
-    assert figures(result.stdout) == pytest.approx({"worst_use_pct": 62.5, "pieces_over": 0}, rel=1e-3)
+def test_record_fails_on_a_piece_over(tmp_path, meas_cli):
+    run_folder(tmp_path / "run", {"ss_hot_1v08_lo_amp_0.3": scaled(1.0)})
+    notes = tmp_path / "notes.md"
+    result = meas_cli("current_density", "record", tmp_path / "run", CASES / "current_density_straps.json",
+                      "--notes", notes)
+    assert result.returncode == 1
+    assert figures(result.stdout)["pieces_over"] == 1
+    assert "gm t_p drain bar 83.3% at ss_hot_1v08_lo_amp_0.3" in result.stderr
+    assert "1 of 5 pieces are over 80%" in notes.read_text()
+
+
+@pytest.mark.parametrize("skip, drift, words", [
+    (("ff_cold_1v08_lo_amp_0.3",), None, "no current_density.raw"),
+    ((), {"ss_cold_1v32_lo_amp_0.424": 0.1}, "not settled"),
+])
+def test_record_fails_on_a_run_missing_or_unsettled(tmp_path, meas_cli, skip, drift, words):
+    names = run_folder(tmp_path / "run", skip=skip, drift=drift)
+    notes = tmp_path / "notes.md"
+    result = meas_cli("current_density", "record", tmp_path / "run", CASES / "current_density_straps.json",
+                      "--notes", notes)
+    assert result.returncode == 1
+    assert figures(result.stdout)["runs_read"] == 15
+    assert words in result.stderr
+    text = notes.read_text()
+    assert "1 of 16 runs gave no currents" in text and words in text
+    assert len(names) == 16
+
+
+def test_record_fails_on_an_unreadable_run(tmp_path, meas_cli):
+    run_folder(tmp_path / "run")
+    raw = tmp_path / "run" / "spec" / density.NAME / "ff_hot_1v08_lo_amp_0.424" / density.RAW
+    raw.write_text(raw.read_text()[:1000])
+    result = meas_cli("current_density", "record", tmp_path / "run", CASES / "current_density_straps.json")
+    assert result.returncode == 1 and "ff_hot_1v08_lo_amp_0.424" in result.stderr
+
+
+def test_record_with_no_run_at_all_fails(tmp_path, meas_cli):
+    notes = tmp_path / "notes.md"
+    result = meas_cli("current_density", "record", tmp_path / "absent", CASES / "current_density_straps.json",
+                      "--notes", notes)
+    assert result.returncode == 1 and result.stdout == ""
+    assert "16 of 16 runs gave no currents" in notes.read_text()
 
 
 def test_unknown_device_in_straps_fails():
@@ -159,10 +249,13 @@ def test_garbled_straps_fail(tmp_path, text, match):
 
 def test_missing_files_fail(tmp_path, meas_cli):
     shutil.copy(CASES / "current_density_straps.json", tmp_path / "straps.json")
-    result = meas_cli("current_density", tmp_path / "none.raw", tmp_path / "straps.json")
+    result = meas_cli("current_density", "post", tmp_path / "none.raw", tmp_path / "straps.json")
     assert result.returncode == 1 and "no such file" in result.stderr
     raw = write_raw(tmp_path / "case.raw")
-    result = meas_cli("current_density", raw, tmp_path / "none.json")
+    result = meas_cli("current_density", "post", raw, tmp_path / "none.json")
+    assert result.returncode == 1 and "cannot read" in result.stderr
+    run_folder(tmp_path / "run")
+    result = meas_cli("current_density", "record", tmp_path / "run", tmp_path / "none.json")
     assert result.returncode == 1 and "cannot read" in result.stderr
 
 
@@ -170,5 +263,5 @@ def test_truncated_record_fails(tmp_path, meas_cli):
     raw = write_raw(tmp_path / "case.raw")
     text = raw.read_text()
     raw.write_text(text[:len(text) // 2])
-    result = meas_cli("current_density", raw, CASES / "current_density_straps.json")
+    result = meas_cli("current_density", "post", raw, CASES / "current_density_straps.json")
     assert result.returncode == 1 and "truncated" in result.stderr

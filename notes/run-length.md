@@ -12,10 +12,12 @@ CI's simulation is budgeted by the accepted transient time points that the whole
 | Drop error after power-up | 0.2 points |
 | Standby current | 2% |
 | Wake time | one IF period |
+| Current density, each device current | 1% |
+| Current density, use of the worst piece | 0.5 points |
 
-Every figure below is from the extracted core (signoff/thetamix.toml, the drawn core with the schematic of the blocks around it). The chosen runs are the benches as committed, run by `signoff sim signoff/thetamix.toml BENCH --corner ...`. The reference runs are scratch copies of the same decks with only the tran line and `option reltol` changed, run through a scratch copy of the configuration. The configuration's own tolerance is reltol 1e-4 with method gear. Points are the "Accepted timepoints" that `rusage accept` prints after each transient, from t = 0.
+Every figure below is from the extracted core (signoff/thetamix.toml, the drawn core with the schematic of the blocks around it), except those of the current-density bench, which runs on the schematic. The chosen runs are the benches as committed, run by `signoff sim signoff/thetamix.toml BENCH --corner ...`. The reference runs are scratch copies of the same decks with only the tran line and `option reltol` changed, run through a scratch copy of the configuration. The configuration's own tolerance is reltol 1e-4 with method gear. Points are the "Accepted timepoints" that `rusage accept` prints after each transient, from t = 0.
 
-With the LO running, the step is set by the local truncation error, not by tmax, once tmax is 4 ps or more: a 33.3 ns conversion run took 16,867 points at 4 ps and 17,012 at 8 ps (typ, reltol 1e-4). Loosening the tolerance cuts points but moves the gain by more than the bound, so reltol stays at 1e-4 in every bench that reads a tone or a mean.
+With the LO running, the step is set by the local truncation error, not by tmax, once tmax is 4 ps or more: a 33.3 ns conversion run took 16,867 points at 4 ps and 17,012 at 8 ps (typ, reltol 1e-4). Loosening the tolerance cuts points but moves the gain by more than the bound, so reltol stays at 1e-4 in every bench that reads a tone or a mean, except the current-density bench, which changes the integration method (section Current density).
 
 ## Conversion, noise and compression
 
@@ -263,3 +265,56 @@ A row on standby_drift_ratio without `at` is judged on the five corner runs only
 ## Stability
 
 The stability bench is an .ac analysis with no transient.
+
+## Current density
+
+The current-density bench (benches/current_density.sp, on the schematic, since it reads the device currents by name) runs one transient with the LO running and no RF, and meas/current_density.py averages every device current over the last 20 LO periods. `make current-density` runs it at 16 conditions: ss and ff, -20 and 85 C, 1.08 and 1.32 V, and the LO at 0.3 and 0.424 V. The figures are each device's current and, from them, the use of each piece of the drawn core against its limit.
+
+After the start the currents settle slowly for two reasons. The LO's start moves the t nodes by about 0.1 V, which kicks M1's gates through their drain overlap. The gates then return to the RF bias node through the 10 kohm feeds, so M1's current rises by about 1% and decays with a time constant of roughly 30 ns, and only settles after about 150 ns. The t nodes' move also reduces the bleed current through its drain conductance, and the servo takes about 25 ns to restore the load drop. A plain 60 ns run at 2 ps, which the previous record used, still read the bleed 0.4% high at ff, 85 C, 1.32 V with the LO at 0.424 V, and about 30,000 points a run would put 16 runs far beyond the share of 60,000 points.
+
+The bench therefore sets its start state. For the first 4 ns M1's gates are held at the RF bias node behind their feeds (vgrf, copied by an E source) through 200 ohm, and a fast loop of 2 mS beside the servo pushes current into vbld in proportion to the output common mode less its operating-point value, which a switch samples at t = 0. Both are B sources multiplied by a control that falls to zero at 4 ns. In the operating point both carry no current, since the gates sit at vgrf and the common mode at its sampled value, and after the release they carry none. With the hold the gates never leave their final level, and the servo's remaining move is the 1.5 mV by which the running common mode sits below the operating point's. The gates are held to vgrf and not to a fixed voltage, and the fast loop aims at the operating point's common mode and not at ref, because the servo's running equilibrium lies 21 mV above ref and a loop aimed at ref pulled the currents away from it.
+
+gear's damping moves the LO-period means of the switch currents. At reltol 5e-3 and trtol 50 a 20 ns run read m4 3% low against reltol 1e-5, and at reltol 1e-3 0.6% low. With the trapezoidal method the same means agree within 0.09% at reltol 1e-3 and tmax 20 ps, so the bench sets `option method=trap reltol=1e-3` for its one transient.
+
+| Setting | Chosen | Previous | Reference |
+|---|---|---|---|
+| Method | trap, set in the deck | gear | trap, set in the deck |
+| tmax | 20 ps | 2 ps | 10 ps |
+| reltol | 1e-3, set in the deck | 1e-4 | 1e-5 |
+| Stop | 16 ns | 60 ns | 100 ns |
+| Start state | gates and common mode held for 4 ns | operating point | gates and common mode held for 4 ns |
+| Window | last 20 LO periods (3.92 ns) | last 100 LO periods | last 100 LO periods |
+
+The chosen runs are those of `make current-density`. The references are scratch copies of the deck with only the tran line and `option reltol` changed, run by `signoff sim` of a scratch configuration with the same corners and `--schematic` at ff, 85 C, 1.32 V with the LO at 0.424 V, the condition of the most current, and at ss, -20 C, 1.08 V with the LO at 0.3 V, the condition of the least. A third run checks that the holds leave the settled state alone: the previous deck without them, at 1 ps, gear, reltol 1e-5 and 200 ns, read over its last 100 LO periods (239,772 points).
+
+Device currents (mA) at ff, 85 C, 1.32 V with the LO at 0.424 V:
+
+| Device | Reference | Chosen | Difference | Without the holds, 200 ns |
+|---|---|---|---|---|
+| m1, m2 | 3.4375 | 3.4363 | -0.04% | 3.4377 |
+| m3, m5 | 0.6181 | 0.6163 | -0.30% | 0.6180 |
+| m4, m6 | 0.6181 | 0.6172 | -0.15% | 0.6180 |
+| m7, m8 | 2.2013 | 2.2033 | +0.09% | 2.2016 |
+| r1, r2 | 1.2362 | 1.2332 | -0.24% | 1.2361 |
+| rs | 0.1301 | 0.1301 | -0.01% | 0.1301 |
+| rl | 0.1329 | 0.1329 | -0.06% | 0.1329 |
+
+At ss, -20 C, 1.08 V with the LO at 0.3 V the largest differences are -0.47% (m3 and m5, 0.4875 against 0.4898 mA), -0.31% (r1 and r2) and +0.23% (m7 and m8), and M1 reads -0.01%. Every device current lies within 0.5% of its reference at both conditions, and the run without the holds lies within 0.013% of the reference at the worst condition.
+
+With the straps of the redrawn core (build/gds/core.straps.json), the worst piece at ff, 85 C, 1.32 V with the LO at 0.424 V, M1's source strips, reads 79.54% against 79.57% in the reference (-0.03 points), and the most that any piece differs there is 0.20 points. At ss, -20 C, 1.08 V the worst piece, the out riser from the load to the t_p row, reads 57.45% against 57.62% (-0.18 points), and no piece differs by more than 0.26 points.
+
+The 16 chosen runs take 44,540 points (2,721 to 2,859 a run) and about 25 s on 2 cores. The references took 68,352 and 68,777 points.
+
+The switch currents read low because the servo still moves the last 0.3% of its step after the release. The halves of the window agree within 0.11% in all 16 runs, and the record fails a run whose halves differ by more than 0.3%.
+
+Cuts tried and not made, at ff, 85 C, 1.32 V with the LO at 0.424 V:
+
+| Cut | Result | Why not |
+|---|---|---|
+| gear, reltol 5e-3, trtol 50, tmax 50 ps | 113 points a ns, m4 -3.0% and m1 +0.5% over 10 to 20 ns | switch currents out of bound |
+| gear, reltol 1e-3, tmax 10 ps | 215 points a ns, m4 -0.6% | with the settling, 17 ns at most, which the servo alone needs |
+| trap, reltol 5e-3, trtol 50, tmax 50 ps | 112 points a ns, m7 +0.3%, m3 +0.3% over 10 to 20 ns | an error of its own three times the chosen tolerance's, where the chosen one already fits the share |
+| gates held through 1 ohm to vgrf for 15 ns, no fast loop | M1 rises by 0.7% at the release and decays over 30 ns | the hold shorts the gates' LO ripple, and its release shifts their mean |
+| fast loop aimed at ref | common mode held 21 mV below its running value | the servo's equilibrium is not at ref |
+| LO started at its plateau | no change | the coupling capacitors block the LO's start value from the operating point |
+| reltol changed between `stop` and `resume` | the step did not change | ngspice keeps the tolerance of the run it resumes |
