@@ -17,7 +17,7 @@ rrf_n rfs_n rf_n 50
 
 .include benches/lo_drive.inc
 
-* switch-current probes: one 4 um finger for each switch, held by e sources at the real
+* switch-current probes: one 3 um finger for each switch, held by e sources at the real
 * switch's terminal voltages, since the extracted core renames its devices; each switch has 8
 ep3_d p3_d 0 xdut.out_p 0 1
 ep3_g p3_g 0 xdut.lg_p 0 1
@@ -25,10 +25,10 @@ ep4_d p4_d 0 xdut.out_n 0 1
 ep4_g p4_g 0 xdut.lg_n 0 1
 ept_p pt_p 0 xdut.xcore.t_p 0 1
 ept_n pt_n 0 xdut.xcore.t_n 0 1
-xprobe3 p3_d p3_g pt_p 0 sg13_lv_nmos w=4u l=0.13u ng=1
-xprobe4 p4_d p4_g pt_p 0 sg13_lv_nmos w=4u l=0.13u ng=1
-xprobe5 p4_d p3_g pt_n 0 sg13_lv_nmos w=4u l=0.13u ng=1
-xprobe6 p3_d p4_g pt_n 0 sg13_lv_nmos w=4u l=0.13u ng=1
+xprobe3 p3_d p3_g pt_p 0 sg13_lv_nmos w=3u l=0.13u ng=1
+xprobe4 p4_d p4_g pt_p 0 sg13_lv_nmos w=3u l=0.13u ng=1
+xprobe5 p4_d p3_g pt_n 0 sg13_lv_nmos w=3u l=0.13u ng=1
+xprobe6 p3_d p4_g pt_n 0 sg13_lv_nmos w=3u l=0.13u ng=1
 
 .control
 set num_threads=1

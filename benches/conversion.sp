@@ -26,7 +26,7 @@ xprobe_m1 p1_d p1_g p1_s 0 sg13_lv_nmos w=3.75u l=0.13u ng=1
 ep3_d p3_d 0 xdut.out_p 0 1
 ep3_g p3_g 0 xdut.lg_p 0 1
 ep3_s p3_s 0 xdut.xcore.t_p 0 1
-xprobe_sw p3_d p3_g p3_s 0 sg13_lv_nmos w=4u l=0.13u ng=1
+xprobe_sw p3_d p3_g p3_s 0 sg13_lv_nmos w=3u l=0.13u ng=1
 
 .control
 set num_threads=1

@@ -15,8 +15,8 @@ vout_p out_p 0 {v_out0}
 vout_n out_n 0 {v_out0}
 
 * ls as in the top level, then an ammeter
-xls_p s_p sa_p inductor ind=0.45n
-xls_n s_n sa_n inductor ind=0.45n
+xls_p s_p sa_p inductor ind=0.4n
+xls_n s_n sa_n inductor ind=0.4n
 vam_p sa_p 0 0
 vam_n sa_n 0 0
 

@@ -4,10 +4,10 @@ thetamix servo loop gain, loop broken at vbld
 xcore vdd 0 g_p g_n s_p s_n lg_p lg_n vbld out_p out_n ref tlo core
 xbias vdd 0 iref rf_p rf_n rfi_p rfi_n g_p g_n lo_p lo_n lg_p lg_n out_p out_n vbld_amp vtail ref tlo 0 vdd bias
 xifbuf vdd 0 out_p out_n vtail if_p if_n ifbuf
-xlg_p rfi_p g_p inductor ind=3.4n
-xlg_n rfi_n g_n inductor ind=3.4n
-xls_p s_p 0 inductor ind=0.45n
-xls_n s_n 0 inductor ind=0.45n
+xlg_p rfi_p g_p inductor ind=3.22n
+xlg_n rfi_n g_n inductor ind=3.22n
+xls_p s_p 0 inductor ind=0.4n
+xls_n s_n 0 inductor ind=0.4n
 cw_outp out_p 0 10f
 cw_outn out_n 0 10f
 cw_gp g_p 0 10f

@@ -5,10 +5,10 @@ thetamix supply wiring, rwire in vdd and in vss between the core and the bias bl
 xcore vdd_core vss_core g_p g_n s_p s_n lg_p lg_n vbld out_p out_n ref tlo core
 xbias vdd 0 iref rf_p rf_n rfi_p rfi_n g_p g_n lo_p lo_n lg_p lg_n out_p out_n vbld vtail ref tlo vss_core vdd bias
 xifbuf vdd 0 out_p out_n vtail if_p if_n ifbuf
-xlg_p rfi_p g_p inductor ind=3.4n
-xlg_n rfi_n g_n inductor ind=3.4n
-xls_p s_p vss_core inductor ind=0.45n
-xls_n s_n vss_core inductor ind=0.45n
+xlg_p rfi_p g_p inductor ind=3.22n
+xlg_n rfi_n g_n inductor ind=3.22n
+xls_p s_p vss_core inductor ind=0.4n
+xls_n s_n vss_core inductor ind=0.4n
 cw_outp out_p 0 10f
 cw_outn out_n 0 10f
 cw_gp g_p 0 10f
@@ -43,10 +43,10 @@ ep4_g p4_g 0 lg_n 0 1
 ept_p pt_p 0 xcore.t_p 0 1
 ept_n pt_n 0 xcore.t_n 0 1
 epb pb 0 vss_core 0 1
-xprobe3 p3_d p3_g pt_p pb sg13_lv_nmos w=4u l=0.13u ng=1
-xprobe4 p4_d p4_g pt_p pb sg13_lv_nmos w=4u l=0.13u ng=1
-xprobe5 p4_d p3_g pt_n pb sg13_lv_nmos w=4u l=0.13u ng=1
-xprobe6 p3_d p4_g pt_n pb sg13_lv_nmos w=4u l=0.13u ng=1
+xprobe3 p3_d p3_g pt_p pb sg13_lv_nmos w=3u l=0.13u ng=1
+xprobe4 p4_d p4_g pt_p pb sg13_lv_nmos w=3u l=0.13u ng=1
+xprobe5 p4_d p3_g pt_n pb sg13_lv_nmos w=3u l=0.13u ng=1
+xprobe6 p3_d p4_g pt_n pb sg13_lv_nmos w=3u l=0.13u ng=1
 
 .control
 set num_threads=1

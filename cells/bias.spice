@@ -39,13 +39,13 @@ xcvt vtail vss cap_cmim w=20u l=20u
 xmrs ref vtail vss vss sg13_lv_nmos w=10u l=0.5u ng=2
 
 * lo bias: vlo = vdd - 18 strips at 1/10 of the load current + vgs of a switch replica
-* ten strips stand for the load drop and eight for the switch vds at balance; with the replica
-* near the switches' density that vds is 0.39 V at typ, so the switches stay out of triode at the
-* crest of a 3 dB larger lo while m1 keeps more than 0.1 V of vds - vdsat at slow_cold
+* ten strips stand for the load drop and eight for the switch vds at balance; with the replica's
+* lower vgs that vds is 0.42 V at typ, so the switches stay out of triode at the crest of a 3 dB
+* larger lo while m1 keeps 0.1 V of vds - vdsat at slow_cold
 * 50 uA replica feed; near triode where vdd - vlo falls under 0.15 V (21 uA at slow_cold),
 * which lowers vlo by a few tens of mV
 xmpl vlo pd vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
-* one 3 um finger at 17 uA/um, the 32 um switches' density at balance
+* one 3 um finger, as the switches' fingers
 xmlo vlo vlo tlo vss sg13_lv_nmos w=3u l=0.13u ng=1
 * the 18-strip string sits in the load block (tlo)
 * 1.5 master units: 100 uA through the string and 50 uA from the replica
@@ -54,14 +54,14 @@ xmls tlo vtail vss vss sg13_lv_nmos w=15u l=0.5u ng=3
 xcvlo vlo vss cap_cmim w=20u l=20u
 
 * lo couplings
-* 0.5 pF, about five times the 32 um switches' gate load
+* 0.5 pF, about seven times the switch gate load
 xclo_p lo_p lg_p cap_cmim w=18u l=18u
 xclo_n lo_n lg_n cap_cmim w=18u l=18u
-* about 80 fF to ground: with the 32 um switches' gate load it divides the lo to about 0.76
-* at the gates, which centres the gain between the lo 3 dB below and above nominal at slow_hot
-* (within 0.1 dB; 6 and 8 um squares part the two by 0.3 and 0.2 dB)
-xcsh_p lg_p vss cap_cmim w=7u l=7u
-xcsh_n lg_n vss cap_cmim w=7u l=7u
+* about 46 fF to ground: with the gate load it divides the lo at the gates so that the gain
+* with the lo 3 dB below and above nominal is centred at slow_hot (within 0.05 dB; 6 and 7 um
+* squares part the two by 0.15 and 0.45 dB)
+xcsh_p lg_p vss cap_cmim w=5.5u l=5.5u
+xcsh_n lg_n vss cap_cmim w=5.5u l=5.5u
 * 5 kohm, 100 times the lo source
 xrlo_p vlo lg_p vss rppd w=0.5u l=10u
 xrlo_n vlo lg_n vss rppd w=0.5u l=10u

@@ -5,13 +5,13 @@ xbias vdd vss iref rf_p rf_n rfi_p rfi_n g_p g_n lo_p lo_n lg_p lg_n out_p out_n
 xifbuf vdd vss out_p out_n vtail if_p if_n ifbuf
 
 * lumped gate and source inductors, q of 10
-* lg 3.4 nH: series resonance with ct and the dc block; with m1 neutralized the gate sees less
-* capacitance, so the match sits a little above 5.4 GHz, where the noise figure is lower
-xlg_p rfi_p g_p inductor ind=3.4n
-xlg_n rfi_n g_n inductor ind=3.4n
-* ls 0.45 nH: gm ls / ct plus the coil losses near 50 ohm a side, once cgd's share is neutralized
-xls_p s_p vss inductor ind=0.45n
-xls_n s_n vss inductor ind=0.45n
+* lg 3.22 nH: series resonance with ct and the dc block; with m1 neutralized the match sits at
+* 5.55 GHz at typ, where the noise figure is 0.2 dB lower than with the match retuned to 5.4 GHz
+xlg_p rfi_p g_p inductor ind=3.22n
+xlg_n rfi_n g_n inductor ind=3.22n
+* ls 0.4 nH: gm ls / ct plus the coil losses near 50 ohm a side
+xls_p s_p vss inductor ind=0.4n
+xls_n s_n vss inductor ind=0.4n
 
 * estimated wire loads: 10 fF for the 100 um runs to the buffer, the sense and the rf gates
 cw_outp out_p vss 10f

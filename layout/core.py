@@ -515,13 +515,14 @@ def build():
         core.riser(x, tail_y[t] + (0.2 if side < 0 else -0.2), 2, 3, switches, ("quad", t, "source bar riser"), rows=2)
         core.riser(tap, bleed_y, 2, 3, {bleed_name: 1.0}, ("bleed", t, "drain bar riser"), rows=2)
 
-    # neutralization: each cn sits beside its t trunk with its top plate on t, and its bottom
-    # plate runs on Metal5 to the far gate's island below the far cex, so no t wiring leaves the trunk
+    # neutralization: each cn sits beside its t trunk with its top plate on t, so no t wiring leaves
+    # the trunk; its bottom plate drops across its own transconductor row and runs below both rows
+    # to the far gate's island, away from every t bar
     cn = gm["xcn1"]
-    cex_top = snap(mim_bottom + cex["l"] + 0.6)
-    lines = {-1: snap(max(cex_top, ptap_y + 1.0) + 1.6), 1: snap(max(cex_top, ptap_y + 1.0) + 0.6)}
-    plate_y = snap(max(lines.values()) + 0.25 + 0.6 + 0.6)
     trunk_half = max(metal_width({"m1": 1.0}), TRUNK) / 2
+    plate_y = snap(ptap_y + 1.6)
+    bottom = min(island[1] for island in islands.values())
+    lines = {-1: snap(bottom - 1.3), 1: snap(bottom - 2.3)}
     for side, t in ((-1, "t_p"), (1, "t_n")):
         inner = side * snap(trunk_x + trunk_half + 0.3 + 0.6)
         outer = inner + side * cn["w"]
@@ -533,22 +534,21 @@ def build():
         core.square(VIA[5], x, centre_y, 0.42)
         box(METAL[6], x - side * 0.63, centre_y - 0.82, inner + side * 1.0, centre_y + 0.82)
 
-        # the bottom plate's tab drops to its line; the right one passes under the left line on Metal4
+        # the right tab passes under the left line on Metal4
         tab_x = snap((inner + outer) / 2)
         line_y = lines[side]
         if side < 0:
-            box(METAL[5], tab_x - 0.25, line_y, tab_x + 0.25, plate_y - 0.3)
+            box(METAL[5], tab_x - 0.25, line_y - 0.25, tab_x + 0.25, plate_y - 0.3)
         else:
-            via(4, tab_x, plate_y - 0.35)
-            core.square(METAL[4], tab_x, plate_y - 0.35, PAD)
-            box(METAL[4], tab_x - 0.25, line_y, tab_x + 0.25, plate_y - 0.35)
-            via(4, tab_x, line_y)
-            core.square(METAL[4], tab_x, line_y, PAD)
-        far_x, far_y, far_outer = islands[-side]
-        drop_x = snap(far_outer - side * 1.4)
-        box(METAL[5], tab_x + side * 0.35, line_y - 0.25, drop_x, line_y + 0.25)
-        box(METAL[5], drop_x - 0.25, far_y - 0.25, drop_x + 0.25, line_y + 0.25)
-        box(METAL[5], far_x, far_y - 0.25, drop_x, far_y + 0.25)
+            turn_y = snap(lines[-1] + 0.8)
+            box(METAL[5], tab_x - 0.25, turn_y - 0.25, tab_x + 0.25, plate_y - 0.3)
+            for y in (turn_y, line_y):
+                via(4, tab_x, y)
+                core.square(METAL[4], tab_x, y, PAD)
+            box(METAL[4], tab_x - 0.25, line_y, tab_x + 0.25, turn_y)
+        far_x, far_y, _ = islands[-side]
+        box(METAL[5], tab_x + side * 0.35, line_y - 0.25, far_x, line_y + 0.25)
+        box(METAL[5], far_x - 0.25, line_y - 0.25, far_x + 0.25, far_y)
 
     # bleed sources: each strip rises into the well tie and through its own Via1 onto the vdd bus above it
     ntap_y = snap(bleed_row.top + 0.6)

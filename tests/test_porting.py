@@ -55,7 +55,7 @@ def test_thetamix_copy_retunes_lg_and_renames_the_coil():
     lines = element_lines(text)
     assert ["xlg_p", "rfi_p", "g_p", "coil", "ind=4.25n"] in lines
     assert ["xlg_n", "rfi_n", "g_n", "coil", "ind=4.25n"] in lines
-    assert ["xls_p", "s_p", "vss", "coil", "ind=0.45n"] in lines
+    assert ["xls_p", "s_p", "vss", "coil", "ind=0.4n"] in lines
     assert " inductor " not in text
     assert text.index(".include coil.spice") < text.index(".subckt thetamix")
 
