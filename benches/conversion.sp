@@ -41,9 +41,10 @@ echo "switch_margin_mv = $&switch_margin_mv"
 echo "tail_margin_mv = $&tail_margin_mv"
 
 * one if period after 20 ns of settling, 4 ps at most (notes/run-length.md)
-save v(rf_p) v(rf_n) v(if_p) v(if_n)
+* the core's gates, drains and sources give the device stress over the same period
+save v(rf_p) v(rf_n) v(if_p) v(if_n) v(xdut.lg_p) v(xdut.lg_n) v(xdut.out_p) v(xdut.out_n) v(xdut.xcore.t_p) v(xdut.xcore.t_n) v(xdut.g_p) v(xdut.g_n) v(xdut.s_p) v(xdut.s_n)
 tran 4p 23.4n 0 4p
 rusage accept
-write conversion.raw v(rf_p) v(rf_n) v(if_p) v(if_n)
+write conversion.raw v(rf_p) v(rf_n) v(if_p) v(if_n) v(xdut.lg_p) v(xdut.lg_n) v(xdut.out_p) v(xdut.out_n) v(xdut.xcore.t_p) v(xdut.xcore.t_n) v(xdut.g_p) v(xdut.g_n) v(xdut.s_p) v(xdut.s_n)
 .endc
 .end

@@ -98,8 +98,15 @@ xmoff_ref iref enb vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 xmoff_pd pd en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 * m1 gate bias to vss through the gate feeds; vrep follows through the 1 kohm filter resistor
 xmoff_rf vgrf enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-* vlo to vss: the lo then swings the switch gates about 0 V, well below threshold
-xmoff_lo vlo enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+* vlo parked on the lowest of four matched diodes hung from enb, 0.21 of vdd at every corner (0.23 to 0.28 V).
+* at vss the lo 3 dB above nominal took the switch gates 1.66 V below their drains at 1.32 V, over the
+* cards' 1.6 V; parked, 1.38 V. the switches then conduct at the lo crests, but with m1 off only leakage
+xmoff_lo vlo enb vpark vss sg13_lv_nmos w=1u l=0.13u ng=1
+* 0.15/10 um, the longest the lv cards cover, so that the chain draws least (23 nA at typ, 91 nA at ff 85 C 1.32 V)
+xmpark4 enb enb park3 vss sg13_lv_nmos w=0.15u l=10u ng=1
+xmpark3 park3 park3 park2 vss sg13_lv_nmos w=0.15u l=10u ng=1
+xmpark2 park2 park2 vpark vss sg13_lv_nmos w=0.15u l=10u ng=1
+xmpark1 vpark vpark vss vss sg13_lv_nmos w=0.15u l=10u ng=1
 * tail master gate to vss: stops the buffer tails, the servo tail and both string sinks
 xmoff_tail vtail enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 * vbld to vdd, bleed off; 2 um lifts the 3.8 pF to within 0.1 V of vdd about 12 ns after en falls

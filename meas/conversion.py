@@ -3,7 +3,7 @@
 import argparse
 import math
 
-from meas import cli, rawfile, tone
+from meas import cli, rawfile, standby, tone
 
 # window of the conversion, compression and noise transients: one if period after 20 ns of
 # settling (notes/run-length.md)
@@ -53,8 +53,10 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     path = cli.locate(args.raw)
-    gain, vif, vrf = gain_db(rawfile.read(path), args, path)
-    cli.report({"gain_db": gain, "vif_mv": vif * 1e3, "vrf_mv": vrf * 1e3})
+    vectors = rawfile.read(path)
+    gain, vif, vrf = gain_db(vectors, args, path)
+    worst = standby.stress(vectors, *tone.window(args.start, args.period, args.periods), path)
+    cli.report({"gain_db": gain, "vif_mv": vif * 1e3, "vrf_mv": vrf * 1e3, **standby.stress_figures(worst)})
 
 
 if __name__ == "__main__":

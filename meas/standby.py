@@ -14,6 +14,18 @@ GATES = ("v(xdut.lg_p)", "v(xdut.lg_n)")
 RF_GATES = ("v(xdut.g_p)", "v(xdut.g_n)")
 T_NODES = ("v(xdut.xcore.t_p)", "v(xdut.xcore.t_n)")
 
+# gate, drain and source of the core's switches and transconductors; every bulk is on vss, the
+# benches' ground
+DEVICES = {
+    "m1": ("v(xdut.g_p)", "v(xdut.xcore.t_p)", "v(xdut.s_p)"),
+    "m2": ("v(xdut.g_n)", "v(xdut.xcore.t_n)", "v(xdut.s_n)"),
+    "m3": ("v(xdut.lg_p)", "v(xdut.out_p)", "v(xdut.xcore.t_p)"),
+    "m4": ("v(xdut.lg_n)", "v(xdut.out_n)", "v(xdut.xcore.t_p)"),
+    "m5": ("v(xdut.lg_p)", "v(xdut.out_n)", "v(xdut.xcore.t_n)"),
+    "m6": ("v(xdut.lg_n)", "v(xdut.out_p)", "v(xdut.xcore.t_n)"),
+}
+STRESS_NODES = tuple(sorted({name for terminals in DEVICES.values() for name in terminals}))
+
 
 def extreme(vectors, names, start, period, periods, path, pick=max):
     """Highest (or, with pick=min, lowest) value of the named vectors over the window."""
@@ -27,6 +39,36 @@ def extreme(vectors, names, start, period, periods, path, pick=max):
             raise tone.RecordError(f"{path}: {name}: {error}") from None
         values.append(float(np.max(clipped)) if pick is max else float(np.min(clipped)))
     return pick(values)
+
+
+def stress(vectors, start, stop, path="record"):
+    """Largest gate-drain, gate-source and gate-bulk voltage magnitude of DEVICES from start to stop, in V.
+
+    The record's points are taken as joined by straight lines, so the largest magnitude lies on a point.
+    """
+    time = rawfile.vector(vectors, "time", path)
+    levels = {}
+    for name in STRESS_NODES:
+        try:
+            levels[name] = tone.clip(time, rawfile.vector(vectors, name, path), start, stop)[1]
+        except tone.RecordError as error:
+            raise tone.RecordError(f"{path}: {name}: {error}") from None
+    worst = {"gate_drain": 0.0, "gate_source": 0.0, "gate_bulk": 0.0}
+    for gate, drain, source in DEVICES.values():
+        worst["gate_drain"] = max(worst["gate_drain"], float(np.max(np.abs(levels[gate] - levels[drain]))))
+        worst["gate_source"] = max(worst["gate_source"], float(np.max(np.abs(levels[gate] - levels[source]))))
+        worst["gate_bulk"] = max(worst["gate_bulk"], float(np.max(np.abs(levels[gate]))))
+    return worst
+
+
+def stress_figures(worst):
+    """The stress as printed: the largest of the three and each of them."""
+    return {
+        "stress_v": max(worst.values()),
+        "stress_gd_v": worst["gate_drain"],
+        "stress_gs_v": worst["gate_source"],
+        "stress_gb_v": worst["gate_bulk"],
+    }
 
 
 def enable_low(vectors, start, period, periods, path):
@@ -77,6 +119,7 @@ def main(argv=None):
     # the current falls while the t nodes charge, so the window's mean bounds the settled current
     # only if the second half draws no more than the first
     first, second = halves(off_vectors, args.start, args.period, args.periods, off_path)
+    worst = stress(off_vectors, *tone.window(args.start, args.period, args.periods), off_path)
     cli.report({
         "standby_ua": off["current"] * 1e6,
         "standby_ref_on_ua": on["current"] * 1e6,
@@ -90,6 +133,7 @@ def main(argv=None):
         "vbld_min_v": min(off["vbld"], on["vbld"]),
         "iref_off_mv": off["iref"] * 1e3,
         "iref_on_mv": on["iref"] * 1e3,
+        **stress_figures(worst),
     })
 
 

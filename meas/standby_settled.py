@@ -74,11 +74,15 @@ def settle_figures(vectors, start, period, periods, tolerance, path="record"):
 # generated configuration
 
 def conditions(config, limits):
-    """(corner, at) of every run that a row on the standby bench asks for, in corner order."""
+    """(corner, at) of every run that a row on the standby bench's current asks for, in corner order.
+
+    Rows on the bench's other figures (the device stress at a raised LO) bound no current, so they
+    ask for no settled record.
+    """
     corner_names = [entry["name"] for entry in limits.get("corner", [])]
     found = []
     for row in config.get("spec", []) + limits.get("spec", []):
-        if runs.bench_of(row) != CI_BENCH:
+        if runs.bench_of(row) != CI_BENCH or row["figure"] != f"{CI_BENCH}.{CI_FIGURE}":
             continue
         at = row.get("at", {})
         if any(isinstance(value, list) for value in at.values()):

@@ -12,10 +12,15 @@ GAIN_HI_DB = 20 * math.log10(4.5)
 @pytest.mark.parametrize("raw", ["conversion_lo.raw", "conversion_ascii.raw"])
 def test_conversion(records, meas_cli, raw):
     printed = ok(meas_cli("conversion", raw, folder=records))
-    assert set(printed) == {"gain_db", "vif_mv", "vrf_mv"}
+    assert set(printed) == {"gain_db", "vif_mv", "vrf_mv", "stress_v", "stress_gd_v", "stress_gs_v", "stress_gb_v"}
     assert printed["gain_db"] == pytest.approx(GAIN_LO_DB, abs=1e-3)
     assert printed["vif_mv"] == pytest.approx(50.0, rel=1e-4)
     assert printed["vrf_mv"] == pytest.approx(10.0, rel=1e-4)
+    stress = make_records.CORE_STRESS
+    assert printed["stress_gd_v"] == pytest.approx(stress["gate_drain"], abs=1e-3)
+    assert printed["stress_gs_v"] == pytest.approx(stress["gate_source"], abs=1e-3)
+    assert printed["stress_gb_v"] == pytest.approx(stress["gate_bulk"], abs=1e-3)
+    assert printed["stress_v"] == pytest.approx(max(stress.values()), abs=1e-3)
 
 
 def test_conversion_without_signoff_dir(records, meas_cli):

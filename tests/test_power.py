@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from conftest import ROOT, fails, ok, write_binary_raw
-from meas import tone, wake
+from meas import standby, tone, wake
 
 IF_HZ = 300e6
 PERIOD = 1 / IF_HZ
@@ -143,21 +143,26 @@ def test_wake_command_failures(tmp_path, meas_cli):
 
 LO_PERIOD = 1 / LO_HZ
 NODES = ("v(xdut.lg_p)", "v(xdut.lg_n)", "v(xdut.g_p)", "v(xdut.g_n)", "v(xdut.xbias.vlo)",
-         "v(xdut.xcore.t_p)", "v(xdut.xcore.t_n)")
+         "v(xdut.xcore.t_p)", "v(xdut.xcore.t_n)", "v(xdut.out_p)", "v(xdut.out_n)", "v(xdut.s_p)", "v(xdut.s_n)")
+
+# the switch drains sit at vdd with en low
+RESTING = {"v(xdut.out_p)": 1.2, "v(xdut.out_n)": 1.2}
 
 
-def standby_vectors(current, peaks, vbld=(1.2, 1.19), iref=0.0, enable=0.0, slope=0.0):
+def standby_vectors(current, peaks, vbld=(1.2, 1.19), iref=0.0, enable=0.0, slope=0.0, levels=None):
     """i(vdd) draws current with a large lo-rate displacement current on top, which averages out.
 
-    slope (A/s) tilts the drawn current about 20 ns.
+    slope (A/s) tilts the drawn current about 20 ns. Each node swings by its peak about its level;
+    unless given, the drains rest at 1.2 V and every other node swings 0.01 V about 0.
     """
     time = np.arange(0, 31e-9, 2e-12)
     swing = np.sin(2 * math.pi * LO_HZ * time)
     drawn = current + slope * (time - 20e-9)
     vectors = {"time": time, "i(vdd)": -drawn + 7e-6 * swing, "v(vdd)": np.full_like(time, 1.2),
                "v(en)": np.full_like(time, enable), "v(iref)": np.full_like(time, iref)}
+    levels = {**RESTING, **(levels or {})}
     for name in NODES:
-        vectors[name] = peaks.get(name, 0.01) * swing
+        vectors[name] = levels.get(name, 0.0) + peaks.get(name, 0.0 if name in RESTING else 0.01) * swing
     # vbld dips once inside the window, to its lower value
     vectors["v(xdut.vbld)"] = np.where(np.abs(time - 15e-9) < 1e-9, vbld[1], vbld[0])
     return vectors
@@ -177,6 +182,11 @@ def test_standby_command(tmp_path, meas_cli):
     assert printed["standby_first_half_ua"] == pytest.approx(0.2, rel=1e-3)
     assert printed["standby_second_half_ua"] == pytest.approx(0.2, rel=1e-3)
     assert printed["standby_drift_ratio"] == pytest.approx(1, abs=1e-3)
+    # lg_p swings 0.24 V about 0 against drains at 1.2 V, so a switch's gate-drain sets the stress
+    assert printed["stress_v"] == pytest.approx(1.44, abs=1e-4)
+    assert printed["stress_gd_v"] == pytest.approx(1.44, abs=1e-4)
+    assert printed["stress_gs_v"] == pytest.approx(0.23, abs=1e-4)
+    assert printed["stress_gb_v"] == pytest.approx(0.24, abs=1e-4)
 
 
 def half_means(current, slope, start, periods):
@@ -242,6 +252,123 @@ def test_standby_failures(tmp_path, meas_cli):
     write_raw(tmp_path / "crossing.raw", standby_vectors(0.1e-6, {}, slope=0.1e-6 / 4e-9))
     fails(meas_cli("standby", "crossing.raw", "off.raw", "--start", 10e-9, "--periods", 102, folder=tmp_path),
           "not negative")
+
+
+# device stress
+
+def stress_record(levels, stop=20e-9, step=10e-12):
+    """Every stress node at its level in V, a constant or a function of time."""
+    time = np.arange(0, stop + step / 2, step)
+    vectors = {"time": time}
+    for name in standby.STRESS_NODES:
+        level = levels.get(name, 0.0)
+        vectors[name] = level(time) if callable(level) else np.full_like(time, level)
+    return vectors
+
+
+@pytest.mark.parametrize("levels, part, value", [
+    # a switch gate 0.35 V below vss, its drain at 1.32 V
+    ({"v(xdut.lg_n)": -0.35, "v(xdut.out_p)": 1.32, "v(xdut.out_n)": 1.32}, "gate_drain", 1.67),
+    # a switch gate above its drain counts by magnitude
+    ({"v(xdut.lg_p)": 1.0, "v(xdut.out_n)": -0.2}, "gate_drain", 1.2),
+    ({"v(xdut.lg_p)": -0.3, "v(xdut.xcore.t_n)": 0.9}, "gate_source", 1.2),
+    ({"v(xdut.g_n)": 0.1, "v(xdut.s_n)": 1.05}, "gate_source", 0.95),
+    ({"v(xdut.g_p)": 1.3, "v(xdut.xcore.t_p)": 0.2}, "gate_drain", 1.1),
+    ({"v(xdut.lg_n)": 1.62}, "gate_bulk", 1.62),
+    ({"v(xdut.g_p)": -0.4}, "gate_bulk", 0.4),
+], ids=["switch below drain", "switch above drain", "switch source", "m2 source", "m1 drain", "switch bulk",
+        "m1 bulk"])
+def test_stress_reads_each_device_terminal(levels, part, value):
+    worst = standby.stress(stress_record(levels), 5e-9, 15e-9)
+    assert worst[part] == pytest.approx(value, abs=1e-12)
+    figures = standby.stress_figures(worst)
+    assert figures["stress_v"] == pytest.approx(max(worst.values()), abs=1e-12)
+    assert figures["stress_v"] >= value - 1e-12
+
+
+@pytest.mark.parametrize("levels", [
+    {"v(xdut.g_p)": 0.9, "v(xdut.s_n)": -0.9},
+    {"v(xdut.g_n)": 0.9, "v(xdut.xcore.t_p)": -0.9},
+    {"v(xdut.lg_p)": 0.9, "v(xdut.s_p)": -0.9},
+    {"v(xdut.g_p)": 0.9, "v(xdut.out_p)": -0.9},
+], ids=["g_p and s_n", "g_n and t_p", "lg_p and s_p", "g_p and out_p"])
+def test_stress_pairs_terminals_by_device(levels):
+    # the two nodes belong to no one device, so each reads only its 0.9 V against nodes at 0
+    worst = standby.stress(stress_record(levels), 5e-9, 15e-9)
+    assert max(worst.values()) == pytest.approx(0.9, abs=1e-12)
+
+
+def test_stress_reads_the_window_only():
+    # a gate pulse of 2 V from 2 to 3 ns lies before the window, one of 1.7 V at 14.5 ns inside it
+    def gate(time):
+        return np.where((time > 2e-9) & (time < 3e-9), -2.0, np.where(np.abs(time - 14.5e-9) < 0.1e-9, -1.7, 0.0))
+
+    levels = {"v(xdut.lg_p)": gate, "v(xdut.out_p)": 0.0, "v(xdut.out_n)": 0.0}
+    assert standby.stress(stress_record(levels), 5e-9, 15e-9)["gate_bulk"] == pytest.approx(1.7, abs=1e-12)
+    assert standby.stress(stress_record(levels), 5e-9, 14e-9)["gate_bulk"] == pytest.approx(0.0, abs=1e-12)
+    assert standby.stress(stress_record(levels), 1e-9, 4e-9)["gate_bulk"] == pytest.approx(2.0, abs=1e-12)
+
+
+def test_stress_needs_every_node_and_the_whole_window():
+    vectors = stress_record({})
+    del vectors["v(xdut.s_n)"]
+    with pytest.raises(ValueError, match=r"no vector 'v\(xdut.s_n\)'"):
+        standby.stress(vectors, 5e-9, 15e-9)
+    with pytest.raises(tone.RecordError, match="window needs"):
+        standby.stress(stress_record({}), 5e-9, 25e-9)
+
+
+def test_standby_stress_comes_from_the_reference_off_record(tmp_path, meas_cli):
+    # 3 dB more lo in the reference-on record moves nothing
+    write_raw(tmp_path / "off.raw", standby_vectors(0.2e-6, {"v(xdut.lg_p)": 0.34, "v(xdut.lg_n)": 0.34},
+                                                    levels={"v(xdut.out_p)": 1.32, "v(xdut.out_n)": 1.32}))
+    write_raw(tmp_path / "on.raw", standby_vectors(0.2e-6, {"v(xdut.lg_p)": 0.48},
+                                                   levels={"v(xdut.out_p)": 1.32, "v(xdut.out_n)": 1.32}))
+    printed = ok(meas_cli("standby", "off.raw", "on.raw", folder=tmp_path))
+    assert printed["stress_v"] == pytest.approx(1.66, abs=1e-4)
+    assert printed["stress_gd_v"] == pytest.approx(1.66, abs=1e-4)
+
+    # parked 0.28 V higher, the same lo stays inside 1.6 V
+    write_raw(tmp_path / "parked.raw", standby_vectors(
+        0.2e-6, {"v(xdut.lg_p)": 0.34, "v(xdut.lg_n)": 0.34},
+        levels={"v(xdut.out_p)": 1.32, "v(xdut.out_n)": 1.32, "v(xdut.lg_p)": 0.28, "v(xdut.lg_n)": 0.28}))
+    printed = ok(meas_cli("standby", "parked.raw", "on.raw", folder=tmp_path))
+    assert printed["stress_v"] == pytest.approx(1.38, abs=1e-4)
+    assert printed["stress_gb_v"] == pytest.approx(0.62, abs=1e-4)
+
+    # the drains are read from the reference-off record alone
+    vectors = standby_vectors(0.2e-6, {})
+    del vectors["v(xdut.out_p)"]
+    write_raw(tmp_path / "no_drain.raw", vectors)
+    ok(meas_cli("standby", "off.raw", "no_drain.raw", folder=tmp_path))
+    fails(meas_cli("standby", "no_drain.raw", "off.raw", folder=tmp_path), "no vector 'v(xdut.out_p)'")
+
+
+def test_conversion_reads_the_stress_over_its_window(tmp_path, meas_cli):
+    time = np.arange(0, 24e-9, 2e-12)
+    rf = 5e-3 * np.sin(2 * math.pi * 5.4e9 * time)
+    intermediate = 20e-3 * np.sin(2 * math.pi * IF_HZ * time)
+    vectors = {"time": time, "v(rf_p)": rf, "v(rf_n)": -rf, "v(if_p)": 0.5 + intermediate, "v(if_n)": 0.5 - intermediate}
+    levels = stress_record({"v(xdut.out_p)": 0.9, "v(xdut.out_n)": 0.9, "v(xdut.g_p)": 0.6, "v(xdut.g_n)": 0.6,
+                            "v(xdut.xcore.t_p)": 0.3, "v(xdut.xcore.t_n)": 0.3}, stop=time[-1], step=2e-12)
+    for name in standby.STRESS_NODES:
+        vectors[name] = np.interp(time, levels["time"], levels[name])
+    # the gates swing 0.8 V about 1 V before the window (20 to 23.3 ns) and 0.45 V inside it
+    lo = np.sin(2 * math.pi * LO_HZ * time)
+    crest = np.where(time >= 20e-9, 0.45, 0.8)
+    vectors["v(xdut.lg_p)"] = 1.0 + crest * lo
+    vectors["v(xdut.lg_n)"] = 1.0 - crest * lo
+    write_raw(tmp_path / "conversion.raw", vectors)
+    printed = ok(meas_cli("conversion", "conversion.raw", folder=tmp_path))
+    assert printed["gain_db"] == pytest.approx(20 * math.log10(4), abs=1e-3)
+    assert printed["stress_gd_v"] == pytest.approx(0.55, abs=1e-3)
+    assert printed["stress_gb_v"] == pytest.approx(1.45, abs=1e-3)
+    assert printed["stress_gs_v"] == pytest.approx(1.15, abs=1e-3)
+    assert printed["stress_v"] == pytest.approx(1.45, abs=1e-3)
+
+    del vectors["v(xdut.xcore.t_n)"]
+    write_raw(tmp_path / "no_core.raw", vectors)
+    fails(meas_cli("conversion", "no_core.raw", folder=tmp_path), "no vector 'v(xdut.xcore.t_n)'")
 
 
 # settled standby record

@@ -1,10 +1,12 @@
 import numpy as np
 import pytest
 
+import make_records
 from meas import rawfile
 from meas.rawfile import RawFileError
 
-CONVERSION_NAMES = ["time", "v(rf_p)", "v(rf_n)", "v(if_p)", "v(if_n)", "i_pair_p", "i_pair_n"]
+CONVERSION_NAMES = ["time", "v(rf_p)", "v(rf_n)", "v(if_p)", "v(if_n)", "i_pair_p", "i_pair_n"] + [
+    f"v(xdut.{name})" for name in make_records.CORE_LEVELS]
 
 
 def test_binary_and_ascii_agree(records):
@@ -79,7 +81,8 @@ def test_truncated_binary_fails(records, tmp_path, keep):
         rawfile.read(short)
     message = str(error.value)
     assert str(short) in message
-    assert f"expected {points} points of 7 variables, found {(cut - start) // 8} values" in message
+    variables = len(CONVERSION_NAMES)
+    assert f"expected {points} points of {variables} variables, found {(cut - start) // 8} values" in message
 
 
 def test_header_without_data_fails(records, tmp_path):

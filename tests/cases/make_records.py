@@ -27,6 +27,14 @@ TWO_TONE = {
     "lower_worse": {300e6: 100e-3, 310e6: 90e-3, 290e6: 2e-3, 320e6: 1e-3},
 }
 
+# core nodes of the device stress, as the conversion bench saves them: dc levels, with a 5.1 GHz
+# swing on the switch gates. the largest is a switch's gate 1.1 V below out_p; the largest gate-source
+# is m1's 0.57 V, since g_p and s_n (0.58 V apart) belong to no one device
+CORE_LEVELS = {"lg_p": 0.45, "lg_n": 0.45, "out_p": 1.2, "out_n": 1.15, "xcore.t_p": 0.3, "xcore.t_n": 0.32,
+               "g_p": 0.62, "g_n": 0.6, "s_p": 0.05, "s_n": 0.04}
+LO_GATE_SWING = 0.35
+CORE_STRESS = {"gate_drain": 1.1, "gate_source": 0.57, "gate_bulk": 0.8}
+
 NOISE_TEMP_C = 27.0
 NOISE_SOURCE = ("rs_p", "rs_n")
 NOISE_RF_STAGE = ("rs_*", "rg_*", "rt_*")
@@ -78,6 +86,10 @@ def conversion_deck(rf_amplitude, if_amplitude, write):
     for side, least in PAIR_MINIMUM_A.items():
         netlist += sine(f"vpair_{side}", f"pair_{side}", "0", 1.0 - least * 1e3, 300e6, cosine=True, offset=1.0)
         netlist += f"rpair_{side} pair_{side} 0 1k\n"
+    for name, level in CORE_LEVELS.items():
+        swing = LO_GATE_SWING if name.startswith("lg_") else 0.0
+        sign = -1 if name == "lg_n" else 1
+        netlist += sine(f"vcore_{name.replace('.', '_')}", f"xdut.{name}", "0", sign * swing, 5.1e9, offset=level)
     body = "\n".join([
         transient(START + 4 * IF_PERIOD + 0.5e-9),
         "let i_pair_p = v(pair_p) / 1000",
@@ -154,13 +166,14 @@ rdiv_b div 0 1k
 
 
 def decks():
+    core = " ".join(f"v(xdut.{name})" for name in CORE_LEVELS)
     yield "conversion_lo.cir", conversion_deck(*CONVERSION["lo"], "\n".join([
-        "write conversion_lo.raw v(rf_p) v(rf_n) v(if_p) v(if_n) i_pair_p i_pair_n",
+        f"write conversion_lo.raw v(rf_p) v(rf_n) v(if_p) v(if_n) i_pair_p i_pair_n {core}",
         "set filetype=ascii",
-        "write conversion_ascii.raw v(rf_p) v(rf_n) v(if_p) v(if_n) i_pair_p i_pair_n",
+        f"write conversion_ascii.raw v(rf_p) v(rf_n) v(if_p) v(if_n) i_pair_p i_pair_n {core}",
     ]))
     yield "conversion_hi.cir", conversion_deck(
-        *CONVERSION["hi"], "write conversion_hi.raw v(rf_p) v(rf_n) v(if_p) v(if_n) i_pair_p i_pair_n")
+        *CONVERSION["hi"], f"write conversion_hi.raw v(rf_p) v(rf_n) v(if_p) v(if_n) i_pair_p i_pair_n {core}")
     yield "idle.cir", idle_deck(OFFSET_V, feeds=True)
     yield "idle_reversed.cir", idle_deck(OFFSET_V, feeds=False)
     for name, tones in TWO_TONE.items():

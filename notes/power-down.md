@@ -12,21 +12,22 @@ An inverter makes enb from en. The pull-downs are nmos switches on enb and the p
 | xmoff_ref | 4/0.13 nmos | enb | iref pin, to vss | carries a reference current left on (100 uA) at 13 to 22 mV, far below the diode's threshold |
 | xmoff_pd | 0.5/0.13 pmos | en | pd (pmos master gate), to vdd | holds pd against the leakage of xmc1 only |
 | xmoff_rf | 1/0.13 nmos | enb | vgrf, to vss; vrep follows through the 1 kohm filter resistor, g_p and g_n through the 10 kohm feeds | leakage only |
-| xmoff_lo | 1/0.13 nmos | enb | vlo, to vss | leakage only; lg_p and lg_n are tied to it by 5 kohm |
+| xmoff_lo | 1/0.13 nmos | enb | vlo, to vpark | leakage only; lg_p and lg_n are tied to vlo by 5 kohm |
+| xmpark1 to xmpark4 | 0.15/10 nmos each, diode-connected | own drain | a chain from enb to vss; vpark, the top of the lowest, parks vlo near vdd/5 | the longest that the lv cards cover (L up to 10 um), so that the chain draws least |
 | xmoff_tail | 1/0.13 nmos | enb | vtail, to vss | stops the buffer tails, the servo tail and both string sinks |
 | xmoff_bld | 2/0.13 pmos | en | vbld, to vdd | lifts the 3.8 pF on vbld to within 0.1 V of vdd about 12 ns after en falls (typ) |
 
-With vlo at vss the running LO swings the switch gates about 0 V (239 to 243 mV peak at every corner), well below threshold. vbld at vdd turns the bleed off, and with M1's gate at vss the t nodes float between off devices. Their peaks lie at 0.09 to 0.53 V over the corners, where a gate at 0.24 V cannot turn a switch on. The reference strings in the load block hang from vdd with their sinks off, so ref and tlo rise to vdd and draw no current.
+vlo is parked at vpark, the top of the lowest of four matched diode-connected nmos in series from enb to vss. Because the four are matched, vpark divides enb (vdd in standby) at about 0.21 whatever the process and temperature, and the running LO swings the switch gates about it. With vlo at vss, as first built, the gates swung about 0 V and fell to -0.34 V with the LO 3 dB above nominal, 1.65 to 1.66 V below their drains at 1.32 V, above the 1.6 V of the lv MOS cards (section Device stress). vbld at vdd turns the bleed off, and with M1's gate at vss the t nodes float between off devices. The switch gates now peak at 0.46 to 0.52 V with the LO nominal, so the switches conduct a little at the LO crests and lift the t nodes toward the gates, but with M1 off they carry only M1's leakage. The reference strings in the load block hang from vdd with their sinks off, so ref and tlo rise to vdd and draw no current.
 
-With en high the switches are off and add only their junction and gate capacitance to nodes that are already decoupled by 0.6 pF or more.
+With en high the switches are off and add only their junction and gate capacitance to nodes that are already decoupled by 0.6 pF or more. enb is then at vss, so the diode chain carries nothing and xmoff_lo, off, separates vlo from it.
 
 ## Benches
 
-benches/standby.sp holds en low from a PWL source through 1 kohm, runs the LO with the RF sources at rest, and starts the transient from the off state's operating point. The reference is fed from a supply of its own, so the vdd current is the IP's alone. meas/standby.py takes the mean vdd current over 40 LO periods from 8 to 15.8 ns, once with the reference off (standby_ua) and once with 100 uA into iref (standby_ref_on_ua). It also prints the highest LO gate, RF gate, vlo and t-node voltages, the least vbld, and the iref pin's voltage over the same window. It fails if en is not low. At slow_cold the off state's operating point needs ngspice's dynamic gmin stepping, which completes, and the rppd models print vmax warnings from its iterations; the transient's levels show the settled off state.
+benches/standby.sp holds en low from a PWL source through 1 kohm, runs the LO with the RF sources at rest, and starts the transient from the off state's operating point. The reference is fed from a supply of its own, so the vdd current is the IP's alone. meas/standby.py takes the mean vdd current over 40 LO periods from 8 to 15.8 ns, once with the reference off (standby_ua) and once with 100 uA into iref (standby_ref_on_ua). It also prints the highest LO gate, RF gate, vlo and t-node voltages, the least vbld, and the iref pin's voltage over the same window. From the reference-off transient alone it prints the device stress (stress_v, with its parts stress_gd_v, stress_gs_v and stress_gb_v), described in section Device stress. It fails if en is not low or if a node that it reads is missing. At slow_cold the off state's operating point needs ngspice's dynamic gmin stepping, which completes, and the rppd models print vmax warnings from its iterations; the transient's levels show the settled off state.
 
 The window is short because the bench is read as an upper bound. From the off state's operating point the current rises for a few nanoseconds while the LO starts and the supply filter follows, peaks about 6.5 ns after the start at typ and fast_cold (3 ns at fast_hot), and then falls for hundreds of nanoseconds while the floating t nodes charge. Every standby row is a maximum, so the mean over a window after the peak bounds the settled current, provided that the current does not rise across the window. For the reference-off transient the bench therefore also prints the mean of each half of the window (standby_first_half_ua, standby_second_half_ua) and the second over the first (standby_drift_ratio), which the drift rows hold at or below 1. The ratio is printed rather than the difference, because signoff fails a figure that meets a lone maximum only by being negative. The window must hold an even number of LO periods, and the script fails otherwise.
 
-At slow_hot and slow_cold the t nodes already sit at their settled level in the operating point (390 and 503 mV), so nothing falls. There the current rises from the start with a time constant of about 5 ns, while vbld and vlo settle by a few microvolts through their switches, and it is flat from about 30 ns on. Over the bench's window the ratio reads 1.0001 at slow_hot and 1.059 at slow_cold, so the window's mean lies a little below the settled current at these two corners, where it is 0.32 uA at slow_hot and 1.2 nA at slow_cold against a limit of 10 uA (extracted, the bench as it is now, run by `signoff sim CONFIG standby --corner typ,slow_hot,slow_cold,fast_cold,fast_hot` on a copy of the configuration). The drift rows are therefore set at typ, fast_cold and fast_hot, and at fast_hot with 1.32 V, and the settled record below gives the settled current at every standby condition.
+At slow_hot and slow_cold the t nodes already sit at their settled level in the operating point, so nothing falls. There the current rises from the start with a time constant of about 5 ns, while vbld and vlo settle through their switches, and it is then flat. With vlo at vss the ratio read 1.0001 at slow_hot and 1.059 at slow_cold, and the window's mean lay 0.01% and 6.7% below the settled current. With the LO bias parked it reads 1.0000 and 1.0026, and the mean lies 0.05% and 0.09% above the settled current (0.330 uA and 2.16 nA, against a limit of 10 uA). The drift rows are set at typ, fast_cold and fast_hot, and at fast_hot with 1.32 V, and the settled record below gives the settled current at every standby condition.
 
 The bench runs at reltol 3e-4, set in the deck for both transients, with a largest step of 20 ps, and each transient takes about 3,500 time points. The choice and its reference runs are recorded in Transient step, window and tolerance of each bench, section Standby.
 
@@ -40,7 +41,7 @@ A wake longer than 200 ns leaves less than 100 ns of record and prints no figure
 
 ## Results
 
-Every figure below is from the schematic (core, bias, IF buffer and inductors, with M1 in 24 fingers of 3.75 um), run by `signoff sim signoff/thetamix.toml standby --schematic` and `signoff sim signoff/thetamix.toml wake --schematic` (all corners; standby also runs fast_hot at vdd = 1.32 V through the row's `at`). These runs were made while the core's layout was being redrawn, with Lg at 3.35 nH and M1's replica of two 5 um fingers; the sign-off figures on the extracted core are in the README.
+Every figure below is from the schematic with vlo pulled to vss in standby (core, bias, IF buffer and inductors, with M1 in 24 fingers of 3.75 um), run by `signoff sim signoff/thetamix.toml standby --schematic` and `signoff sim signoff/thetamix.toml wake --schematic` (all corners; standby also runs fast_hot at vdd = 1.32 V through the row's `at`). These runs were made while the core's layout was being redrawn, with Lg at 3.35 nH and M1's replica of two 5 um fingers; the sign-off figures on the extracted core are in the README.
 
 | Corner | standby_ua | standby_ref_on_ua | LO gate peak (mV) | t node peak (mV) | least vbld (V) | iref pin, reference on (mV) | wake_ns | settled IF (mV) |
 |---|---|---|---|---|---|---|---|---|
@@ -57,20 +58,96 @@ The standby bench feeds vdd through 10 ohm with 100 pF at the pin, so that the L
 
 At typ the wake follows two slow parts. M1's gate bias rises through the 10 kohm feeds (g_p reaches 0.41 V 30 ns after the edge and 0.62 V after 110 ns), and vbld stays within 50 mV of vdd for the first 60 ns. The servo then slews vbld down on its 40 uA (1.18 V 50 ns after the edge, 0.51 V after 130 ns). Meanwhile M1's current flows through the switches alone, so the loads pull out_p and out_n down and the IF dips to 3.8 dB below its settled value about 100 ns after the edge, before it recovers as the bleed takes its share.
 
+## Device stress
+
+The lv MOS cards set VGS_MAX, VGD_MAX and VGB_MAX to 1.6 V with the check itself off, so the benches read the stress from node voltages. meas/standby.py pairs the terminals of each device of the core: the switches M3 to M6 (gates lg_p and lg_n, drains out_p and out_n, sources t_p and t_n) and the transconductors M1 and M2 (gates g_p and g_n, drains t_p and t_n, sources s_p and s_n), all with their bulk on vss, the benches' ground. It takes the largest magnitude of each gate-drain, gate-source and gate-bulk voltage over the window, point by point, and prints the largest as stress_v. The standby bench reads it from its reference-off transient, and the conversion bench over its own window (one IF period from 20 ns), where no row reads it. The extracted core renames its devices but keeps these net names.
+
+The row standby_stress holds stress_v to 1.6 V at slow_cold, fast_cold and fast_hot with the supply at 1.32 V and the LO 3 dB above nominal (lo_amp 0.424). In every run below, before and after, the largest is a switch's gate-drain voltage, with the gate at the LO trough and the drain at vdd.
+
+Stress in standby at 1.32 V and lo_amp 0.424 (V, extracted):
+
+| Corner | stress_v, vlo at vss | stress_v, parked | Gate-source, vlo at vss / parked | Gate-bulk, vlo at vss / parked | vlo peak, parked (mV) |
+|---|---|---|---|---|---|
+| typ | 1.6565 | 1.3763 | 0.445 / 0.395 | 0.336 / 0.615 | 279.8 |
+| slow_hot | 1.6595 | 1.3824 | 0.780 / 0.506 | 0.339 / 0.614 | 276.1 |
+| slow_cold | 1.6602 | 1.3798 | 0.937 / 0.677 | 0.340 / 0.618 | 279.3 |
+| fast_cold | 1.6527 | 1.3708 | 0.441 / 0.397 | 0.332 / 0.613 | 281.8 |
+| fast_hot | 1.6525 | 1.3685 | 0.530 / 0.489 | 0.333 / 0.616 | 284.2 |
+
+The figures with vlo at vss come from the bench with the stress read added and the bias block as it was, run by `signoff sim signoff/thetamix.toml standby --corner CORNER --at vdd=1.32 --at lo_amp=0.424`. The parked figures come from `signoff sim signoff/thetamix.toml standby --corner typ,slow_hot,slow_cold,fast_cold,fast_hot -j 2`, which runs every corner at each row's `at` as well. slow_hot, which the row leaves out, reads 2.6 mV above slow_cold.
+
+### The parked LO bias
+
+The four diodes of the chain carry one current, so vpark sits at 0.21 of vdd over the corners and the supply range. Operating point of the standby circuit with the LO at rest (vpark from the extracted core, which agrees with the schematic within 0.1 mV; the chain's current from the schematic, `--schematic`, since the extracted netlist renames devices):
+
+| Corner | vpark at 1.08 / 1.2 / 1.32 V (mV) | Chain current at 1.08 / 1.2 / 1.32 V (nA) |
+|---|---|---|
+| typ | 226.8 / 252.5 / 278.3 | 14.8 / 23.0 / 33.7 |
+| slow_hot | 225.0 / 250.5 / 276.1 | 8.6 / 13.3 / 19.6 |
+| slow_cold | 227.3 / 253.4 / 279.4 | 0.85 / 2.08 / 4.61 |
+| fast_cold | 228.4 / 254.1 / 279.9 | 32.1 / 47.5 / 66.9 |
+| fast_hot | 229.6 / 254.6 / 279.8 | 57.3 / 73.2 / 91.5 |
+
+These come from an operating-point deck of the standby bench's circuit, run by `signoff sim` on a scratch configuration with `--at vdd=1.08,1.2,1.32`.
+
+Other parking points were tried on the same operating-point deck (extracted):
+
+| Parking | vlo at 1.32 V over the corners (mV) | Supply current at fast_hot, 1.32 V (uA) | Why not |
+|---|---|---|---|
+| vlo at vss | 0 | 5.05 | the stress above |
+| one diode-connected nmos of 0.15/1 um below xmoff_lo, held up by the leakage of the LO bias devices | 39 (fast_hot) to 139 (slow_cold) | 5.06 | the level follows unrelated leakages, and at ff it leaves the gates at -0.30 V |
+| two such diodes in series | 75 (fast_hot) to 266 (slow_cold) | 5.07 | 1.585 V gate-drain at fast_hot by estimate, 15 mV inside the limit |
+| the chain of four from enb, 0.15/1 um | 276 to 280 | 5.72 | 0.28 uA more at fast_cold with 1.32 V than the chain of 10 um |
+| the chain of four from enb, 0.15/4 um | 276 to 280 | 5.31 | |
+| the chain of four from enb, 0.15/10 um (chosen) | 276 to 280 | 5.20 | |
+
+### Standby current and wake with the LO bias parked
+
+Standby bench (extracted). The figures with vlo at vss are those recorded for the previous release on the same bench and core. The parked figures come from the run of `signoff sim` above, and the settled currents from `make standby-settled` (section Settled standby current).
+
+| Condition | standby_ua, vlo at vss / parked (uA) | standby_ref_on_ua, parked (uA) | standby_drift_ratio, vlo at vss / parked | Settled, vlo at vss / parked (uA) | LO gate peak, parked (mV) | t node peak, parked (mV) | stress_v, parked (V) |
+|---|---|---|---|---|---|---|---|
+| typ | 0.15436 / 0.28303 | 0.2858 | 0.9961 / 0.9608 | 0.12421 / 0.14777 | 489.8 | 262.7 | 1.185 |
+| slow_hot | 0.32099 / 0.33052 | 0.34017 | 1.0001 / 1.0000 | 0.32104 / 0.33036 | 463.9 | 392.4 | 1.094 |
+| slow_cold | 0.0012098 / 0.0021661 | 0.0022031 | 1.059 / 1.0026 | 0.0012964 / 0.0021641 | 466.6 | 518.3 | 1.093 |
+| fast_cold | 0.086234 / 0.28417 | 0.28525 | 0.9932 / 0.9409 | 0.057563 / 0.12438 | 514.8 | 287.7 | 1.275 |
+| fast_hot | 4.8941 / 5.2153 | 5.3285 | 0.9851 / 0.9641 | 4.5375 / 4.6434 | 466.2 | 310.4 | 1.084 |
+| fast_hot at 1.32 V | 5.4337 / 5.8294 | 5.9253 | 0.9875 / 0.9658 | 5.0904 / 5.2413 | 516.8 | 362.2 | 1.274 |
+
+Every standby row is still met: 0.283 uA at typ against 1 uA, 5.83 uA at most against 10 uA, and every drift ratio of the drift rows below 1. The settled current rises by 0.9 nA to 0.15 uA. At every corner but fast_hot that is the chain's own current. At fast_hot the t nodes settle higher, and M1 leaks another 50 to 60 nA. The bench's window reads far more above the settled current than before (92% at typ and 128% at fast_cold, against 24% and 50%), because the switches now conduct at the LO crests and the t nodes charge through the loads during the window (t_p climbs about 0.7 mV/ns at typ). The window is still an upper bound, as the drift ratios show.
+
+The wake time is unchanged at every corner: 126.67, 150.00, 180.00, 96.67 and 106.67 ns at typ, slow_hot, slow_cold, fast_cold and fast_hot (extracted, `signoff sim signoff/thetamix.toml wake --corner typ,slow_hot,slow_cold,fast_cold,fast_hot -j 2`, 35,910 to 36,494 time points a run). vlo now starts from vpark instead of vss, and the wake is still set by M1's gate bias and by vbld.
+
+The time that the chain takes to charge vlo and the LO gate nodes up to vpark when the supply comes up with en low was not simulated. Leaving the on state, vlo falls to vpark from its on level, from above, where the gates sit farther from the drains' limit.
+
+### Stress with the LO running
+
+The conversion bench prints the same figures with en high. Its fifteen runs (extracted, `signoff sim signoff/thetamix.toml conversion --corner typ,slow_hot,slow_cold,fast_cold,fast_hot -j 2`) give stress_v in V:
+
+| Corner | lo_amp 0.212 | 0.3 | 0.424 |
+|---|---|---|---|
+| typ | 1.2061 | 1.2738 | 1.3693 |
+| slow_hot | 1.1546 | 1.2233 | 1.3201 |
+| slow_cold | 1.1565 | 1.2251 | 1.3220 |
+| fast_cold | 1.2926 | 1.3593 | 1.4532 |
+| fast_hot | 1.0672 | 1.1342 | 1.2284 |
+
+In every run the largest is a switch's gate-bulk voltage at the LO crest. The most is 1.4532 V at fast_cold with the LO 3 dB above nominal, where the supply is 1.32 V. The largest gate-source voltage is 0.872 V and the largest gate-drain voltage 0.701 V, both at slow_cold with lo_amp 0.424. The conversion gains of the same runs agree with the published figures of the previous release to their two decimals (11.851 dB at typ, and 9.2511 dB at slow_hot with lo_amp 0.212, the least).
+
 ## Settled standby current
 
-This section is written by `make standby-settled` (meas/standby_settled.py) from the run folders build/runlength_b/settled/run and build/runlength_b/settled/high_supply, last on 2026-12-24. The rest of the note is written by hand.
+This section is written by `make standby-settled` (meas/standby_settled.py) from the run folders build/standby-settled/run and build/standby-settled/high_supply, last on 2026-12-24. The rest of the note is written by hand.
 
 Every figure is from the extracted core. The standby bench ran as CI runs it, and benches/standby_settled.sp ran a single reference-off transient from the same operating point, with the same supply filter and LO. Its mean current was taken over back-to-back windows of 100 ns from 20 ns, and the settled figure is the last window's mean, ending at 1420 ns. A run counts as settled when that mean lies within 1% of the window before it, and otherwise it prints no figure. The overstatement is the bench's standby_ua over the settled current, less one.
 
 | Condition | standby_ua, bench (uA) | Settled (uA) | Overstatement (%) | Last window against the one before (%) | Time points, long run |
 |---|---|---|---|---|---|
-| typ | 0.15436 | 0.12421 | +24.27 | -0.2404 | 296,932 |
-| slow_hot | 0.32099 | 0.32104 | -0.01 | -0.0000 | 296,930 |
-| slow_cold | 0.0012098 | 0.0012964 | -6.68 | +0.0006 | 296,930 |
-| fast_cold | 0.086234 | 0.057563 | +49.81 | -0.4731 | 311,415 |
-| fast_hot | 4.8941 | 4.5375 | +7.86 | -0.0002 | 313,401 |
-| fast_hot at 1.32 V | 5.4337 | 5.0904 | +6.74 | -0.0002 | 311,172 |
+| typ | 0.28303 | 0.14777 | +91.53 | -0.2425 | 304,188 |
+| slow_hot | 0.33052 | 0.33036 | +0.05 | -0.0028 | 311,427 |
+| slow_cold | 0.0021661 | 0.0021641 | +0.09 | -0.0006 | 322,276 |
+| fast_cold | 0.28417 | 0.12438 | +128.47 | -0.2256 | 315,816 |
+| fast_hot | 5.2153 | 4.6434 | +12.32 | +0.0001 | 311,347 |
+| fast_hot at 1.32 V | 5.8294 | 5.2413 | +11.22 | +0.0003 | 304,208 |
 
 ## The supply current and servo with en high
 
@@ -95,5 +172,7 @@ tests/faults/bleed_pullup_on_enb.patch drives the bleed-gate pull-up from enb in
 
 ## Failures met
 
+- With vlo pulled to vss in standby, a running LO 3 dB above nominal took the switch gates to -0.34 V while their drains sat at vdd, so at 1.32 V the gate-drain voltage reached 1.652 to 1.660 V at every corner, above the 1.6 V of the lv MOS cards. The cards' own check is off, so no run flagged it. vlo is now parked at 0.21 of vdd by a chain of four diodes from enb, the standby bench reads the stress from node voltages, and the row standby_stress holds it.
+- With the row standby_stress added, `make standby-settled` asked for a settled record at its three runs with the LO 3 dB above nominal, which its configuration does not run, so it would have failed. meas/standby_settled.py now takes its conditions from the rows on standby_ua alone.
 - The first standby bench fed vdd straight from its source, and took the mean of a current that swings 7 uA at the LO rate. The integration error then read as current: at typ 0.174 uA against 0.154 uA with the supply filtered, and at slow_cold 0.022 against 0.0011 uA, where a slightly larger error could have turned the mean negative and voided the run. The bench now feeds vdd through 10 ohm with 100 pF at the pin.
 - The first wake run named its edge time tedge, which benches/lo_drive.inc also defines (the LO's 50 ps edge). The include came later and won, so en rose at 50 ps and the post script found no off period before the edge. The bench now names it twake.

@@ -260,6 +260,30 @@ The window starts at 8 ns because the current rises for the first few nanosecond
 
 A row on standby_drift_ratio without `at` is judged on the five corner runs only. In `signoff run --only spec` on a scratch configuration with the standby rows alone, the row standby_drift was judged on 5 values while standby_current_high_supply was judged at fast_hot with vdd 1.32 V, so the raised supply needs a second row with its own `at`.
 
+The tables above were taken with vlo pulled to vss in standby. With the LO bias parked (Power-down mode, section Device stress) the switches conduct at the LO crests, so the chosen setting was checked again against a reference at 10 ps and reltol 1e-5 to 31 ns, read over the chosen window (extracted, `signoff sim` of a scratch configuration with the reference deck and the standby rows without `at`, `--corner typ,fast_cold,fast_hot -j 1`):
+
+| Condition | standby_ua, reference (uA) | Chosen (uA) | Difference | standby_drift_ratio, reference / chosen |
+|---|---|---|---|---|
+| typ | 0.28057 | 0.28303 | +0.88% | 0.9617 / 0.9608 |
+| fast_cold | 0.28159 | 0.28417 | +0.92% | 0.9421 / 0.9409 |
+| fast_hot | 5.2124 | 5.2153 | +0.06% | 0.9644 / 0.9641 |
+
+With the reference on the differences are +0.87%, +0.91% and +0.05%. The six runs at the rows' conditions take 41,898 points (6,868 to 7,272 a run), against 41,211 with vlo at vss.
+
+The row standby_stress reads stress_v, the largest gate-drain, gate-source and gate-bulk voltage of the core's switches and transconductors, from the reference-off transient over the same window. It is judged at slow_cold, fast_cold and fast_hot with the supply at 1.32 V and the LO 3 dB above nominal (lo_amp 0.424), which adds three runs of the bench to CI with the step, tolerance and window unchanged. References: the same scratch copy at 10 ps and reltol 1e-5 to 31 ns, read over the chosen window and over 116 LO periods from 8 ns. Every figure is from the extracted core with the LO bias parked.
+
+| Condition, 1.32 V, lo_amp 0.424 | Reference, chosen window (V) | Reference, to 30.75 ns (V) | Chosen (V) | Difference (mV) | Points, chosen |
+|---|---|---|---|---|---|
+| slow_cold | 1.3787 | 1.3787 | 1.3798 | +1.1 | 8,383 |
+| fast_cold | 1.3694 | 1.3694 | 1.3708 | +1.4 | 8,230 |
+| fast_hot | 1.3672 | 1.3672 | 1.3685 | +1.3 | 8,289 |
+
+The stress is flat after 8 ns, since it is set by the supply, the parked LO bias and the LO swing, none of which settles with the t nodes. Read from the start of the record instead, it is 2.5 to 5.0 mV higher in the first nanoseconds, while the LO starts from its crossing. The row has 220 mV of margin, far above these differences. The larger LO swing costs about 20% more points than a run at the nominal LO (6,868 to 7,272 a run).
+
+Chosen: `signoff sim signoff/thetamix.toml standby --corner typ,slow_hot,slow_cold,fast_cold,fast_hot -j 2`, which runs every corner at each row's `at` as well. References: `signoff sim` of a scratch configuration with the reference deck, `--corner slow_cold,fast_cold,fast_hot --at vdd=1.32 --at lo_amp=0.424`. In `signoff run --only spec` on a scratch configuration with the standby rows alone, standby_stress was judged on the three runs at 1.32 V with lo_amp 0.424, standby_current_hot and standby_drift on the corner runs only, and standby_current_high_supply and standby_drift_high_supply at fast_hot with 1.32 V alone.
+
+The stress row adds 24,902 points to CI. Stress runs without the reference-on transient would take about half, but the bench's post script reads both records in every run, and the row fits within the 30,000 points set aside for it as it is. With the 687 more of the six standby runs, the wake runs' 180,635 (180,632 before) and the fifteen conversion runs' 171,131 (171,134 before), the parked LO bias and its row add 25,589 points to the last CI job's 1,210,042. The other benches were not rerun. Their runs are made with en high, where the chain carries nothing, and the wake and conversion runs moved by 3 points or less.
+
 ## Stability
 
 The stability bench is an .ac analysis with no transient.
