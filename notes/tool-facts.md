@@ -21,3 +21,7 @@
 - `option` set in a control block does not outlast `reset`, which re-loads the circuit with the deck's and the configuration's options.
 - "No. of Data Rows" counts the rows saved after a transient's start time, and every analysis prints it. `rusage accept` prints "Accepted timepoints = N", counted from t = 0 and cumulative until the circuit is loaded again or reset ("Reset re-loads circuit" in the log). Every transient in a deck that CI runs is followed by it, and `make cost` reads it.
 - With the LO running and reltol 1e-4, the step is set by the truncation error: a 33.3 ns conversion run took 16,867 points at tmax 4 ps and 17,012 at 8 ps. At a loose tolerance the LO's PWL corners set it instead, about 22 steps an LO period (115 points a nanosecond), whatever tmax is.
+
+## signoff sim --schematic and command benches
+
+`signoff sim --schematic` runs the deck benches on the cells' netlists, but a command bench that names its cells (the model bench) is handed the extracted core whenever a GDS of the core exists. In a scratch copy with a broken drawing the model bench fitted that extraction while the conversion bench ran the schematic. A schematic study is therefore made in a copy with no GDS under build/gds.
