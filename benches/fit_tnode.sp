@@ -35,9 +35,9 @@ iou_n 0 xdut.out_n sin(0 {itest} 5.475e9)
 set num_threads=1
 echo "itest = $&itest"
 save v(rfs_p) v(rfs_n) v(rf_p) v(rf_n) v(xdut.xcore.t_p) v(xdut.xcore.t_n) v(xdut.out_p) v(xdut.out_n) v(if_p) v(if_n)
-* four if periods after 20 ns of settling at 2 ps: a 4 ps step moves the fitted t node and the
-* model gain by 0.05 dB (notes/run-length.md)
-tran 2p 33.34n 0 2p
+* four if periods after 20 ns of settling at 3 ps: the gain error stays within 0.02 dB of a
+* reference at reltol 1e-5, and a 4 ps step moves it by 0.06 dB (notes/run-length.md)
+tran 3p 33.34n 0 3p
 rusage accept
 write fit_tnode.raw v(rfs_p) v(rfs_n) v(rf_p) v(rf_n) v(xdut.xcore.t_p) v(xdut.xcore.t_n) v(xdut.out_p) v(xdut.out_n) v(if_p) v(if_n)
 .endc

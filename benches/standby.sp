@@ -23,6 +23,10 @@ rrf_n rf_n 0 50
 
 .include benches/lo_drive.inc
 
+* the reference-on transient runs at the nominal lo only; the stress row's runs with the lo 3 dB
+* above read the reference-off transient alone
+.csparam lo_level={lo_amp}
+
 .control
 set num_threads=1
 
@@ -33,15 +37,17 @@ option reltol=3e-4
 * from the off state's operating point; the mean is taken over 40 lo periods from 8 ns, after the
 * start-up peak. where the t nodes charge the current then falls, so the mean bounds the settled current
 * the drains and sources of the switches and transconductors are for the device stress, read from this run
-save i(vdd) v(vdd) v(en) v(iref) v(xdut.lg_p) v(xdut.lg_n) v(xdut.g_p) v(xdut.g_n) v(xdut.vbld) v(xdut.xbias.vlo) v(xdut.xcore.t_p) v(xdut.xcore.t_n) v(xdut.out_p) v(xdut.out_n) v(xdut.s_p) v(xdut.s_n)
+save i(vdd) v(vdd) v(en) v(iref) v(los_p) v(xdut.lg_p) v(xdut.lg_n) v(xdut.g_p) v(xdut.g_n) v(xdut.vbld) v(xdut.xbias.vlo) v(xdut.xcore.t_p) v(xdut.xcore.t_n) v(xdut.out_p) v(xdut.out_n) v(xdut.s_p) v(xdut.s_n)
 tran 20p 16n 0 20p
 rusage accept
-write standby_off.raw i(vdd) v(vdd) v(en) v(iref) v(xdut.lg_p) v(xdut.lg_n) v(xdut.g_p) v(xdut.g_n) v(xdut.vbld) v(xdut.xbias.vlo) v(xdut.xcore.t_p) v(xdut.xcore.t_n) v(xdut.out_p) v(xdut.out_n) v(xdut.s_p) v(xdut.s_n)
+write standby_off.raw i(vdd) v(vdd) v(en) v(iref) v(los_p) v(xdut.lg_p) v(xdut.lg_n) v(xdut.g_p) v(xdut.g_n) v(xdut.vbld) v(xdut.xbias.vlo) v(xdut.xcore.t_p) v(xdut.xcore.t_n) v(xdut.out_p) v(xdut.out_n) v(xdut.s_p) v(xdut.s_n)
 
 * the same with a reference current of 100 ua left on
-alter iiref dc=100u
-tran 20p 16n 0 20p
-rusage accept
-write standby_on.raw i(vdd) v(vdd) v(en) v(iref) v(xdut.lg_p) v(xdut.lg_n) v(xdut.g_p) v(xdut.g_n) v(xdut.vbld) v(xdut.xbias.vlo) v(xdut.xcore.t_p) v(xdut.xcore.t_n)
+if lo_level < 0.35
+  alter iiref dc=100u
+  tran 20p 16n 0 20p
+  rusage accept
+  write standby_on.raw i(vdd) v(vdd) v(en) v(iref) v(xdut.lg_p) v(xdut.lg_n) v(xdut.g_p) v(xdut.g_n) v(xdut.vbld) v(xdut.xbias.vlo) v(xdut.xcore.t_p) v(xdut.xcore.t_n)
+end
 .endc
 .end

@@ -1,6 +1,7 @@
 """Standby supply current and the off-state levels, with the reference current off and on."""
 
 import argparse
+import sys
 
 import numpy as np
 
@@ -8,6 +9,8 @@ from meas import cli, rawfile, tone
 from meas.current import supply_current
 
 LO_HZ = 5.1e9
+# the deck runs the reference-on transient only below this lo source amplitude (V)
+REFERENCE_ON_BELOW = 0.35
 
 # node levels that show that nothing floats up with en low
 GATES = ("v(xdut.lg_p)", "v(xdut.lg_n)")
@@ -111,10 +114,18 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     off_path = cli.locate(args.off)
-    on_path = cli.locate(args.on)
     off_vectors = rawfile.read(off_path)
     off = standby(off_vectors, args.start, args.period, args.periods, off_path)
-    on = standby(rawfile.read(on_path), args.start, args.period, args.periods, on_path)
+
+    # at a raised lo the deck makes no reference-on record, and its figures are not printed
+    lo_level = extreme(off_vectors, ("v(los_p)",), args.start, args.period, args.periods, off_path)
+    if lo_level < REFERENCE_ON_BELOW:
+        on_path = cli.locate(args.on)
+        on = standby(rawfile.read(on_path), args.start, args.period, args.periods, on_path)
+        reference_on = {"standby_ref_on_ua": on["current"] * 1e6, "iref_on_mv": on["iref"] * 1e3}
+    else:
+        print(f"lo source at {lo_level:.4g} V: the reference-on transient runs at the nominal lo only", file=sys.stderr)
+        on, reference_on = off, {}
 
     # the current falls while the t nodes charge, so the window's mean bounds the settled current
     # only if the second half draws no more than the first
@@ -122,7 +133,6 @@ def main(argv=None):
     worst = stress(off_vectors, *tone.window(args.start, args.period, args.periods), off_path)
     cli.report({
         "standby_ua": off["current"] * 1e6,
-        "standby_ref_on_ua": on["current"] * 1e6,
         "standby_first_half_ua": first * 1e6,
         "standby_second_half_ua": second * 1e6,
         "standby_drift_ratio": second / first,
@@ -132,7 +142,7 @@ def main(argv=None):
         "t_node_max_mv": max(off["t_node"], on["t_node"]) * 1e3,
         "vbld_min_v": min(off["vbld"], on["vbld"]),
         "iref_off_mv": off["iref"] * 1e3,
-        "iref_on_mv": on["iref"] * 1e3,
+        **reference_on,
         **stress_figures(worst),
     })
 

@@ -149,7 +149,7 @@ NODES = ("v(xdut.lg_p)", "v(xdut.lg_n)", "v(xdut.g_p)", "v(xdut.g_n)", "v(xdut.x
 RESTING = {"v(xdut.out_p)": 1.2, "v(xdut.out_n)": 1.2}
 
 
-def standby_vectors(current, peaks, vbld=(1.2, 1.19), iref=0.0, enable=0.0, slope=0.0, levels=None):
+def standby_vectors(current, peaks, vbld=(1.2, 1.19), iref=0.0, enable=0.0, slope=0.0, levels=None, lo=0.3):
     """i(vdd) draws current with a large lo-rate displacement current on top, which averages out.
 
     slope (A/s) tilts the drawn current about 20 ns. Each node swings by its peak about its level;
@@ -159,7 +159,8 @@ def standby_vectors(current, peaks, vbld=(1.2, 1.19), iref=0.0, enable=0.0, slop
     swing = np.sin(2 * math.pi * LO_HZ * time)
     drawn = current + slope * (time - 20e-9)
     vectors = {"time": time, "i(vdd)": -drawn + 7e-6 * swing, "v(vdd)": np.full_like(time, 1.2),
-               "v(en)": np.full_like(time, enable), "v(iref)": np.full_like(time, iref)}
+               "v(en)": np.full_like(time, enable), "v(iref)": np.full_like(time, iref),
+               "v(los_p)": lo * np.sign(swing)}
     levels = {**RESTING, **(levels or {})}
     for name in NODES:
         vectors[name] = levels.get(name, 0.0) + peaks.get(name, 0.0 if name in RESTING else 0.01) * swing
@@ -229,6 +230,23 @@ def test_standby_picks_the_worst_in_either_order(tmp_path, meas_cli):
     assert printed["lo_gate_max_mv"] == pytest.approx(260, rel=1e-3)
     assert printed["t_node_max_mv"] == pytest.approx(80, rel=1e-3)
     assert printed["vbld_min_v"] == pytest.approx(1.18, rel=1e-6)
+
+
+def test_standby_reads_no_reference_on_record_at_a_raised_lo(tmp_path, meas_cli):
+    # the deck runs the reference-on transient at the nominal lo only
+    write_raw(tmp_path / "raised.raw", standby_vectors(0.2e-6, {}, lo=0.424))
+    printed = ok(meas_cli("standby", "raised.raw", "absent.raw", folder=tmp_path))
+    assert printed["standby_ua"] == pytest.approx(0.2, rel=1e-3)
+    assert "standby_ref_on_ua" not in printed and "iref_on_mv" not in printed
+    assert "stress_v" in printed
+
+    write_raw(tmp_path / "nominal.raw", standby_vectors(0.2e-6, {}))
+    fails(meas_cli("standby", "nominal.raw", "absent.raw", folder=tmp_path), "no such file")
+
+    vectors = standby_vectors(0.2e-6, {})
+    del vectors["v(los_p)"]
+    write_raw(tmp_path / "no_lo.raw", vectors)
+    fails(meas_cli("standby", "no_lo.raw", "nominal.raw", folder=tmp_path), "no vector 'v(los_p)'")
 
 
 def test_standby_failures(tmp_path, meas_cli):

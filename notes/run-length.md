@@ -94,7 +94,7 @@ The command bench `model` fits the model once at its corner and prints gain_erro
 
 | Setting | fit_tnode, chosen | fit_tnode, reference |
 |---|---|---|
-| tmax | 2 ps | 2 ps |
+| tmax | 3 ps | 2 ps |
 | reltol | 1e-4 | 1e-5 |
 | Window | four IF periods from 20 ns (stop 33.34 ns) | the same |
 
@@ -106,6 +106,15 @@ The four-period window is kept because the test tones lie 75 MHz apart, which on
 | fast_cold | -0.1863 | -0.1821 | +0.004 | 35,121, 35,072 | 20,477, 12,251 |
 
 fast_cold has the largest gain error. Reference: the previous model_gain command on a copy of the previous commit with reltol 1e-5 set before each transient of fit_tnode.sp and conversion.sp. Chosen: `signoff sim signoff/thetamix.toml model --corner typ,fast_cold`.
+
+On the resized core (M1 neutralized) the step went from 2 to 3 ps, because the job stood 3,114 points over its budget. The reference is the model bench with reltol 1e-5 set before each transient of fit_tnode.sp (at 2 ps) and conversion.sp, on a scratch copy of the tree; chosen and 2 ps are the same bench at reltol 1e-4, run by `signoff sim signoff/thetamix.toml model --corner typ,fast_cold` on scratch copies (the 2 ps figures are those of the CI run).
+
+| Corner | gain_error_db, reference | 2 ps | 3 ps, chosen | Difference, 3 ps | Points of fit_tnode, reference / 2 ps / 3 ps |
+|---|---|---|---|---|---|
+| typ | +0.0343 | +0.0275 | +0.0413 | +0.007 | 37,070 / 20,294 to 20,976 over the corners / 18,557 |
+| fast_cold | -0.1283 | -0.1438 | -0.1104 | +0.018 | 35,999 / the same / 18,002 |
+
+Against the reference the fitted c_t moves by at most 0.1%, g_node by 0.3% and g_sw by 0.2%. The cut saves about 2,300 points a run, 11,500 over the five corners.
 
 Cuts tried and not made: fit_tnode at 4 ps from 20 ns moved the fitted g_node and g_sw (3.657 and 8.896 mS against 3.756 and 8.718 mS at typ) and the model gain by +0.049 dB, so gain_error_db read +0.043 dB at typ against -0.021 dB at the previous setting (a difference of 0.064 dB). fit_tnode from 10 ns at 4 ps moved it by +0.11 dB.
 
@@ -284,7 +293,7 @@ The stress is flat after 8 ns, since it is set by the supply, the parked LO bias
 
 Chosen: `signoff sim signoff/thetamix.toml standby --corner typ,slow_hot,slow_cold,fast_cold,fast_hot -j 2`, which runs every corner at each row's `at` as well. References: `signoff sim` of a scratch configuration with the reference deck, `--corner slow_cold,fast_cold,fast_hot --at vdd=1.32 --at lo_amp=0.424`. In `signoff run --only spec` on a scratch configuration with the standby rows alone, standby_stress was judged on the three runs at 1.32 V with lo_amp 0.424, standby_current_hot and standby_drift on the corner runs only, and standby_current_high_supply and standby_drift_high_supply at fast_hot with 1.32 V alone.
 
-The stress row adds 24,902 points to CI. Stress runs without the reference-on transient would take about half, but the bench's post script reads both records in every run, and the row fits within the 30,000 points set aside for it as it is. With the 687 more of the six standby runs, the wake runs' 180,635 (180,632 before) and the fifteen conversion runs' 171,131 (171,134 before), the parked LO bias and its row add 25,589 points to the last CI job's 1,210,042. The other benches were not rerun. Their runs are made with en high, where the chain carries nothing, and the wake and conversion runs moved by 3 points or less.
+The stress row added 24,902 points to CI. With the resized core the job then stood 3,114 points over its budget, so the deck now runs the reference-on transient only when the LO source is below 0.35 V, that is at the nominal LO, and the stress row's runs read the reference-off transient alone (4,159 points at fast_cold against 8,230). The post script reads the LO source's amplitude from the reference-off record, requires the reference-on record below 0.35 V, and at a raised LO prints no reference-on figure and says so on its error stream. No row reads a reference-on figure. The stress figures in the table above were taken before this change and before the resize, with both transients in every run. With the 687 more of the six standby runs, the wake runs' 180,635 (180,632 before) and the fifteen conversion runs' 171,131 (171,134 before), the parked LO bias and its row add 25,589 points to the last CI job's 1,210,042. The other benches were not rerun. Their runs are made with en high, where the chain carries nothing, and the wake and conversion runs moved by 3 points or less.
 
 ## Stability
 
