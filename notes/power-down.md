@@ -23,7 +23,7 @@ With en high the switches are off and add only their junction and gate capacitan
 
 ## Benches
 
-benches/standby.sp holds en low from a PWL source through 1 kohm, runs the LO with the RF sources at rest, and starts the transient from the off state's operating point. The reference is fed from a supply of its own, so the vdd current is the IP's alone. meas/standby.py takes the mean vdd current over 40 LO periods from 8 to 15.8 ns, once with the reference off (standby_ua) and once with 100 uA into iref (standby_ref_on_ua). It also prints the highest LO gate, RF gate, vlo and t-node voltages, the least vbld, and the iref pin's voltage over the same window. From the reference-off transient alone it prints the device stress (stress_v, with its parts stress_gd_v, stress_gs_v and stress_gb_v), described in section Device stress. It fails if en is not low or if a node that it reads is missing. At slow_cold the off state's operating point needs ngspice's dynamic gmin stepping, which completes, and the rppd models print vmax warnings from its iterations; the transient's levels show the settled off state.
+benches/standby.sp holds en low from a PWL source through 1 kohm, runs the LO with the RF sources at rest, and starts the transient from the off state's operating point. The reference is fed from a supply of its own, so the vdd current is the IP's alone. meas/standby.py takes the mean vdd current over 40 LO periods from 8 to 15.8 ns, once with the reference off (standby_ua) and once with 100 uA into iref (standby_ref_on_ua). The reference-on transient runs at the nominal LO only, so the stress row's runs with the LO 3 dB above read the reference-off transient alone. It also prints the highest LO gate, RF gate, vlo and t-node voltages, the least vbld, and the iref pin's voltage over the same window. From the reference-off transient alone it prints the device stress (stress_v, with its parts stress_gd_v, stress_gs_v and stress_gb_v), described in section Device stress. It fails if en is not low or if a node that it reads is missing. At slow_cold the off state's operating point needs ngspice's dynamic gmin stepping, which completes, and the rppd models print vmax warnings from its iterations; the transient's levels show the settled off state.
 
 The window is short because the bench is read as an upper bound. From the off state's operating point the current rises for a few nanoseconds while the LO starts and the supply filter follows, peaks about 6.5 ns after the start at typ and fast_cold (3 ns at fast_hot), and then falls for hundreds of nanoseconds while the floating t nodes charge. Every standby row is a maximum, so the mean over a window after the peak bounds the settled current, provided that the current does not rise across the window. For the reference-off transient the bench therefore also prints the mean of each half of the window (standby_first_half_ua, standby_second_half_ua) and the second over the first (standby_drift_ratio), which the drift rows hold at or below 1. The ratio is printed rather than the difference, because signoff fails a figure that meets a lone maximum only by being negative. The window must hold an even number of LO periods, and the script fails otherwise.
 
