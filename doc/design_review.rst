@@ -171,7 +171,7 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - A settled standby reading does not fit the budget: at typ the mean still falls 0.1% a nanosecond after 25 ns.
      - serious
      - The short window from the off state's operating point read as an upper bound, with a row that holds the window's second half at or below its first; settled values recorded outside CI.
-     - Rows standby_drift (typ, fast_cold, fast_hot) and standby_drift_high_supply (fast_hot at 1.32 V), 0.985 to 0.996 on the extracted core; ``make standby-settled`` (power-down note): the window reads 24% above the settled current at typ and 7.9% at fast_hot. With the LO bias parked (finding 26) and the resized core the ratio falls at slow_hot too (0.998), which the row now holds. At slow_cold the current rises for a few nanoseconds and is then flat (1.0013), so that corner is left out of the drift row (pending: standby-drift-slow). Partly done.
+     - Rows standby_drift (typ, slow_hot, fast_cold, fast_hot) and standby_drift_high_supply (fast_hot at 1.32 V), 0.989 to 0.999997 on the resized extracted core; ``make standby-settled`` (power-down note): the window reads 24% above the settled current at typ and 7.9% at fast_hot. With the LO bias parked (finding 26) and the resized core the ratio falls at slow_hot too (0.998), which the row now holds. At slow_cold the current rises for a few nanoseconds and is then flat (1.0013), so that corner is left out of the drift row (pending: standby-drift-slow). Partly done.
    * - 33
      - Sizing the t node last would redo the straps, the LO gate divider, the records, the model's fitted g_sw, g_node and c_t, and anything published from them.
      - serious

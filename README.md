@@ -1,6 +1,6 @@
 # thetamix
 
-thetamix is a 5.4 GHz double-balanced active downconversion mixer for the receive path of a 5 GHz WLAN radio on IHP SG13G2, built from sg13_lv devices at 1.2 V. An LO at 5.1 GHz converts the RF input to a 300 MHz IF, which a differential source-follower buffer drives into 1 kohm differential with 0.3 pF on each side. The circuit ports the low-noise Gilbert mixer of Ho and Saavedra (A 5.4 GHz Fully-Integrated Low-Noise Mixer, Journal of Integrated Circuits and Systems, 2011, Section 3) from 180 nm CMOS at 2 V. Its transconductor keeps the power-constrained simultaneous noise and input match, with a MIM capacitor Cex from gate to source, and its PMOS current-bleeding pair carries most of the transconductor current (a share of about 0.6 at typ with the LO running) so that the switch current and the load drop fit a 1.08 V supply. A slow servo holds the load drop, and with it the switch current, to a reference made from the reference current in a string of the load's own rppd strips, drawn beside the loads. A power-down input (en) turns every bias off for transmit and sleep.
+thetamix is a 5.4 GHz double-balanced active downconversion mixer for the receive path of a 5 GHz WLAN radio on IHP SG13G2, built from sg13_lv devices at 1.2 V. An LO at 5.1 GHz converts the RF input to a 300 MHz IF, which a differential source-follower buffer drives into 1 kohm differential with 0.3 pF on each side. The circuit ports the low-noise Gilbert mixer of Ho and Saavedra (A 5.4 GHz Fully-Integrated Low-Noise Mixer, Journal of Integrated Circuits and Systems, 2011, Section 3) from 180 nm CMOS at 2 V. Its transconductor keeps the power-constrained simultaneous noise and input match, with a MIM capacitor Cex from gate to source, and its PMOS current-bleeding pair carries most of the transconductor current (a share of about 0.6 at typ with the LO running) so that the switch current and the load drop fit a 1.08 V supply. The transconductor is neutralized by a MIM capacitor from each drain to the other gate, so that the swing at its drain (the t node) does not return through Cgd and the resonant gate network, and the switch pair takes 0.63 of the RF current at typ (notes/t-node.md). A slow servo holds the load drop, and with it the switch current, to a reference made from the reference current in a string of the load's own rppd strips, drawn beside the loads. A power-down input (en) turns every bias off for transmit and sleep.
 
 The IP has three views: the schematic (cells/), the drawn core (layout/core.py, with the reference and LO bias strings in its load block), which signoff simulates from its extracted netlist, and a Verilog-A model (model/thetamix.va) that is fitted at each corner from block benches on the extracted core. The datasheet is doc/datasheet.md.
 
@@ -10,7 +10,7 @@ The IP has three views: the schematic (cells/), the drawn core (layout/core.py, 
   lo_p lo_n ─C─┬─ quad M3..M6 ─── out_p out_n ─C─ ifbuf ─── if_p if_n ── 1 kohm, 0.3 pF
                │      │ t_p t_n ──┘     │ sense                (followers, mirror tails)
              R to vlo  gm M1 M2 + Cex   └─ servo amp ── vbld
-  rf_p rf_n ─C─ Lg ─── gate        source ─ Ls ─ vss
+  rf_p rf_n ─C─ Lg ─── gate        source ─ Ls ─ vss      (Cn: t_p to g_n, t_n to g_p)
   iref, en ─ bias: mirrors, M1 gate bias, vlo, servo amp, vtail, power-down switches
 ```
 
@@ -22,30 +22,33 @@ The corners are typ (tt, 1.2 V, 27 C), slow_hot (ss, 1.08 V, 85 C, res bcs with 
 
 | Row | Limit | typ | slow_hot | slow_cold | fast_cold | fast_hot | Source | Bench |
 |---|---|---|---|---|---|---|---|---|
-| Conversion gain | >= 8 dB | 11.85 | 9.93 | 12.27 | 12.16 | 10.12 | extracted | conversion |
-| Gain, LO 3 dB below / above nominal | >= 8 dB | 11.30 / 10.92 | 9.25 / 9.25 | 12.14 / 11.12 | 11.54 / 11.24 | 9.37 / 9.27 | extracted | conversion |
-| Differential S11 at 5.4 GHz | <= -8 dB | -32.5 | -23.2 | -23.4 | -29.3 | -24.5 | extracted | sparam |
-| SSB noise figure, estimate | <= 11 dB | 8.82 | 10.30 | 8.46 | 8.01 | 9.99 | extracted | noise |
-| Compression at -20 dBm | <= 1 dB | 0.69 | | | | | extracted | compression |
-| Offset sigma, 30 samples | <= 10 mV | 1.69 | | | | | extracted | idle |
-| Supply current | <= 11 mA | 9.14 | | | | | extracted | idle |
-| Supply current, every one of 30 samples (stretch) | <= 11 mA | 8.77 to 9.63 | | | | | extracted | idle |
-| Supply current over the idle window against the periods before | <= 1 | 0.9990 | | | | | extracted | idle |
-| Servo phase margin | >= 60 deg | 78.8 | 85.1 | 80.4 | 74.3 | 80.4 | extracted | stability |
-| Load drop after power-up, worse of LO at rest and running | <= 10 % | 2.37 | 0.61 | 0.95 | 3.81 | 3.47 | extracted | powerup |
-| Standby current, en low, LO running | <= 1 uA at typ, <= 10 uA | 0.154 | 0.321 | 0.0012 | 0.086 | 4.89 (5.43 at 1.32 V) | extracted | standby |
-| Standby current, second half of the window against the first | <= 1 at typ, fast_cold, fast_hot | 0.996 | 1.0002 | 1.059 | 0.993 | 0.985 (0.988 at 1.32 V) | extracted | standby |
-| Wake time, en rising to the IF within 0.5 dB | <= 2000 ns | 127 | 150 | 180 | 97 | 107 | extracted | wake |
-| IIP3 | >= -12 dBm | -6.44 | -6.21 | -8.47 | -6.54 | -6.77 | model | model |
-| Model gain less transistor gain | within 1 dB | -0.01 | -0.07 | -0.05 | -0.18 | +0.05 | model | model |
-| Compression at -20 dBm, model | | 0.38 | 0.36 | 0.60 | 0.39 | 0.41 | model | model |
-| IIP3, two tones at -30 dBm a tone | | -8.82 | -7.70 | -9.11 | -9.07 | -8.63 | extracted, previous drawing | two-tone |
+| Conversion gain | >= 8 dB | 14.44 | 12.88 | 15.18 | 14.33 | 12.39 | extracted | conversion |
+| Gain, LO 3 dB below / above nominal | >= 8 dB | 13.93 / 13.60 | 12.24 / 12.27 | 15.06 / 14.14 | 13.78 / 13.51 | 11.68 / 11.61 | extracted | conversion |
+| Differential S11 at 5.4 GHz | <= -8 dB | -15.6 | -13.4 | -14.3 | -17.2 | -14.6 | extracted | sparam |
+| SSB noise figure, estimate | <= 11 dB | 8.32 | 9.71 | 8.01 | 7.56 | 9.43 | extracted | noise |
+| Compression at -20 dBm | <= 1 dB | 0.74 | | | | | extracted | compression |
+| Offset sigma, 30 samples | <= 10 mV | 2.35 | | | | | extracted | idle |
+| Supply current | <= 11 mA | 9.19 | | | | | extracted | idle |
+| Supply current, every one of 30 samples (stretch) | <= 11 mA | 8.57 to 9.63 | | | | | extracted | idle |
+| Supply current over the idle window against the periods before | <= 1 | 0.9983 | | | | | extracted | idle |
+| Servo phase margin | >= 60 deg | 78.4 | 84.6 | 80.3 | 73.9 | 79.6 | extracted | stability |
+| Load drop after power-up, worse of LO at rest and running | <= 10 % | 2.42 | 0.39 | 1.38 | 3.96 | 3.93 | extracted | powerup |
+| Standby current, en low, LO running | <= 1 uA at typ, <= 10 uA | 0.215 | 0.373 | 0.0021 | 0.121 | 4.85 (5.37 at 1.32 V) | extracted | standby |
+| Standby current, second half of the window against the first | <= 1 at typ, slow_hot, fast_cold, fast_hot | 0.989 | 0.998 | 1.0013 | 0.999997 | 0.996 (0.999 at 1.32 V) | extracted | standby |
+| Device stress in standby, 1.32 V, LO 3 dB above nominal | <= 1.6 V at slow_cold, fast_cold, fast_hot | | | 1.494 | 1.389 | 1.388 | extracted | standby |
+| Wake time, en rising to the IF within 0.5 dB | <= 2000 ns | 127 | 153 | 183 | 93 | 103 | extracted | wake |
+| IIP3 | >= -12 dBm | -5.91 | -6.05 | -7.86 | -5.72 | -6.57 | model | model |
+| Model gain less transistor gain | within 1 dB | +0.04 | -0.03 | +0.02 | -0.11 | +0.08 | model | model |
+| Compression at -20 dBm, model | | 0.34 | 0.34 | 0.52 | 0.32 | 0.39 | model | model |
+| t node: c_t, g_node, g_sw (fF, mS, mS) | | 235, 2.68, 8.73 | 221, 2.53, 7.83 | 228, 2.40, 8.27 | 251, 3.10, 9.70 | 241, 2.88, 8.34 | model fit | model |
+| Switch pair's share of the RF current at t, 5.4 GHz | | 0.627 | 0.612 | 0.628 | 0.631 | 0.601 | model fit | model |
+| IIP3, two tones at -30 dBm a tone | | -8.82 | -7.70 | -9.11 | -9.07 | -8.63 | extracted, first drawing | two-tone |
 
-The standby, standby-at-1.32 V, wake and drift rows are the project's own, in signoff/thetamix.toml beside the locked ones: standby_current at most 1 uA at typ, standby_current_hot at most 10 uA at every corner, standby_current_high_supply at most 10 uA at fast_hot with the supply at 1.32 V, wake_time at most 2000 ns at every corner (IEEE 802.11, OFDM PHY characteristics: RX/TX turnaround below 2 us; the aim is 1 us), and the drift rows below.
+The standby, standby-at-1.32 V, stress, wake and drift rows are the project's own, in signoff/thetamix.toml beside the locked ones: standby_current at most 1 uA at typ, standby_current_hot at most 10 uA at every corner, standby_current_high_supply at most 10 uA at fast_hot with the supply at 1.32 V, standby_stress at most 1.6 V (VGS_MAX, VGD_MAX and VGB_MAX of the lv MOS cards) at slow_cold, fast_cold and fast_hot with 1.32 V and the LO 3 dB above nominal, wake_time at most 2000 ns at every corner (IEEE 802.11, OFDM PHY characteristics: RX/TX turnaround below 2 us; the aim is 1 us), and the drift rows below. The model bench prints the fitted t node at every corner, and the share is g_sw / |g_sw + g_node + j 2 pi f c_t| at 5.4 GHz (0.53 at typ before the resize, notes/t-node.md).
 
 The idle and standby benches read a short window of a current that is still settling, as an upper bound. After the LO starts, M1's gate bias settles through its feeds with a time constant of about 29 ns, so the supply current still falls by about 0.03% each IF period at 45 ns, and the settled current lies about 0.5% below the idle bench's figure. In standby the floating t nodes charge for hundreds of nanoseconds, and the bench's window reads 24% above the settled current at typ and 7.9% above it at fast_hot (`make standby-settled`, notes/power-down.md). Both rows are maxima, so each bench prints its window's mean against the mean before it (supply_current_drift, at most 1 at typ) or its window's second half against its first (standby_drift and standby_drift_high_supply, at most 1 at typ, fast_cold and fast_hot, and at fast_hot with 1.32 V), so that a current rising across the window would fail. At slow_hot and slow_cold the standby current instead rises for about 5 ns after the start and is then flat, so the window reads the settled current 0.01% and 6.7% low there (0.321 uA and 1.3 nA settled). Those two corners are left out of the drift row and listed in signoff/pending. Each bench's step, window and tolerance and the runs that justify them are in notes/run-length.md.
 
-The stretch noise figure (9 dB at typ) is met at 8.82 dB. The stretch IIP3 of -8 dBm is judged on the model, which meets it at four corners and misses it at slow_cold with -8.47 dBm. That is true of the model only: the transistors miss -8 dBm at four of the five corners. The transistor two-tone in the last row was run on the extracted core of the previous drawing (M1 in 18 fingers of 5 um, Lg 3.6 nH) at all five corners, at typ and slow_cold by `make twotone` (notes/twotone.md) and at the other three in the same way during the review of that release; it was not rerun on the redrawn core. The model's IIP3 reads 0.8 to 2.7 dB above those figures, and its compression at -20 dBm is 0.38 dB at typ against the transistors' 0.69 dB, so the model's linearity does not yet track the transistors' (notes/model.md, pending as review-21). The compression bench also prints the least current of each switch pair at the -20 dBm crest, 73 uA at typ. With the LO running the powerup bench reads vbld at 0.31 V at slow_hot and slow_cold, and the servo's output sink keeps at least 157 mV of VDS less VDSAT at every corner. All three planted faults were caught in the same run: the swapped servo inputs fail servo_stability at every corner (the stability bench reads the loop's sign: -101 degrees at typ and -180 degrees at the other four corners, where the latched loop never crosses unity), the Cex slip fails s11 at every corner (-1.7 to -2.3 dB), and the bleed pull-up driven from enb fails conversion_typ (2.59 dB).
+The stretch noise figure (9 dB at typ) is met at 8.32 dB. The stretch IIP3 of -8 dBm is judged on the model, which meets it at every corner, at worst -7.86 dBm at slow_cold. That is true of the model only: on the core's first drawing the transistors missed -8 dBm at four of the five corners. The transistor two-tone in the last row was run on the extracted core of that drawing (M1 in 18 fingers of 5 um, Lg 3.6 nH) at all five corners, at typ and slow_cold by `make twotone` (notes/twotone.md) and at the other three in the same way during the review of that release. It was not rerun on the redrawn or the resized core. The model's IIP3 read 0.8 to 2.7 dB above those figures then, and its compression at -20 dBm is 0.34 dB at typ against the transistors' 0.74 dB, so the model's linearity does not yet track the transistors' (notes/model.md, pending as review-21). The compression bench also prints the least current of each switch pair at the -20 dBm crest, 33 uA at typ (73 uA before the resize, since the gain rose by 2.6 dB). With the LO running the powerup bench reads vbld at 0.29 V at slow_hot and 0.28 V at slow_cold, and the servo's output sink keeps at least 139 mV of VDS less VDSAT at every corner. With the LO running the largest gate-drain, gate-source or gate-bulk voltage of a core device is 1.47 V, a switch's gate-bulk at the LO crest at fast_cold with the LO 3 dB above nominal (conversion bench, stress_v). All three planted faults were caught in the same run: the swapped servo inputs fail servo_stability at every corner (the stability bench reads the loop's sign: -180 degrees at every corner, where the latched loop never crosses unity), the Cex slip fails s11 at every corner (-1.7 to -2.3 dB), and the bleed pull-up driven from enb fails conversion_typ (5.17 dB).
 
 Each bench can be run alone at one corner with `make sim BENCH=NAME CORNER=typ`, which builds the layout and calls `signoff sim signoff/thetamix.toml NAME --corner typ`. The rows that are not met or not built, and every part of the specification not built yet, are listed in signoff/pending, which CI prints. `make crossings` runs the shortest benches at the crossings of the corner ranges (notes/crossings.md), and `make records` runs the one-off mismatch records of the switch-pair current, the offset at two window lengths and the drop error at slow_hot (notes/mismatch-records.md). Both were last run on the previous drawing.
 
@@ -55,20 +58,20 @@ The noise figure is an estimate. ngspice has no periodic noise analysis, so the 
 
 | Mode | en | Supply current | Notes |
 |---|---|---|---|
-| On | high (vdd) | 9.14 mA at typ | every locked row |
+| On | high (vdd) | 9.19 mA at typ | every locked row |
 | Power-down | low (vss) | 0.154 uA at typ, at most 4.89 uA over the corners and 5.43 uA at fast_hot with 1.32 V (upper bounds; 0.124, 4.54 and 5.09 uA settled) | LO may keep running; a reference current left on flows to vss through the iref switch |
 
-With en low, an inverter in the bias block makes enb, a switch pulls the iref pin to vss (and carries a reference current left on, at 13 to 22 mV on the pin), the pmos master gate goes to vdd, M1's gate bias, vlo and the tail master go to vss, and vbld goes to vdd, so the bleed, the servo, both strings and the buffer tails stop. With the LO running the switch gates then swing about vss and peak at 235 to 240 mV, below threshold at every corner (standby bench). The wake time runs from en's edge with the LO and a -40 dBm tone running. It is set by M1's gate bias rising through its 10 kohm feeds and by the servo slewing vbld down from vdd on its 40 uA. notes/power-down.md records the design and its checks.
+With en low, an inverter in the bias block makes enb, a switch pulls the iref pin to vss (and carries a reference current left on, at 13 to 22 mV on the pin), the pmos master gate goes to vdd, M1's gate bias and the tail master go to vss, and vbld goes to vdd, so the bleed, the servo, both strings and the buffer tails stop. vlo is parked at the foot of four matched diode-connected nmos hung from enb, at about 0.21 of the supply, so that the running LO swings the switch gates about that level rather than about vss. The gates then peak at 0.48 to 0.53 V with the LO nominal. The switches conduct a little at the LO crests, but with M1 off they carry only its leakage. With vlo at vss, as first built, the LO 3 dB above nominal at 1.32 V took the gates to -0.34 V, 1.65 to 1.66 V below their drains, above the 1.6 V of the lv MOS cards. Parked, the largest gate-drain, gate-source or gate-bulk voltage of a core device is 1.39 to 1.49 V there (standby_stress). The chain draws 1 to 91 nA. The wake time runs from en's edge with the LO and a -40 dBm tone running. It is set by M1's gate bias rising through its 10 kohm feeds and by the servo slewing vbld down from vdd on its 40 uA. notes/power-down.md records the design and its checks.
 
 ## The drawn core
 
 ![Drawn core](doc/core.png)
 
-The core measures 1909 um2 (the bounding box, `signoff run signoff/core.toml`). The quad sits in the middle as two rows, each switch pair split ABBA along its row and the LO crossed between the rows. The bleed pair lies above it, interleaved ABBA in one well. The loads and the two strings (ten strips for the servo's reference and eighteen for the LO bias) are 2 um rppd strips of one orientation, hung from one Metal2 vdd strap, the loads between shorted dummies below the strap and the strings in two rows above it with dummies at each row's ends. The two transconductors, each 24 fingers of 3.75 um, lie below a substrate tie, each with its Cex beside it.
+The core measures 1938 um2 (the bounding box, `signoff run signoff/core.toml` in the CI run). The quad sits in the middle as two rows, each switch pair split ABBA along its row and the LO crossed between the rows, with the t trunks just beside it. The bleed pair lies above it in one well, its drains split a quarter, a half and a quarter (m7 in the middle half, m8 in the outer quarters), so that each device stays centred on the row. The loads and the two strings (ten strips for the servo's reference and eighteen for the LO bias) are 2 um rppd strips of one orientation, hung from one Metal2 vdd strap, the loads between shorted dummies below the strap and the strings in two rows above it with dummies at each row's ends. The two transconductors, each 24 fingers of 3.75 um, lie below a substrate tie, each with its Cex beside it. The two neutralization plates (4.3 um MIM squares) sit beside the t trunks above the transconductors, with their top plates on t, and their bottom plates run on Metal5 across their own transconductor row and below both rows to the far gate.
 
-Every strap, finger strip, contact group and via group carries at most 80% of its current-density limit (SG13G2 Process Specification, section 2.15) at fast_cold with the LO running, the worst 76.8% (notes/current-density.md, `make current-density`). signoff has no current-density check, so that record stands in for one and is listed in signoff/pending with its reason. The bars widen only where the current adds up and leave through via arrays at their middle. The extraction gives 158 fF of wiring over all nets, of which 30.9 fF on t_p and 30.4 fF on t_n, and 10.7 and 9.9 fF on the outputs (notes/core-redraw.md). signoff/core.toml runs DRC, LVS, extraction and the s11 row on the core alone, and its verdict is SIGNOFF PASS. `make layout` writes build/gds/core.gds and the list of straps that the current-density record reads, and `make layout-png` redraws doc/core.png.
+Every strap, finger strip, contact group and via group carries at most 80% of its current-density limit (SG13G2 Process Specification, section 2.15) at its worst over ss and ff, -20 and 85 C, 1.08 and 1.32 V, with the LO nominal and 3 dB above (16 schematic transients). The worst is M1's finger strips at 79.9%, at ff, 85 C, 1.32 V with the LO 3 dB above, which are the PCell's 0.16 um Metal1 (notes/current-density.md, `make current-density`). signoff has no current-density check, so that record stands in for one and is listed in signoff/pending with its reason. The bars widen only where the current adds up and leave through via arrays at their middle. The extraction gives 162 fF of wiring over all nets, of which 29.7 fF on t_p and 29.6 fF on t_n, against at most 30 fF (notes/tnode-wiring.md, `make tnode-wiring`), and 10.7 and 9.9 fF on the outputs. Most of a t node's wiring is the lateral coupling of the device rows' own strips, so the bleed pair was drawn narrower (notes/t-node.md, notes/core-redraw.md). CI runs both records after signoff and fails on a piece over 80% or a t node over 30 fF. signoff/core.toml runs DRC, LVS, extraction and the s11 row on the core alone, and its verdict is SIGNOFF PASS. `make layout` writes build/gds/core.gds and the list of straps that the current-density record reads, and `make layout-png` redraws doc/core.png.
 
-Lg is 3.22 nH a side, which centres the extracted match at 5.404 GHz at typ (notes/match.md, `make match MATCH_VIEW=extracted`). The reference string hangs from the loads' own vdd and M1's gate replica takes its source from M1's return, so that drops on the supply wiring between the core and the bias block move the load drop little: with 2 ohm in vdd and vss the drop error moves by 0.14 and 0.21 points at slow_cold and slow_hot, against 2.30 and 2.86 points with the strings in the bias block (schematic, notes/supply-wiring.md, `make supply-wiring`).
+Lg is 3.22 nH a side. With M1 neutralized the gate sees less capacitance, so the extracted match has its minimum at 5.55 GHz at typ and between 5.44 and 5.64 GHz over the corners, with S11 of -13.4 to -17.2 dB at 5.4 GHz (notes/match.md, `make match MATCH_VIEW=extracted`). That costs no row, and the noise figure is 0.23 dB lower at slow_hot than with Lg and Ls retuned to 3.4 and 0.45 nH for a match at 5.4 GHz (notes/t-node.md). The reference string hangs from the loads' own vdd and M1's gate replica takes its source from M1's return, so that drops on the supply wiring between the core and the bias block move the load drop little: with 2 ohm in vdd and vss the drop error moves by 0.14 and 0.21 points at slow_cold and slow_hot, against 2.30 and 2.86 points with the strings in the bias block (schematic, notes/supply-wiring.md, `make supply-wiring`).
 
 ## The model
 
@@ -85,7 +88,7 @@ On a fresh machine, from the project's root:
 | `make convert` | sets up the Python environment, draws the core and runs the whole mixer at the typical corner on it; it prints gain_db |
 | `make test` | sets up the Python environment and runs the pytest tests of the measurement code |
 
-`bash .ci/run` is the CI job: it installs what it needs, runs the tests, draws the core, runs `signoff run` on both configurations in signoff/ (core.toml and thetamix.toml), runs `make cost`, and prints signoff/pending. `make cost` counts the accepted transient time points of every transistor-level run in the job from the `rusage accept` line that follows each transient, fails above the budget of 1.3 million, and writes notes/ci-cost.md with the job's processor time. `make twotone` runs the transistor two-tone at typ and slow_cold into notes/twotone.md, `make plots` redraws the datasheet's curves from short runs on the extracted core, and `make porting` runs the studies of the datasheet's porting section into notes/porting.md. `make gmid` repeats the gm/id sweep that sized the transconductor and the bleed pair (doc/gmid.png), and `make devices` prints the junction capacitance of M1 and the noise and temperature coefficient of rppd. `make standby-settled` records the settled standby current at every standby condition beside the standby bench's figure (notes/power-down.md, about an hour on 2 cores), `make current-density` writes notes/current-density.md, `make supply-wiring` the supply-wiring record (notes/supply-wiring.md), `make servo-loop` the servo's loop gain with the LO running at slow_hot and fast_cold (notes/servo-loop.md, about 25 minutes on 2 cores), and `make match` the input match at every corner (notes/match.md). These run outside CI.
+`bash .ci/run` is the CI job: it installs what it needs, runs the tests, draws the core, runs `signoff run` on both configurations in signoff/ (core.toml and thetamix.toml), runs `make current-density` and `make tnode-wiring` (each fails the job on a piece over 80% of its current-density limit or a t node over 30 fF of wiring), runs `make cost`, and prints signoff/pending. `make cost` counts the accepted transient time points of every transistor-level run in the job from the `rusage accept` line that follows each transient, fails above the budget of 1.3 million, and writes notes/ci-cost.md with the job's processor time. `make twotone` runs the transistor two-tone at typ and slow_cold into notes/twotone.md, `make plots` redraws the datasheet's curves from short runs on the extracted core, and `make porting` runs the studies of the datasheet's porting section into notes/porting.md. `make gmid` repeats the gm/id sweep that sized the transconductor and the bleed pair (doc/gmid.png), and `make devices` prints the junction capacitance of M1 and the noise and temperature coefficient of rppd. `make standby-settled` records the settled standby current at every standby condition beside the standby bench's figure (notes/power-down.md, about an hour on 2 cores), `make supply-wiring` the supply-wiring record (notes/supply-wiring.md), `make servo-loop` the servo's loop gain with the LO running at slow_hot and fast_cold (notes/servo-loop.md, about 25 minutes on 2 cores), and `make match` the input match at every corner (notes/match.md). These run outside CI.
 
 The project needs these tools on the machine: ngspice 45 with the OSDI models of the IHP SG13G2 kit under $PDK_ROOT (/opt/pdk by default), OpenVAF (openvaf) for the model, Python 3 with venv (the KLayout Python module comes from PyPI into the project's environment), make, and signoff. signoff is the project's sign-off tool: it runs DRC, LVS and extraction on the drawn core, runs the benches at every corner and holds each figure to the locked limits in signoff/thetamix.limits.toml and signoff/core.limits.toml. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
@@ -116,19 +119,20 @@ The project needs these tools on the machine: ngspice 45 with the OSDI models of
 
 ## Processor time
 
-Each bench runs once a corner on one thread, on the extracted core. Times are the mean wall time of one run in the CI run above, including the post script, with eight runs sharing the machine's 8 cores. Points are the accepted transient time points of one run (notes/ci-cost.md), and each transient's step, window and tolerance are justified in notes/run-length.md.
+Each bench runs once a corner on one thread, on the extracted core. Times are the mean wall time of one run in the CI run above, including the post script, from the first and last files of its run folder. Eight runs shared the machine's 8 cores, and a `make standby-settled` of two more runs was running beside the job, so the times are longer than on an idle machine. Points are the accepted transient time points of one run (notes/ci-cost.md), and each transient's step, window and tolerance are justified in notes/run-length.md.
 
 | Bench | Analyses | Points per run | Time per run |
 |---|---|---|---|
-| conversion | operating point, transient of 23.4 ns at -40 dBm | 9,264 to 12,900 | 36 s |
+| conversion | operating point, transient of 23.4 ns at -40 dBm | 9,902 to 13,242 | 59 s |
 | sparam | .sp from 4.5 to 6.5 GHz, LO at rest | 0 | 1 s |
-| noise | .ac, two .noise runs, transient of 23.4 ns | 11,140 to 12,251 | 42 s |
-| compression | transients of 23.4 ns at -20 and -40 dBm, typ only | 19,670 | 60 s |
-| idle | transient of 26.7 ns with the LO running and no RF, nominal and 30 mismatch samples at typ | 12,263 to 12,709 | 40 s |
+| noise | .ac, two .noise runs, transient of 23.4 ns | 12,041 to 12,871 | 60 s |
+| compression | transients of 23.4 ns at -20 and -40 dBm, typ only | 20,351 | 88 s |
+| idle | transient of 26.7 ns with the LO running and no RF, nominal and 30 mismatch samples at typ | 12,405 to 12,591 | 61 s |
 | stability | .ac with the servo loop broken at vbld | 0 | 1 s |
-| powerup | 280 ns with the LO running after a 20 ns ramp, then 2 us with the LO at rest after a 1 us ramp | 36,258 to 37,953 | 84 s |
-| standby | two transients of 16 ns with en low and the LO running, reference off and on | 6,706 to 7,048 | 19 s |
-| wake | transient of 313.5 ns, en rising after 13 ns with the LO and a -40 dBm tone running | 35,908 to 36,495 | 85 s |
-| model | the block benches (fit_tnode's transient of 33.3 ns), the conversion bench, the model at -40 and -20 dBm and its two-tone | 30,972 to 32,728 | 97 s |
+| powerup | 280 ns with the LO running after a 20 ns ramp, then 2 us with the LO at rest after a 1 us ramp | 36,926 to 38,510 | 149 s |
+| standby | transients of 16 ns with en low and the LO running, reference off, and reference on at the nominal LO | 3,952 to 7,210 | 29 s |
+| wake | transient of 313.5 ns, en rising after 13 ns with the LO and a -40 dBm tone running | 35,966 to 36,396 | 120 s |
+| model | the block benches (fit_tnode's transient of 33.3 ns at 3 ps), the conversion bench, the model at -40 and -20 dBm and its two-tone | 29,385 to 31,427 | 173 s |
+| current_density (make current-density) | transient of 16 ns with the LO running, schematic, 16 conditions | 2,721 to 2,922 | |
 
-The whole CI job wrote 1,210,042 transistor-level time points, 93% of its budget of 1.3 million, against 3.53 million before the cut (notes/ci-cost.md, `make cost`). It took 9 minutes 10 seconds on 8 cores on a fresh clone with an empty HOME, and 60.8 processor-minutes (bash's `times` for the job), against 49 minutes and 277 processor-minutes before. The three faults took 26 s, since the swapped servo inputs are now caught by the stability bench's .ac instead of a powerup run at every corner. On a machine of 2 cores the same job needs about 31 minutes of wall time at this machine's speed. signoff/core.toml takes about 30 s.
+The whole CI job wrote 1,277,325 transistor-level time points, 98.3% of its budget of 1.3 million (notes/ci-cost.md, `make cost`). It took 15 minutes 0 seconds on 8 cores on a fresh clone with an empty HOME, and 81.3 processor-minutes (bash's `times` for the job), against 1,210,042 points, 9 minutes 10 seconds and 60.8 processor-minutes for the release before the resize, which ran no current-density or stress runs. The three faults took 36 s. On a machine of 2 cores the same job needs about 41 minutes of wall time at this machine's speed. signoff/core.toml takes about 30 s.

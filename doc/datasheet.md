@@ -16,15 +16,15 @@ thetamix is a double-balanced active downconversion mixer for the 5 GHz WLAN rec
 
 | Block | Devices | Function |
 |---|---|---|
-| Transconductor (gm) | M1, M2: 90 um (24 fingers of 3.75 um), L = 0.13 um; Cex: 8 um square cap_cmim | Inductively degenerated common source, Ct = Cgs + Cex for the match |
+| Transconductor (gm) | M1, M2: 90 um (24 fingers of 3.75 um), L = 0.13 um; Cex: 8 um square cap_cmim; Cn: 4.3 um square cap_cmim from each drain to the other gate | Inductively degenerated common source, Ct = Cgs + Cex for the match, neutralized so that the drain's swing does not return through Cgd |
 | Switching quad | M3 to M6: 24 um (8 fingers of 3 um), L = 0.13 um | Gilbert switches, common centroid in the layout |
-| Bleed pair | M7, M8: 64 um pmos (16 fingers of 4 um), L = 0.2 um | Carries the transconductor current that the switches do not |
+| Bleed pair | M7, M8: 40 um pmos (16 fingers of 2.5 um), L = 0.13 um | Carries the transconductor current that the switches do not |
 | Loads | rppd, 350 ohm a side from 2 um unit strips, with a ten-strip reference string and an eighteen-strip LO bias string of the same unit | IF load, the servo's reference drop and the LO bias, all from one vdd strap |
-| Bias | mirrors, M1 gate replica, vlo replica, servo amplifier, power-down switches | Holds the load drop to a reference made from iref, and with it the switch current; turns every bias off with en low |
+| Bias | mirrors, M1 gate replica, vlo replica, servo amplifier, power-down switches, vlo's park chain | Holds the load drop to a reference made from iref, and with it the switch current; turns every bias off with en low |
 | IF buffer | AC coupling, source followers, mirror tails | Drives the IF load |
-| Lg, Ls | 3.22 nH and 0.4 nH lumped, Q of 10 at 5.4 GHz | Kept outside the drawn core |
+| Lg, Ls | 3.22 nH and 0.4 nH lumped, Q of 10 at 5.4 GHz | Kept outside the drawn core; with M1 neutralized the match lies at about 5.55 GHz, where the noise figure is lower |
 
-The switch current is the transconductor current less the bleed current, so a slow servo holds it where it is used. It compares the common mode of the outputs with vdd less a reference drop, made by a copy of iref in a string of the load's own rppd strips drawn beside the loads on the same vdd strap, and drives the bleed gates (vbld). The load drop, and with it the switch current, then follows iref and the rppd ratio at every corner, whether the LO runs or rests.
+At the t node the RF current divides between the switch pair and the rest of the node. With the transconductor neutralized and the bleed pair short and narrow, the pair takes 0.60 to 0.63 of it at 5.4 GHz over the corners (model fit, notes/t-node.md). The switch current is the transconductor current less the bleed current, so a slow servo holds it where it is used. It compares the common mode of the outputs with vdd less a reference drop, made by a copy of iref in a string of the load's own rppd strips drawn beside the loads on the same vdd strap, and drives the bleed gates (vbld). The load drop, and with it the switch current, then follows iref and the rppd ratio at every corner, whether the LO runs or rests.
 
 The IP has three views. The schematic is cells/*.spice. The drawn core (transconductors, quad, bleed pair, loads and strings) comes from layout/core.py and is simulated from its extracted netlist, with the bias, the buffer and the inductors as schematic around it. The Verilog-A model (model/thetamix.va) follows the signal path and is fitted at each corner from block benches on the extracted core.
 
@@ -49,16 +49,16 @@ The IP has three views. The schematic is cells/*.spice. The drawn core (transcon
 | LO | 5.1 GHz, trapezoid with 40 ps edges (10 to 90%), 0.212 to 0.424 V peak a side at the source |
 | Reference current | 100 uA |
 
-The supply current is 9.14 mA at typ (extracted core, idle bench), an upper bound of the settled current, which lies about 0.5% lower (run-length note), of which the transconductors take 5.6 mA (schematic, LO running), the followers 2.4 mA and the bias, the servo, the strings and iref the rest. Over 30 mismatch samples at typ it lies between 8.77 and 9.63 mA.
+The supply current is 9.19 mA at typ (extracted core, idle bench), an upper bound of the settled current, which lies about 0.5% lower (run-length note), of which the transconductors take 5.6 mA (schematic, LO running), the followers 2.4 mA and the bias, the servo, the strings and iref the rest. Over 30 mismatch samples at typ it lies between 8.57 and 9.63 mA.
 
 ## Power-down
 
 | Mode | en | Supply current (extracted core) |
 |---|---|---|
-| On | high | 9.14 mA at typ |
-| Power-down | low | 0.154 uA at typ, 0.0012 to 4.89 uA over the corners, 5.43 uA at fast_hot with 1.32 V; settled 0.124 uA, 0.0013 to 4.54 uA and 5.09 uA (`make standby-settled`) |
+| On | high | 9.19 mA at typ |
+| Power-down | low | SETTLED_ROW |
 
-With en low the bias block ties every bias node to a rail: the iref pin, M1's gate bias, vlo and the tail master to vss, the pmos master gate and vbld to vdd. A reference current left on flows to vss through the iref switch at 13 to 22 mV on the pin, and the supply current then rises by at most 0.12 uA. The LO may keep running, and the switch gates then peak at 235 to 240 mV about vss, below threshold at every corner (standby bench). After en rises, with the LO and a -40 dBm tone running, every IF period lies within 0.5 dB of the settled amplitude after 127 ns at typ and at most 180 ns over the corners (wake bench), against the 2 us that the RX/TX turnaround of IEEE 802.11 (OFDM PHY characteristics) allows.
+With en low the bias block ties every bias node to a rail or a parked level: the iref pin, M1's gate bias and the tail master to vss, the pmos master gate and vbld to vdd, and vlo to the foot of a chain of four matched diode-connected nmos hung from enb, at about 0.21 of the supply. A reference current left on flows to vss through the iref switch at 13 to 22 mV on the pin, and the supply current then rises by at most 0.11 uA. The LO may keep running. The switch gates then swing about the parked vlo and peak at 0.48 to 0.53 V with the LO nominal, so the switches conduct a little at the crests, but with M1 off they carry only its leakage. With 1.32 V and the LO 3 dB above nominal, the largest gate-drain, gate-source or gate-bulk voltage of a core device is 1.39 to 1.49 V, within the 1.6 V of the lv MOS cards (standby_stress). With vlo at vss it was 1.65 to 1.66 V. After en rises, with the LO and a -40 dBm tone running, every IF period lies within 0.5 dB of the settled amplitude after 127 ns at typ and at most 183 ns over the corners (wake bench), against the 2 us that the RX/TX turnaround of IEEE 802.11 (OFDM PHY characteristics) allows.
 
 ## Results
 
@@ -66,23 +66,25 @@ The corners are typ (tt, 1.2 V, 27 C), slow_hot (ss, 1.08 V, 85 C, res bcs with 
 
 | Figure | Limit | typ | slow_hot | slow_cold | fast_cold | fast_hot | Source |
 |---|---|---|---|---|---|---|---|
-| Conversion gain (dB) | >= 8 | 11.85 | 9.93 | 12.27 | 12.16 | 10.12 | extracted |
-| Gain, LO 3 dB below / above nominal (dB) | >= 8 | 11.30 / 10.92 | 9.25 / 9.25 | 12.14 / 11.12 | 11.54 / 11.24 | 9.37 / 9.27 | extracted |
-| Differential S11 at 5.4 GHz (dB) | <= -8 | -32.5 | -23.2 | -23.4 | -29.3 | -24.5 | extracted |
-| SSB noise figure, estimate (dB) | <= 11 | 8.82 | 10.30 | 8.46 | 8.01 | 9.99 | extracted |
-| Compression at -20 dBm (dB) | <= 1 | 0.69 | | | | | extracted |
-| Offset sigma, 30 samples (mV) | <= 10 | 1.69 | | | | | extracted |
-| Supply current (mA) | <= 11 | 9.14 | | | | | extracted |
-| Servo phase margin (deg) | >= 60 | 78.8 | 85.1 | 80.4 | 74.3 | 80.4 | extracted |
-| Load drop after power-up (%) | <= 10 | 2.37 | 0.61 | 0.95 | 3.81 | 3.47 | extracted |
-| Standby current, en low (uA) | <= 1 at typ, <= 10 | 0.154 | 0.321 | 0.0012 | 0.086 | 4.89 (5.43 at 1.32 V) | extracted |
-| Wake time (ns) | <= 2000 | 127 | 150 | 180 | 97 | 107 | extracted |
-| IIP3 (dBm) | >= -12 | -6.44 | -6.21 | -8.47 | -6.54 | -6.77 | model |
-| Model gain less transistor gain (dB) | within 1 | -0.01 | -0.07 | -0.05 | -0.18 | +0.05 | model |
-| Compression at -20 dBm, model (dB) | | 0.38 | 0.36 | 0.60 | 0.39 | 0.41 | model |
-| IIP3, two tones at -30 dBm a tone (dBm) | | -8.82 | -7.70 | -9.11 | -9.07 | -8.63 | extracted, previous drawing |
+| Conversion gain (dB) | >= 8 | 14.44 | 12.88 | 15.18 | 14.33 | 12.39 | extracted |
+| Gain, LO 3 dB below / above nominal (dB) | >= 8 | 13.93 / 13.60 | 12.24 / 12.27 | 15.06 / 14.14 | 13.78 / 13.51 | 11.68 / 11.61 | extracted |
+| Differential S11 at 5.4 GHz (dB) | <= -8 | -15.6 | -13.4 | -14.3 | -17.2 | -14.6 | extracted |
+| SSB noise figure, estimate (dB) | <= 11 | 8.32 | 9.71 | 8.01 | 7.56 | 9.43 | extracted |
+| Compression at -20 dBm (dB) | <= 1 | 0.74 | | | | | extracted |
+| Offset sigma, 30 samples (mV) | <= 10 | 2.35 | | | | | extracted |
+| Supply current (mA) | <= 11 | 9.19 | | | | | extracted |
+| Servo phase margin (deg) | >= 60 | 78.4 | 84.6 | 80.3 | 73.9 | 79.6 | extracted |
+| Load drop after power-up (%) | <= 10 | 2.42 | 0.39 | 1.38 | 3.96 | 3.93 | extracted |
+| Standby current, en low (uA) | <= 1 at typ, <= 10 | 0.215 | 0.373 | 0.0021 | 0.121 | 4.85 (5.37 at 1.32 V) | extracted |
+| Device stress in standby, 1.32 V, LO 3 dB above (V) | <= 1.6 | | | 1.494 | 1.389 | 1.388 | extracted |
+| Wake time (ns) | <= 2000 | 127 | 153 | 183 | 93 | 103 | extracted |
+| IIP3 (dBm) | >= -12 | -5.91 | -6.05 | -7.86 | -5.72 | -6.57 | model |
+| Model gain less transistor gain (dB) | within 1 | +0.04 | -0.03 | +0.02 | -0.11 | +0.08 | model |
+| Compression at -20 dBm, model (dB) | | 0.34 | 0.34 | 0.52 | 0.32 | 0.39 | model |
+| Switch pair's share of the RF current at t | | 0.627 | 0.612 | 0.628 | 0.631 | 0.601 | model fit |
+| IIP3, two tones at -30 dBm a tone (dBm) | | -8.82 | -7.70 | -9.11 | -9.07 | -8.63 | extracted, first drawing |
 
-The standby and wake rows are the project's own, beside the specification's. The transistor figures come from transients cut to the shortest window and loosest tolerance that agree with a reference run at half the step and a tighter tolerance (run-length note): the conversion gain reads 0.02 to 0.03 dB below such a reference, and the standby and supply currents are read before they settle, as upper bounds. The two-tone row was run on the extracted core of the previous drawing (M1 in 18 fingers of 5 um, Lg 3.6 nH), at typ and slow_cold by `make twotone` and at the other corners in the same way, and was not rerun on the redrawn core. The model's IIP3 reads 0.8 to 2.7 dB above it, so the model is within 1 dB of the transistors at slow_cold only. The model leaves out the products that already arise at M1's gate, part of the quad's and the buffer's mixing with the LO ripple (model fitting note). The stretch IIP3 of -8 dBm is met by the model at four corners, but the transistors miss it at four of five corners (all but slow_hot), so the datasheet states the transistors' figure. The model's compression at -20 dBm (0.38 dB at typ) likewise reads lower than the transistors' 0.69 dB.
+The standby, stress and wake rows are the project's own, beside the specification's. With the LO running the largest gate-drain, gate-source or gate-bulk voltage of a core device is 1.47 V, a switch's gate-bulk at the LO crest at fast_cold with the LO 3 dB above nominal (conversion bench). The transistor figures come from transients cut to the shortest window and loosest tolerance that agree with a reference run at half the step and a tighter tolerance (run-length note): the conversion gain reads 0.02 to 0.03 dB below such a reference, and the standby and supply currents are read before they settle, as upper bounds. The two-tone row was run on the extracted core of the first drawing (M1 in 18 fingers of 5 um, Lg 3.6 nH), at typ and slow_cold by `make twotone` and at the other corners in the same way, and was not rerun on the redrawn or the resized core. The model's IIP3 then read 0.8 to 2.7 dB above it, so the model was within 1 dB of the transistors at slow_cold only. The model leaves out the products that already arise at M1's gate, part of the quad's and the buffer's mixing with the LO ripple (model fitting note). The stretch IIP3 of -8 dBm is met by the model at every corner, but the transistors of the first drawing missed it at four of five corners (all but slow_hot), so the datasheet states the transistors' figure. The model's compression at -20 dBm (0.34 dB at typ) likewise reads lower than the transistors' 0.74 dB.
 
 The noise figure is an estimate. ngspice has no periodic noise analysis, so the noise bench takes the RF stage from .noise at 5.4 and 4.8 GHz with the quad held at balance, folds its internal noise to the IF by pi^2/4 (the RF and image bands and the odd LO harmonics of an ideally switched quad, for white noise), counts the source in the signal and image bands at 290 K, takes the IF side from .noise at 300 MHz, and refers both to the output through the conversion gain of a short transient in the same bench.
 
@@ -108,7 +110,7 @@ At typ the IF side (loads, quad, servo sense and buffer) gives 42% of the output
 
 ![Drawn core](core.png)
 
-The core measures 1909 um2, with 30.9 fF of wiring on t_p and 30.4 fF on t_n (`signoff run signoff/core.toml`). Every strap, strip and via group carries at most 80% of its current-density limit at fast_cold (worst 76.8%, `make current-density`).
+The core measures 1938 um2, with 29.7 fF of wiring on t_p and 29.6 fF on t_n against at most 30 fF (`signoff run signoff/core.toml` and `make tnode-wiring` in the CI run). The neutralization plates sit beside the t trunks. Every strap, strip and via group carries at most 80% of its current-density limit at its worst over ss and ff, -20 and 85 C, 1.08 and 1.32 V and the LO nominal and 3 dB above (worst 79.9%, M1's finger strips at ff, 85 C, 1.32 V with the LO 3 dB above, `make current-density`).
 
 ## Porting from 180 nm at 2 V
 
@@ -162,7 +164,7 @@ The model bench fits it once at each corner from block benches on the extracted 
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| servo_inputs_swapped | the servo amplifier's inputs swapped in the bias block | servo_stability at every corner (the loop's sign reads negative, -101 degrees at typ and -180 degrees at the other corners on the extracted core); servo_startup fails too |
+| servo_inputs_swapped | the servo amplifier's inputs swapped in the bias block | servo_stability at every corner (the loop's sign reads negative, -180 degrees at every corner on the extracted core); servo_startup fails too |
 | crossed_lo_layout | the LO of one switch pair crossed in the layout script | lvs in signoff/core.toml |
-| cex_decade_slip | both Cex 80 um wide instead of 8 um, in the netlist from which the layout script draws them | s11 (-1.97 dB at typ, -1.69 to -2.34 dB over the corners); the model's fitted c_in moved from 0.26 to 0.72 pF under it on the previous drawing |
-| bleed_pullup_on_enb | the bleed-gate pull-up driven from the inverter's output instead of en, so the bleed is off while the mixer is on | conversion_typ (2.59 dB) |
+| cex_decade_slip | both Cex 80 um wide instead of 8 um, in the netlist from which the layout script draws them | s11 (-1.97 dB at typ, -1.69 to -2.34 dB over the corners); the model's fitted c_in moved from 0.26 to 0.72 pF under it on an earlier drawing |
+| bleed_pullup_on_enb | the bleed-gate pull-up driven from the inverter's output instead of en, so the bleed is off while the mixer is on | conversion_typ (5.17 dB) |

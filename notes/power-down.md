@@ -134,6 +134,26 @@ The conversion bench prints the same figures with en high. Its fifteen runs (ext
 
 In every run the largest is a switch's gate-bulk voltage at the LO crest. The most is 1.4532 V at fast_cold with the LO 3 dB above nominal, where the supply is 1.32 V. The largest gate-source voltage is 0.872 V and the largest gate-drain voltage 0.701 V, both at slow_cold with lo_amp 0.424. The conversion gains of the same runs agree with the published figures of the previous release to their two decimals (11.851 dB at typ, and 9.2511 dB at slow_hot with lo_amp 0.212, the least).
 
+### On the resized core
+
+The tables above were taken on the core before the t-node resize. The resize (M1 neutralized, the bleed pair at 40 um and 0.13 um, the LO shunt at 5.5 um, notes/t-node.md) changes the standby figures as follows, from the CI run of `signoff run signoff/thetamix.toml` on a fresh clone (extracted).
+
+| Condition | standby_ua (uA) | standby_drift_ratio | LO gate peak (mV) | vlo peak (mV) | stress_v (V) |
+|---|---|---|---|---|---|
+| typ | 0.2153 | 0.9892 | 501.5 | 252.6 | 1.197 |
+| slow_hot | 0.3730 | 0.9979 | 476.3 | 225.0 | 1.107 |
+| slow_cold | 0.002108 | 1.0013 | 478.6 | 227.3 | 1.105 |
+| fast_cold | 0.1214 | 0.999997 | 526.2 | 279.8 | 1.287 |
+| fast_hot | 4.854 | 0.9960 | 476.1 | 230.0 | 1.097 |
+| fast_hot at 1.32 V | 5.368 | 0.9988 | 526.6 | 280.0 | 1.287 |
+| slow_cold, 1.32 V, LO 3 dB above | 0.01648 | 1.0006 | 536.9 | 181.8 | 1.494 |
+| fast_cold, 1.32 V, LO 3 dB above | 0.1246 | 0.99995 | 627.5 | 279.7 | 1.389 |
+| fast_hot, 1.32 V, LO 3 dB above | 5.829 | 0.9769 | 629.1 | 281.0 | 1.388 |
+
+The larger LO swing at the gates (the shunt went from 80 to 46 fF) raises the stress by about 0.01 V at fast_cold and fast_hot. At slow_cold with 1.32 V and the LO 3 dB above nominal vlo sits at 182 mV instead of about 280 mV. The chain carries only about 1 nA at slow_cold, so the park is weakest there; the cause of the lower level was not traced further. The gate then falls further below its drain, and the stress reads 1.494 V, 0.106 V inside the 1.6 V limit. standby_drift now falls at slow_hot too (0.9979), so the row is held there, and only slow_cold is left out of it (1.0013). At fast_cold the current is flat across the window (0.999997), which meets the row by a small margin. The wake times are 127, 153, 183, 93 and 103 ns at typ, slow_hot, slow_cold, fast_cold and fast_hot.
+
+With the LO running the conversion bench's stress is at most 1.468 V, a switch's gate-bulk voltage at the LO crest at fast_cold with the LO 3 dB above nominal.
+
 ## Settled standby current
 
 This section is written by `make standby-settled` (meas/standby_settled.py) from the run folders build/standby-settled/run and build/standby-settled/high_supply, last on 2026-12-24. The rest of the note is written by hand.

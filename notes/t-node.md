@@ -51,6 +51,8 @@ Neutralization is kept. The t wiring was then brought within 30 fF, and the nois
 
 The switch width did not change in the end, so the LO gate divider was re-centred for the neutralized core rather than for a new switch.
 
+Over the whole specification (the CI run) every row stays met. The gain rose by 2.2 to 3.0 dB at every corner (12.39 dB at fast_hot is now the least), and the noise figure fell by 0.4 to 0.6 dB. Compression at -20 dBm went from 0.69 to 0.74 dB at typ. The least switch-pair current at the -20 dBm crest fell from 73 to 33 uA at typ, which design review 3 already lists. The offset sigma rose from 1.69 to 2.35 mV against 10 mV. The bleed devices' gate area fell from 12.8 to 5.2 um2, which most likely accounts for it, though no mismatch study separated it. The model's gain error stays within 0.11 dB.
+
 The final figures above come from `signoff sim signoff/thetamix.toml model conversion noise compression --corner typ,slow_hot` on the commit that made these changes. The t wiring comes from `make tnode-wiring`. The figures at every corner are in the README.
 
 ## A run that misled
