@@ -7,9 +7,11 @@ xmir iref iref vss vss sg13_lv_nmos w=10u l=0.5u ng=2
 xmc1 pd iref vss vss sg13_lv_nmos w=10u l=0.5u ng=2
 
 * m1 gate bias
-* 4 master units, 400 uA into three of m1's own 3.75 um fingers: 1/8 of m1, so about 3.2 mA at equal vds
-* (m1 sits at a lower vds and takes 2.6 mA at typ; the gate bias no longer rides on iref itself)
-xmpr vrep pd vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8
+* 3.95 master units, 395 uA into three of m1's own 3.75 um fingers: 1/8 of m1, so about 3.16 mA at
+* equal vds (m1 sits at a lower vds and takes 2.6 mA at typ; the gate bias no longer rides on iref
+* itself); 1.25% under four units keeps m1's finger strips within 80% of their Metal1 limit at ff,
+* 85 C, 1.32 V with the lo 3 dB above
+xmpr vrep pd vdd vdd sg13_lv_pmos w=31.6u l=0.5u ng=8
 * source on m1's own return (sret), so that vss wiring drops do not move m1's vgs
 xmref vrep vrep sret vss sg13_lv_nmos w=11.25u l=0.13u ng=3
 * 1 kohm and 0.6 pF filter the replica's noise before the gate resistors

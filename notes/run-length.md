@@ -338,6 +338,8 @@ With the straps of the redrawn core (build/gds/core.straps.json), the worst piec
 
 The 16 chosen runs take 44,540 points (2,721 to 2,859 a run) and about 25 s on 2 cores. The references took 68,352 and 68,777 points.
 
+On the resized core (M1 neutralized, the bleed pair at 40 um and 0.13 um, M1's replica fed from 3.95 master units) the reference at ff, 85 C, 1.32 V with the LO at 0.424 V reads M1 at 3.4195 mA against the record's 3.4161 mA (-0.10%), and the worst piece, M1's finger strips, at 79.15% against 79.08%. Before the replica's feed was trimmed the same pair read 80.003% and 79.93%, which is how the miss was found (notes/density-range.md).
+
 The switch currents read low because the servo still moves the last 0.3% of its step after the release. The halves of the window agree within 0.11% in all 16 runs, and the record fails a run whose halves differ by more than 0.3%.
 
 Cuts tried and not made, at ff, 85 C, 1.32 V with the LO at 0.424 V:
