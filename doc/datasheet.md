@@ -110,7 +110,7 @@ At typ the IF side (loads, quad, servo sense and buffer) gives 42% of the output
 
 ![Drawn core](core.png)
 
-The core measures 1938 um2, with 29.7 fF of wiring on t_p and 29.6 fF on t_n against at most 30 fF (`signoff run signoff/core.toml` and `make tnode-wiring` in the CI run). The neutralization plates sit beside the t trunks. Every strap, strip and via group carries at most 80% of its current-density limit at its worst over ss and ff, -20 and 85 C, 1.08 and 1.32 V and the LO nominal and 3 dB above (worst 79.9%, M1's finger strips at ff, 85 C, 1.32 V with the LO 3 dB above, `make current-density`).
+The core measures 1938 um2, with 29.7 fF of wiring on t_p and 29.6 fF on t_n against at most 30 fF (`signoff run signoff/core.toml` and `make tnode-wiring` in the CI run). The neutralization plates sit beside the t trunks. Every strap, strip and via group carries at most 80% of its current-density limit at its worst over ss and ff, -20 and 85 C, 1.08 and 1.32 V and the LO nominal and 3 dB above (worst 79.1%, M1's finger strips at ff, 85 C, 1.32 V with the LO 3 dB above, `make current-density`).
 
 ## Porting from 180 nm at 2 V
 
