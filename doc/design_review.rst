@@ -141,7 +141,7 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - In standby vlo sits at vss, so the running LO takes the switch gates to -0.33 V with their drains at vdd: 1.659 V gate-drain at ss, -20 C, 1.32 V with the LO 3 dB above, against the 1.6 V of the lv MOS cards. The standby reading is also taken before the off state settles.
      - serious
      - The LO bias parked above vss, or an equivalent, with the standby rows still met; the standby window as an upper bound (finding 32).
-     - vlo is parked at the foot of four matched diode-connected nmos hung from enb, at about 0.21 of the supply. The standby bench prints stress_v, the largest gate-drain, gate-source and gate-bulk voltage of the core's switches and transconductors from their node voltages, on its reference-off transient. The row standby_stress holds it to 1.6 V at slow_cold, fast_cold and fast_hot with 1.32 V and the LO 3 dB above nominal. Before the park it read 1.653 to 1.660 V at every corner there, and on the resized core it reads 1.389 to 1.494 V (extracted, standby bench). The conversion bench prints the on-state figure, at most 1.45 V. The standby, drift and wake rows are still met (power-down note). Done.
+     - vlo is parked at the foot of four matched diode-connected nmos hung from enb, at about 0.21 of the supply. The standby bench prints stress_v, the largest gate-drain, gate-source and gate-bulk voltage of the core's switches and transconductors from their node voltages, on its reference-off transient. The row standby_stress holds it to 1.6 V at slow_cold, fast_cold and fast_hot with 1.32 V and the LO 3 dB above nominal. Before the park it read 1.653 to 1.660 V at every corner there, and on the resized core it reads 1.388 to 1.491 V (extracted, standby bench). The conversion bench prints the on-state figure, at most 1.47 V (a switch's gate-bulk at fast_cold with the LO 3 dB above). The standby and wake rows are still met, and the drift row holds at typ, slow_hot and fast_hot (finding 32; power-down note). Done.
    * - 27
      - CI's job wrote 3.53 million transistor-level time points and took 49 minutes and 277 processor-minutes on 8 cores, so a 2-core machine runs past CI's 120 minutes.
      - serious
@@ -151,7 +151,7 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - The split at t costs more gain than planned: the model fitted at typ has c_t = 0.32 pF and g_node = 3.76 mS against g_sw = 8.72 mS, so the pair takes about 0.53 of the RF current at 5.4 GHz.
      - minor now, the next lever for margin
      - The t node's capacitance and conductance reduced by sizing, with a record of each attempt.
-     - M1's drain admittance proved the largest part of the node: the t swing returns through Cgd and the resonant gate network as about 124 fF and 1.2 mS at typ. The bleed and switch widths gave little, so M1 is neutralized by a 4.3 um MIM square from each drain to the other gate. The bleed pair went to 40 um at 0.13 um to hold the t wiring within 30 fF, and the LO shunt to 5.5 um to re-centre the LO drive. The model bench prints the fitted c_t, g_node and g_sw at every corner. At typ they are 0.235 pF, 2.69 mS and 8.71 mS, a split of 0.63 (-4.1 dB). At slow_hot the gain is 12.88 dB and the noise figure 9.71 dB, against aims of 10.5 dB and 9.8 dB (extracted; t-node note, with every attempt). Done.
+     - M1's drain admittance proved the largest part of the node: the t swing returns through Cgd and the resonant gate network as about 124 fF and 1.2 mS at typ. The bleed and switch widths gave little, so M1 is neutralized by a 4.3 um MIM square from each drain to the other gate. The bleed pair went to 40 um at 0.13 um to hold the t wiring within 30 fF, and the LO shunt to 5.5 um to re-centre the LO drive. The model bench prints the fitted c_t, g_node and g_sw at every corner. At typ they are 0.235 pF, 2.66 mS and 8.73 mS, a split of 0.63 (-4.0 dB). At slow_hot the gain is 12.87 dB and the noise figure 9.73 dB, against aims of 10.5 dB and 9.8 dB (extracted, CI run; t-node note, with every attempt). Done.
    * - 29
      - The stability bench printed 180 degrees plus the loop's phase at unity gain, so a loop of the wrong sign read about 259 degrees and passed, and at two corners its measure found no crossing and voided the run.
      - serious
@@ -171,7 +171,7 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - A settled standby reading does not fit the budget: at typ the mean still falls 0.1% a nanosecond after 25 ns.
      - serious
      - The short window from the off state's operating point read as an upper bound, with a row that holds the window's second half at or below its first; settled values recorded outside CI.
-     - Rows standby_drift (typ, slow_hot, fast_hot) and standby_drift_high_supply (fast_hot at 1.32 V), 0.989 to 0.999 on the resized extracted core; ``make standby-settled`` (power-down note): the window reads 24% above the settled current at typ and 7.9% at fast_hot. With the LO bias parked (finding 26) and the resized core the ratio falls at slow_hot too (0.998), which the row now holds. At slow_cold and fast_cold the t nodes settle within the window's first nanoseconds and the current is flat within the integration error (1.0013 at slow_cold; 0.999997 and 1.00002 at fast_cold in two runs), so those corners are left out of the drift row and their settled current is recorded instead (pending: standby-drift-flat). fast_cold was held by the row in the previous release. Partly done.
+     - Rows standby_drift (typ, slow_hot, fast_hot) and standby_drift_high_supply (fast_hot at 1.32 V), 0.989 to 0.999 on the resized extracted core; ``make standby-settled`` (power-down note): on the resized core the window reads 44% above the settled current at typ, 11% at slow_hot, 4.2% at fast_hot and 0.3% and 0.03% at slow_cold and fast_cold. With the LO bias parked (finding 26) and the resized core the ratio falls at slow_hot too (0.998), which the row now holds. At slow_cold and fast_cold the t nodes settle within the window's first nanoseconds and the current is flat within the integration error (1.0013 at slow_cold; 0.999997 and 1.00002 at fast_cold in two runs), so those corners are left out of the drift row and their settled current is recorded instead (pending: standby-drift-flat). fast_cold was held by the row in the previous release. Partly done.
    * - 33
      - Sizing the t node last would redo the straps, the LO gate divider, the records, the model's fitted g_sw, g_node and c_t, and anything published from them.
      - serious

@@ -22,33 +22,33 @@ The corners are typ (tt, 1.2 V, 27 C), slow_hot (ss, 1.08 V, 85 C, res bcs with 
 
 | Row | Limit | typ | slow_hot | slow_cold | fast_cold | fast_hot | Source | Bench |
 |---|---|---|---|---|---|---|---|---|
-| Conversion gain | >= 8 dB | 14.44 | 12.88 | 15.18 | 14.33 | 12.39 | extracted | conversion |
-| Gain, LO 3 dB below / above nominal | >= 8 dB | 13.93 / 13.60 | 12.24 / 12.27 | 15.06 / 14.14 | 13.78 / 13.51 | 11.68 / 11.61 | extracted | conversion |
-| Differential S11 at 5.4 GHz | <= -8 dB | -15.6 | -13.4 | -14.3 | -17.2 | -14.6 | extracted | sparam |
-| SSB noise figure, estimate | <= 11 dB | 8.32 | 9.71 | 8.01 | 7.56 | 9.43 | extracted | noise |
+| Conversion gain | >= 8 dB | 14.43 | 12.87 | 15.17 | 14.33 | 12.38 | extracted | conversion |
+| Gain, LO 3 dB below / above nominal | >= 8 dB | 13.92 / 13.60 | 12.23 / 12.25 | 15.05 / 14.12 | 13.77 / 13.50 | 11.67 / 11.60 | extracted | conversion |
+| Differential S11 at 5.4 GHz | <= -8 dB | -15.6 | -13.4 | -14.2 | -17.1 | -14.5 | extracted | sparam |
+| SSB noise figure, estimate | <= 11 dB | 8.33 | 9.73 | 8.03 | 7.57 | 9.45 | extracted | noise |
 | Compression at -20 dBm | <= 1 dB | 0.74 | | | | | extracted | compression |
 | Offset sigma, 30 samples | <= 10 mV | 2.35 | | | | | extracted | idle |
-| Supply current | <= 11 mA | 9.19 | | | | | extracted | idle |
-| Supply current, every one of 30 samples (stretch) | <= 11 mA | 8.57 to 9.63 | | | | | extracted | idle |
+| Supply current | <= 11 mA | 9.13 | | | | | extracted | idle |
+| Supply current, every one of 30 samples (stretch) | <= 11 mA | 8.50 to 9.56 | | | | | extracted | idle |
 | Supply current over the idle window against the periods before | <= 1 | 0.9983 | | | | | extracted | idle |
-| Servo phase margin | >= 60 deg | 78.4 | 84.6 | 80.3 | 73.9 | 79.6 | extracted | stability |
-| Load drop after power-up, worse of LO at rest and running | <= 10 % | 2.42 | 0.39 | 1.38 | 3.96 | 3.93 | extracted | powerup |
+| Servo phase margin | >= 60 deg | 78.5 | 84.6 | 80.4 | 74.0 | 79.7 | extracted | stability |
+| Load drop after power-up, worse of LO at rest and running | <= 10 % | 2.47 | 0.39 | 1.33 | 3.99 | 3.99 | extracted | powerup |
 | Standby current, en low, LO running | <= 1 uA at typ, <= 10 uA | 0.215 | 0.373 | 0.0021 | 0.121 | 4.85 (5.37 at 1.32 V) | extracted | standby |
 | Standby current, second half of the window against the first | <= 1 at typ, slow_hot, fast_hot | 0.989 | 0.998 | 1.0013 | 1.00002 | 0.996 (0.999 at 1.32 V) | extracted | standby |
-| Device stress in standby, 1.32 V, LO 3 dB above nominal | <= 1.6 V at slow_cold, fast_cold, fast_hot | | | 1.494 | 1.389 | 1.388 | extracted | standby |
+| Device stress in standby, 1.32 V, LO 3 dB above nominal | <= 1.6 V at slow_cold, fast_cold, fast_hot | | | 1.491 | 1.389 | 1.388 | extracted | standby |
 | Wake time, en rising to the IF within 0.5 dB | <= 2000 ns | 127 | 153 | 183 | 93 | 103 | extracted | wake |
-| IIP3 | >= -12 dBm | -5.91 | -6.05 | -7.86 | -5.72 | -6.57 | model | model |
-| Model gain less transistor gain | within 1 dB | +0.04 | -0.03 | +0.02 | -0.11 | +0.08 | model | model |
-| Compression at -20 dBm, model | | 0.34 | 0.34 | 0.52 | 0.32 | 0.39 | model | model |
-| t node: c_t, g_node, g_sw (fF, mS, mS) | | 235, 2.68, 8.73 | 221, 2.53, 7.83 | 228, 2.40, 8.27 | 251, 3.10, 9.70 | 241, 2.88, 8.34 | model fit | model |
-| Switch pair's share of the RF current at t, 5.4 GHz | | 0.627 | 0.612 | 0.628 | 0.631 | 0.601 | model fit | model |
+| IIP3 | >= -12 dBm | -5.76 | -5.92 | -7.74 | -5.59 | -6.46 | model | model |
+| Model gain less transistor gain | within 1 dB | +0.05 | -0.04 | +0.03 | -0.11 | +0.09 | model | model |
+| Compression at -20 dBm, model | | 0.33 | 0.33 | 0.51 | 0.31 | 0.38 | model | model |
+| t node: c_t, g_node, g_sw (fF, mS, mS) | | 235, 2.66, 8.73 | 221, 2.51, 7.82 | 228, 2.38, 8.27 | 250, 3.07, 9.70 | 241, 2.86, 8.34 | model fit | model |
+| Switch pair's share of the RF current at t, 5.4 GHz | | 0.628 | 0.613 | 0.628 | 0.632 | 0.602 | model fit | model |
 | IIP3, two tones at -30 dBm a tone | | -8.82 | -7.70 | -9.11 | -9.07 | -8.63 | extracted, first drawing | two-tone |
 
 The standby, standby-at-1.32 V, stress, wake and drift rows are the project's own, in signoff/thetamix.toml beside the locked ones: standby_current at most 1 uA at typ, standby_current_hot at most 10 uA at every corner, standby_current_high_supply at most 10 uA at fast_hot with the supply at 1.32 V, standby_stress at most 1.6 V (VGS_MAX, VGD_MAX and VGB_MAX of the lv MOS cards) at slow_cold, fast_cold and fast_hot with 1.32 V and the LO 3 dB above nominal, wake_time at most 2000 ns at every corner (IEEE 802.11, OFDM PHY characteristics: RX/TX turnaround below 2 us; the aim is 1 us), and the drift rows below. The model bench prints the fitted t node at every corner, and the share is g_sw / |g_sw + g_node + j 2 pi f c_t| at 5.4 GHz (0.53 at typ before the resize, notes/t-node.md).
 
-The idle and standby benches read a short window of a current that is still settling, as an upper bound. After the LO starts, M1's gate bias settles through its feeds with a time constant of about 29 ns, so the supply current still falls by about 0.03% each IF period at 45 ns, and the settled current lies about 0.5% below the idle bench's figure. In standby the floating t nodes charge for hundreds of nanoseconds, and the bench's window reads 24% above the settled current at typ and 7.9% above it at fast_hot (`make standby-settled`, notes/power-down.md). Both rows are maxima, so each bench prints its window's mean against the mean before it (supply_current_drift, at most 1 at typ) or its window's second half against its first (standby_drift and standby_drift_high_supply, at most 1 at typ, fast_cold and fast_hot, and at fast_hot with 1.32 V), so that a current rising across the window would fail. At slow_hot and slow_cold the standby current instead rises for about 5 ns after the start and is then flat, so the window reads the settled current 0.01% and 6.7% low there (0.321 uA and 1.3 nA settled). Those two corners are left out of the drift row and listed in signoff/pending. Each bench's step, window and tolerance and the runs that justify them are in notes/run-length.md.
+The idle and standby benches read a short window of a current that is still settling, as an upper bound. After the LO starts, M1's gate bias settles through its feeds with a time constant of about 29 ns, so the supply current still falls by about 0.03% each IF period at 45 ns, and the settled current lies about 0.5% below the idle bench's figure. In standby the floating t nodes charge while the LO runs, and the bench's window reads 44% above the settled current at typ, 11% at slow_hot and 4.2% at fast_hot (`make standby-settled`, notes/power-down.md). Both rows are maxima, so each bench prints its window's mean against the mean before it (supply_current_drift, at most 1 at typ) or its window's second half against its first (standby_drift and standby_drift_high_supply, at most 1 at typ, slow_hot and fast_hot, and at fast_hot with 1.32 V), so that a current rising across the window would fail. At slow_cold and fast_cold the t nodes settle within the window's first nanoseconds and the current is flat across it within the integration error, so the ratio reads 1.0013 and 1.00002 there and cannot show a fall. Those two corners are left out of the drift row and listed in signoff/pending, and the settled record shows the window 0.3% and 0.03% above the settled current there (2.10 nA and 0.1214 uA settled). Each bench's step, window and tolerance and the runs that justify them are in notes/run-length.md.
 
-The stretch noise figure (9 dB at typ) is met at 8.32 dB. The stretch IIP3 of -8 dBm is judged on the model, which meets it at every corner, at worst -7.86 dBm at slow_cold. That is true of the model only: on the core's first drawing the transistors missed -8 dBm at four of the five corners. The transistor two-tone in the last row was run on the extracted core of that drawing (M1 in 18 fingers of 5 um, Lg 3.6 nH) at all five corners, at typ and slow_cold by `make twotone` (notes/twotone.md) and at the other three in the same way during the review of that release. It was not rerun on the redrawn or the resized core. The model's IIP3 read 0.8 to 2.7 dB above those figures then, and its compression at -20 dBm is 0.34 dB at typ against the transistors' 0.74 dB, so the model's linearity does not yet track the transistors' (notes/model.md, pending as review-21). The compression bench also prints the least current of each switch pair at the -20 dBm crest, 33 uA at typ (73 uA before the resize, since the gain rose by 2.6 dB). With the LO running the powerup bench reads vbld at 0.29 V at slow_hot and 0.28 V at slow_cold, and the servo's output sink keeps at least 139 mV of VDS less VDSAT at every corner. With the LO running the largest gate-drain, gate-source or gate-bulk voltage of a core device is 1.47 V, a switch's gate-bulk at the LO crest at fast_cold with the LO 3 dB above nominal (conversion bench, stress_v). All three planted faults were caught in the same run: the swapped servo inputs fail servo_stability at every corner (the stability bench reads the loop's sign: -180 degrees at every corner, where the latched loop never crosses unity), the Cex slip fails s11 at every corner (-1.7 to -2.3 dB), and the bleed pull-up driven from enb fails conversion_typ (5.17 dB).
+The stretch noise figure (9 dB at typ) is met at 8.33 dB. The stretch IIP3 of -8 dBm is judged on the model, which meets it at every corner, at worst -7.74 dBm at slow_cold. That is true of the model only: on the core's first drawing the transistors missed -8 dBm at four of the five corners. The transistor two-tone in the last row was run on the extracted core of that drawing (M1 in 18 fingers of 5 um, Lg 3.6 nH) at all five corners, at typ and slow_cold by `make twotone` (notes/twotone.md) and at the other three in the same way during the review of that release. It was not rerun on the redrawn or the resized core. The model's IIP3 read 0.8 to 2.7 dB above those figures then, and its compression at -20 dBm is 0.33 dB at typ against the transistors' 0.74 dB, so the model's linearity does not yet track the transistors' (notes/model.md, pending as review-21). The compression bench also prints the least current of each switch pair at the -20 dBm crest, 33 uA at typ (73 uA before the resize, since the gain rose by 2.6 dB). With the LO running the powerup bench reads vbld at 0.30 V at slow_hot and 0.28 V at slow_cold, and the servo's output sink keeps at least 143 mV of VDS less VDSAT at every corner. With the LO running the largest gate-drain, gate-source or gate-bulk voltage of a core device is 1.47 V, a switch's gate-bulk at the LO crest at fast_cold with the LO 3 dB above nominal (conversion bench, stress_v). All three planted faults were caught in the same run: the swapped servo inputs fail servo_stability at every corner (the stability bench reads the loop's sign: -180 degrees at every corner, where the latched loop never crosses unity), the Cex slip fails s11 at every corner (-1.7 to -2.3 dB), and the bleed pull-up driven from enb fails conversion_typ (5.46 dB).
 
 Each bench can be run alone at one corner with `make sim BENCH=NAME CORNER=typ`, which builds the layout and calls `signoff sim signoff/thetamix.toml NAME --corner typ`. The rows that are not met or not built, and every part of the specification not built yet, are listed in signoff/pending, which CI prints. `make crossings` runs the shortest benches at the crossings of the corner ranges (notes/crossings.md), and `make records` runs the one-off mismatch records of the switch-pair current, the offset at two window lengths and the drop error at slow_hot (notes/mismatch-records.md). Both were last run on the previous drawing.
 
@@ -58,8 +58,8 @@ The noise figure is an estimate. ngspice has no periodic noise analysis, so the 
 
 | Mode | en | Supply current | Notes |
 |---|---|---|---|
-| On | high (vdd) | 9.19 mA at typ | every locked row |
-| Power-down | low (vss) | 0.154 uA at typ, at most 4.89 uA over the corners and 5.43 uA at fast_hot with 1.32 V (upper bounds; 0.124, 4.54 and 5.09 uA settled) | LO may keep running; a reference current left on flows to vss through the iref switch |
+| On | high (vdd) | 9.13 mA at typ | every locked row |
+| Power-down | low (vss) | 0.215 uA at typ, at most 4.85 uA over the corners and 5.37 uA at fast_hot with 1.32 V (upper bounds; 0.149, 4.66 and 5.26 uA settled) | LO may keep running; a reference current left on flows to vss through the iref switch |
 
 With en low, an inverter in the bias block makes enb, a switch pulls the iref pin to vss (and carries a reference current left on, at 13 to 22 mV on the pin), the pmos master gate goes to vdd, M1's gate bias and the tail master go to vss, and vbld goes to vdd, so the bleed, the servo, both strings and the buffer tails stop. vlo is parked at the foot of four matched diode-connected nmos hung from enb, at about 0.21 of the supply, so that the running LO swings the switch gates about that level rather than about vss. The gates then peak at 0.48 to 0.53 V with the LO nominal. The switches conduct a little at the LO crests, but with M1 off they carry only its leakage. With vlo at vss, as first built, the LO 3 dB above nominal at 1.32 V took the gates to -0.34 V, 1.65 to 1.66 V below their drains, above the 1.6 V of the lv MOS cards. Parked, the largest gate-drain, gate-source or gate-bulk voltage of a core device is 1.39 to 1.49 V there (standby_stress). The chain draws 1 to 91 nA. The wake time runs from en's edge with the LO and a -40 dBm tone running. It is set by M1's gate bias rising through its 10 kohm feeds and by the servo slewing vbld down from vdd on its 40 uA. notes/power-down.md records the design and its checks.
 
@@ -119,20 +119,20 @@ The project needs these tools on the machine: ngspice 45 with the OSDI models of
 
 ## Processor time
 
-Each bench runs once a corner on one thread, on the extracted core. Times are the mean wall time of one run in the CI run above, including the post script, from the first and last files of its run folder. Eight runs shared the machine's 8 cores, and a `make standby-settled` of two more runs was running beside the job, so the times are longer than on an idle machine. Points are the accepted transient time points of one run (notes/ci-cost.md), and each transient's step, window and tolerance are justified in notes/run-length.md.
+Each bench runs once a corner on one thread, on the extracted core. Times are the mean wall time of one run in the CI run above, including the post script, from the first and last files of its run folder. Eight runs shared the machine's 8 cores, and for part of the job `make standby-settled` and `make plots` ran two more each beside it, so the times are longer than on an idle machine. Points are the accepted transient time points of one run (notes/ci-cost.md), and each transient's step, window and tolerance are justified in notes/run-length.md.
 
 | Bench | Analyses | Points per run | Time per run |
 |---|---|---|---|
-| conversion | operating point, transient of 23.4 ns at -40 dBm | 9,902 to 13,242 | 59 s |
+| conversion | operating point, transient of 23.4 ns at -40 dBm | 9,856 to 13,220 | 67 s |
 | sparam | .sp from 4.5 to 6.5 GHz, LO at rest | 0 | 1 s |
-| noise | .ac, two .noise runs, transient of 23.4 ns | 12,041 to 12,871 | 60 s |
-| compression | transients of 23.4 ns at -20 and -40 dBm, typ only | 20,351 | 88 s |
-| idle | transient of 26.7 ns with the LO running and no RF, nominal and 30 mismatch samples at typ | 12,405 to 12,591 | 61 s |
+| noise | .ac, two .noise runs, transient of 23.4 ns | 12,046 to 12,877 | 63 s |
+| compression | transients of 23.4 ns at -20 and -40 dBm, typ only | 20,356 | 122 s |
+| idle | transient of 26.7 ns with the LO running and no RF, nominal and 30 mismatch samples at typ | 12,408 to 12,803 | 66 s |
 | stability | .ac with the servo loop broken at vbld | 0 | 1 s |
-| powerup | 280 ns with the LO running after a 20 ns ramp, then 2 us with the LO at rest after a 1 us ramp | 36,926 to 38,510 | 149 s |
-| standby | transients of 16 ns with en low and the LO running, reference off, and reference on at the nominal LO | 3,952 to 7,210 | 29 s |
-| wake | transient of 313.5 ns, en rising after 13 ns with the LO and a -40 dBm tone running | 35,966 to 36,396 | 120 s |
-| model | the block benches (fit_tnode's transient of 33.3 ns at 3 ps), the conversion bench, the model at -40 and -20 dBm and its two-tone | 29,385 to 31,427 | 173 s |
-| current_density (make current-density) | transient of 16 ns with the LO running, schematic, 16 conditions | 2,721 to 2,922 | |
+| powerup | 280 ns with the LO running after a 20 ns ramp, then 2 us with the LO at rest after a 1 us ramp | 36,895 to 38,523 | 150 s |
+| standby | transients of 16 ns with en low and the LO running, reference off, and reference on at the nominal LO | 3,981 to 7,198 | 28 s |
+| wake | transient of 313.5 ns, en rising after 13 ns with the LO and a -40 dBm tone running | 36,011 to 36,357 | 132 s |
+| model | the block benches (fit_tnode's transient of 33.3 ns at 3 ps), the conversion bench, the model at -40 and -20 dBm and its two-tone | 29,379 to 31,423 | 165 s |
+| current_density (make current-density) | transient of 16 ns with the LO running, schematic, 16 conditions | 2,720 to 2,929 | |
 
-The whole CI job wrote 1,277,325 transistor-level time points, 98.3% of its budget of 1.3 million (notes/ci-cost.md, `make cost`). It took 15 minutes 0 seconds on 8 cores on a fresh clone with an empty HOME, and 81.3 processor-minutes (bash's `times` for the job), against 1,210,042 points, 9 minutes 10 seconds and 60.8 processor-minutes for the release before the resize, which ran no current-density or stress runs. The three faults took 36 s. On a machine of 2 cores the same job needs about 41 minutes of wall time at this machine's speed. signoff/core.toml takes about 30 s.
+The whole CI job wrote 1,277,473 transistor-level time points, 98.3% of its budget of 1.3 million (notes/ci-cost.md, `make cost`). It took 16 minutes 9 seconds on 8 cores on a fresh clone with an empty HOME, and 87.0 processor-minutes (bash's `times` for the job), against 1,210,042 points, 9 minutes 10 seconds and 60.8 processor-minutes for the release before the resize, which ran no current-density or stress runs and had the machine to itself. The three faults took 33 s. On a machine of 2 cores the same job needs about 45 minutes of wall time at this machine's speed. signoff/core.toml takes about 30 s.

@@ -49,14 +49,14 @@ The IP has three views. The schematic is cells/*.spice. The drawn core (transcon
 | LO | 5.1 GHz, trapezoid with 40 ps edges (10 to 90%), 0.212 to 0.424 V peak a side at the source |
 | Reference current | 100 uA |
 
-The supply current is 9.19 mA at typ (extracted core, idle bench), an upper bound of the settled current, which lies about 0.5% lower (run-length note), of which the transconductors take 5.6 mA (schematic, LO running), the followers 2.4 mA and the bias, the servo, the strings and iref the rest. Over 30 mismatch samples at typ it lies between 8.57 and 9.63 mA.
+The supply current is 9.13 mA at typ (extracted core, idle bench), an upper bound of the settled current, which lies about 0.5% lower (run-length note), of which the transconductors take 5.6 mA (schematic, LO running), the followers 2.4 mA and the bias, the servo, the strings and iref the rest. Over 30 mismatch samples at typ it lies between 8.50 and 9.56 mA.
 
 ## Power-down
 
 | Mode | en | Supply current (extracted core) |
 |---|---|---|
-| On | high | 9.19 mA at typ |
-| Power-down | low | SETTLED_ROW |
+| On | high | 9.13 mA at typ |
+| Power-down | low | 0.215 uA at typ, 0.0021 to 4.85 uA over the corners, 5.37 uA at fast_hot with 1.32 V; settled 0.149 uA, 0.0021 to 4.66 uA and 5.26 uA (`make standby-settled`) |
 
 With en low the bias block ties every bias node to a rail or a parked level: the iref pin, M1's gate bias and the tail master to vss, the pmos master gate and vbld to vdd, and vlo to the foot of a chain of four matched diode-connected nmos hung from enb, at about 0.21 of the supply. A reference current left on flows to vss through the iref switch at 13 to 22 mV on the pin, and the supply current then rises by at most 0.11 uA. The LO may keep running. The switch gates then swing about the parked vlo and peak at 0.48 to 0.53 V with the LO nominal, so the switches conduct a little at the crests, but with M1 off they carry only its leakage. With 1.32 V and the LO 3 dB above nominal, the largest gate-drain, gate-source or gate-bulk voltage of a core device is 1.39 to 1.49 V, within the 1.6 V of the lv MOS cards (standby_stress). With vlo at vss it was 1.65 to 1.66 V. After en rises, with the LO and a -40 dBm tone running, every IF period lies within 0.5 dB of the settled amplitude after 127 ns at typ and at most 183 ns over the corners (wake bench), against the 2 us that the RX/TX turnaround of IEEE 802.11 (OFDM PHY characteristics) allows.
 
@@ -66,47 +66,47 @@ The corners are typ (tt, 1.2 V, 27 C), slow_hot (ss, 1.08 V, 85 C, res bcs with 
 
 | Figure | Limit | typ | slow_hot | slow_cold | fast_cold | fast_hot | Source |
 |---|---|---|---|---|---|---|---|
-| Conversion gain (dB) | >= 8 | 14.44 | 12.88 | 15.18 | 14.33 | 12.39 | extracted |
-| Gain, LO 3 dB below / above nominal (dB) | >= 8 | 13.93 / 13.60 | 12.24 / 12.27 | 15.06 / 14.14 | 13.78 / 13.51 | 11.68 / 11.61 | extracted |
-| Differential S11 at 5.4 GHz (dB) | <= -8 | -15.6 | -13.4 | -14.3 | -17.2 | -14.6 | extracted |
-| SSB noise figure, estimate (dB) | <= 11 | 8.32 | 9.71 | 8.01 | 7.56 | 9.43 | extracted |
+| Conversion gain (dB) | >= 8 | 14.43 | 12.87 | 15.17 | 14.33 | 12.38 | extracted |
+| Gain, LO 3 dB below / above nominal (dB) | >= 8 | 13.92 / 13.60 | 12.23 / 12.25 | 15.05 / 14.12 | 13.77 / 13.50 | 11.67 / 11.60 | extracted |
+| Differential S11 at 5.4 GHz (dB) | <= -8 | -15.6 | -13.4 | -14.2 | -17.1 | -14.5 | extracted |
+| SSB noise figure, estimate (dB) | <= 11 | 8.33 | 9.73 | 8.03 | 7.57 | 9.45 | extracted |
 | Compression at -20 dBm (dB) | <= 1 | 0.74 | | | | | extracted |
 | Offset sigma, 30 samples (mV) | <= 10 | 2.35 | | | | | extracted |
-| Supply current (mA) | <= 11 | 9.19 | | | | | extracted |
-| Servo phase margin (deg) | >= 60 | 78.4 | 84.6 | 80.3 | 73.9 | 79.6 | extracted |
-| Load drop after power-up (%) | <= 10 | 2.42 | 0.39 | 1.38 | 3.96 | 3.93 | extracted |
+| Supply current (mA) | <= 11 | 9.13 | | | | | extracted |
+| Servo phase margin (deg) | >= 60 | 78.5 | 84.6 | 80.4 | 74.0 | 79.7 | extracted |
+| Load drop after power-up (%) | <= 10 | 2.47 | 0.39 | 1.33 | 3.99 | 3.99 | extracted |
 | Standby current, en low (uA) | <= 1 at typ, <= 10 | 0.215 | 0.373 | 0.0021 | 0.121 | 4.85 (5.37 at 1.32 V) | extracted |
-| Device stress in standby, 1.32 V, LO 3 dB above (V) | <= 1.6 | | | 1.494 | 1.389 | 1.388 | extracted |
+| Device stress in standby, 1.32 V, LO 3 dB above (V) | <= 1.6 | | | 1.491 | 1.389 | 1.388 | extracted |
 | Wake time (ns) | <= 2000 | 127 | 153 | 183 | 93 | 103 | extracted |
-| IIP3 (dBm) | >= -12 | -5.91 | -6.05 | -7.86 | -5.72 | -6.57 | model |
-| Model gain less transistor gain (dB) | within 1 | +0.04 | -0.03 | +0.02 | -0.11 | +0.08 | model |
-| Compression at -20 dBm, model (dB) | | 0.34 | 0.34 | 0.52 | 0.32 | 0.39 | model |
-| Switch pair's share of the RF current at t | | 0.627 | 0.612 | 0.628 | 0.631 | 0.601 | model fit |
+| IIP3 (dBm) | >= -12 | -5.76 | -5.92 | -7.74 | -5.59 | -6.46 | model |
+| Model gain less transistor gain (dB) | within 1 | +0.05 | -0.04 | +0.03 | -0.11 | +0.09 | model |
+| Compression at -20 dBm, model (dB) | | 0.33 | 0.33 | 0.51 | 0.31 | 0.38 | model |
+| Switch pair's share of the RF current at t | | 0.628 | 0.613 | 0.628 | 0.632 | 0.602 | model fit |
 | IIP3, two tones at -30 dBm a tone (dBm) | | -8.82 | -7.70 | -9.11 | -9.07 | -8.63 | extracted, first drawing |
 
-The standby, stress and wake rows are the project's own, beside the specification's. With the LO running the largest gate-drain, gate-source or gate-bulk voltage of a core device is 1.47 V, a switch's gate-bulk at the LO crest at fast_cold with the LO 3 dB above nominal (conversion bench). The transistor figures come from transients cut to the shortest window and loosest tolerance that agree with a reference run at half the step and a tighter tolerance (run-length note): the conversion gain reads 0.02 to 0.03 dB below such a reference, and the standby and supply currents are read before they settle, as upper bounds. The two-tone row was run on the extracted core of the first drawing (M1 in 18 fingers of 5 um, Lg 3.6 nH), at typ and slow_cold by `make twotone` and at the other corners in the same way, and was not rerun on the redrawn or the resized core. The model's IIP3 then read 0.8 to 2.7 dB above it, so the model was within 1 dB of the transistors at slow_cold only. The model leaves out the products that already arise at M1's gate, part of the quad's and the buffer's mixing with the LO ripple (model fitting note). The stretch IIP3 of -8 dBm is met by the model at every corner, but the transistors of the first drawing missed it at four of five corners (all but slow_hot), so the datasheet states the transistors' figure. The model's compression at -20 dBm (0.34 dB at typ) likewise reads lower than the transistors' 0.74 dB.
+The standby, stress and wake rows are the project's own, beside the specification's. With the LO running the largest gate-drain, gate-source or gate-bulk voltage of a core device is 1.47 V, a switch's gate-bulk at the LO crest at fast_cold with the LO 3 dB above nominal (conversion bench). The transistor figures come from transients cut to the shortest window and loosest tolerance that agree with a reference run at half the step and a tighter tolerance (run-length note): the conversion gain reads 0.02 to 0.03 dB below such a reference, and the standby and supply currents are read before they settle, as upper bounds. The two-tone row was run on the extracted core of the first drawing (M1 in 18 fingers of 5 um, Lg 3.6 nH), at typ and slow_cold by `make twotone` and at the other corners in the same way, and was not rerun on the redrawn or the resized core. The model's IIP3 then read 0.8 to 2.7 dB above it, so the model was within 1 dB of the transistors at slow_cold only. The model leaves out the products that already arise at M1's gate, part of the quad's and the buffer's mixing with the LO ripple (model fitting note). The stretch IIP3 of -8 dBm is met by the model at every corner, but the transistors of the first drawing missed it at four of five corners (all but slow_hot), so the datasheet states the transistors' figure. The model's compression at -20 dBm (0.33 dB at typ) likewise reads lower than the transistors' 0.74 dB.
 
 The noise figure is an estimate. ngspice has no periodic noise analysis, so the noise bench takes the RF stage from .noise at 5.4 and 4.8 GHz with the quad held at balance, folds its internal noise to the IF by pi^2/4 (the RF and image bands and the odd LO harmonics of an ideally switched quad, for white noise), counts the source in the signal and image bands at 290 K, takes the IF side from .noise at 300 MHz, and refers both to the output through the conversion gain of a short transient in the same bench.
 
 ## Curves
 
-Each plot is made by the commands of `make plots` (meas/plots.py) on the extracted core, run on 2026-12-23 with the release's cells, except the drawn core, which `make layout-png` draws. The plots were made with the conversion bench's previous window (four IF periods from 20 ns at 2 ps) and were not redrawn after the cut to one IF period at 4 ps, which moves the gain by 0.02 to 0.03 dB at the points checked (run-length note).
+Each plot is made by the commands of `make plots` (meas/plots.py) on the extracted resized core, run on 2026-12-24 with the cells of the finished release, except the drawn core, which `make layout-png` draws. The runs use the benches as CI runs them (the conversion bench's window of one IF period from 20 ns at 4 ps).
 
 ![Conversion gain against LO drive](gain_lo_drive.png)
 
-The gain against the LO amplitude at the source stays within 0.93 dB of nominal between the 3 dB points at every corner plotted (0.92 dB at typ, 0.67 dB at slow_hot, 0.85 dB at fast_hot). It falls below 8 dB at 0.15 V at slow_hot and fast_hot (7.15 and 7.18 dB), and at 0.5 V it is 8.47 dB at slow_hot and 8.45 dB at fast_hot, where the on switch goes further into triode at the LO crest (LO drive note).
+The gain against the LO amplitude at the source stays within 0.84 dB of nominal between the 3 dB points at every corner plotted (0.84 dB at typ, 0.64 dB at slow_hot, 0.77 dB at fast_hot). At 0.15 V it is 10.01 dB at slow_hot and 9.41 dB at fast_hot, and it falls below 8 dB only at 0.1 V (6.73 and 6.13 dB). At 0.5 V it is 11.56 dB at slow_hot and 10.87 dB at fast_hot, where the on switch goes further into triode at the LO crest (LO drive note).
 
 ![Conversion gain against input power](compression.png)
 
-At typ the gain is 0.67 dB down at -20 dBm, and 1 dB down at -18.2 dBm.
+At typ the gain is 0.74 dB down at -20 dBm, and 1 dB down at -18.7 dBm.
 
 ![Differential S11](s11.png)
 
-With Lg at 3.22 nH the best match lies at 5.40 GHz at typ and between 5.31 and 5.52 GHz over the corners (match note), and S11 at 5.4 GHz lies between -23.2 and -32.5 dB.
+With Lg at 3.22 nH and M1 neutralized the best match lies at 5.55 GHz at typ and between 5.44 and 5.64 GHz over the corners (match note), and S11 at 5.4 GHz lies between -13.4 and -17.1 dB.
 
 ![Noise contributions](noise.png)
 
-At typ the IF side (loads, quad, servo sense and buffer) gives 42% of the output noise, the folded RF stage 29%, and the source in its image band 15%.
+At typ the folded RF stage gives 35% of the output noise, the IF side (loads, quad, servo sense and buffer) 34%, and the source in its image band 16%. Before the resize the IF side gave 42%, since less of the RF current reached the switches.
 
 ![Drawn core](core.png)
 
@@ -167,4 +167,4 @@ The model bench fits it once at each corner from block benches on the extracted 
 | servo_inputs_swapped | the servo amplifier's inputs swapped in the bias block | servo_stability at every corner (the loop's sign reads negative, -180 degrees at every corner on the extracted core); servo_startup fails too |
 | crossed_lo_layout | the LO of one switch pair crossed in the layout script | lvs in signoff/core.toml |
 | cex_decade_slip | both Cex 80 um wide instead of 8 um, in the netlist from which the layout script draws them | s11 (-1.97 dB at typ, -1.69 to -2.34 dB over the corners); the model's fitted c_in moved from 0.26 to 0.72 pF under it on an earlier drawing |
-| bleed_pullup_on_enb | the bleed-gate pull-up driven from the inverter's output instead of en, so the bleed is off while the mixer is on | conversion_typ (5.17 dB) |
+| bleed_pullup_on_enb | the bleed-gate pull-up driven from the inverter's output instead of en, so the bleed is off while the mixer is on | conversion_typ (5.46 dB) |

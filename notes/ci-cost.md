@@ -9,11 +9,11 @@ The count is every accepted transient time point from t = 0, read from the `rusa
 | Folder | Written by | Deck runs | Time points |
 |---|---|---|---|
 | build/signoff/core | signoff run of core, PASS | 5 | 0 |
-| build/signoff/thetamix | signoff run of thetamix, PASS | 127 | 1,232,333 |
-| build/current_density/run | signoff sim, no verdict | 16 | 44,992 |
-| all | | 148 | 1,277,325 |
+| build/signoff/thetamix | signoff run of thetamix, PASS | 127 | 1,232,491 |
+| build/current_density/run | signoff sim, no verdict | 16 | 44,982 |
+| all | | 148 | 1,277,473 |
 
-The job's total of 1,277,325 time points is 98.3% of the budget of 1,300,000, so it is within the budget.
+The job's total of 1,277,473 time points is 98.3% of the budget of 1,300,000, so it is within the budget.
 
 ## Processor time
 
@@ -22,9 +22,9 @@ The processor time is that of the whole CI job, from bash's `times` in build/ci-
 | Part | User (s) | System (s) |
 |---|---|---|
 | the job's shell | 0.0 | 0.0 |
-| its children | 4839.4 | 38.7 |
+| its children | 5177.5 | 40.0 |
 
-In all 81.3 processor-minutes. They include setup, tests, layout, DRC, LVS, extraction and the runs of the model alone, so the 64 processor-minutes a million time points that they give is an upper bound.
+In all 87.0 processor-minutes. They include setup, tests, layout, DRC, LVS, extraction and the runs of the model alone, so the 68 processor-minutes a million time points that they give is an upper bound.
 
 ## build/signoff/core
 
@@ -39,22 +39,22 @@ In all 81.3 processor-minutes. They include setup, tests, layout, DRC, LVS, extr
 
 | Fault | Bench | Deck | Netlist | Runs | Least | Mean | Most | In all | Share |
 |---|---|---|---|---|---|---|---|---|---|
-|  | compression | run.sp | extracted core | 1 | 20,351 | 20,351 | 20,351 | 20,351 | 1.6% |
-|  | conversion | run.sp | extracted core | 15 | 9,902 | 11,956 | 13,242 | 179,334 | 14.0% |
-|  | idle | run.sp | extracted core | 31 | 12,405 | 12,448 | 12,591 | 385,901 | 30.2% |
-|  | model | conversion.sp | extracted core | 5 | 12,039 | 12,402 | 12,870 | 62,012 | 4.9% |
+|  | compression | run.sp | extracted core | 1 | 20,356 | 20,356 | 20,356 | 20,356 | 1.6% |
+|  | conversion | run.sp | extracted core | 15 | 9,856 | 11,948 | 13,220 | 179,213 | 14.0% |
+|  | idle | run.sp | extracted core | 31 | 12,408 | 12,465 | 12,803 | 386,430 | 30.2% |
+|  | model | conversion.sp | extracted core | 5 | 12,042 | 12,403 | 12,879 | 62,017 | 4.9% |
 |  | model | fit_buffer.sp | extracted core | 5 | 0 | 0 | 0 | 0 | 0.0% |
 |  | model | fit_follower.sp | extracted core | 5 | 0 | 0 | 0 | 0 | 0.0% |
 |  | model | fit_gm.sp | extracted core | 5 | 0 | 0 | 0 | 0 | 0.0% |
 |  | model | fit_op.sp | extracted core | 5 | 0 | 0 | 0 | 0 | 0.0% |
-|  | model | fit_tnode.sp | extracted core | 5 | 17,346 | 17,861 | 18,557 | 89,303 | 7.0% |
+|  | model | fit_tnode.sp | extracted core | 5 | 17,337 | 17,849 | 18,544 | 89,247 | 7.0% |
 |  | model | sparam.sp | extracted core | 5 | 0 | 0 | 0 | 0 | 0.0% |
-|  | noise | run.sp | extracted core | 5 | 12,041 | 12,402 | 12,871 | 62,012 | 4.9% |
-|  | powerup | run.sp | extracted core | 5 | 36,926 | 38,051 | 38,510 | 190,256 | 14.9% |
+|  | noise | run.sp | extracted core | 5 | 12,046 | 12,405 | 12,877 | 62,024 | 4.9% |
+|  | powerup | run.sp | extracted core | 5 | 36,895 | 38,051 | 38,523 | 190,254 | 14.9% |
 |  | sparam | run.sp | extracted core | 5 | 0 | 0 | 0 | 0 | 0.0% |
 |  | stability | run.sp | extracted core | 5 | 0 | 0 | 0 | 0 | 0.0% |
-|  | standby | run.sp | extracted core | 9 | 3,952 | 5,993 | 7,210 | 53,941 | 4.2% |
-|  | wake | run.sp | extracted core | 5 | 35,966 | 36,182 | 36,396 | 180,909 | 14.2% |
+|  | standby | run.sp | extracted core | 9 | 3,981 | 5,993 | 7,198 | 53,940 | 4.2% |
+|  | wake | run.sp | extracted core | 5 | 36,011 | 36,139 | 36,357 | 180,696 | 14.1% |
 | bleed_pullup_on_enb | conversion | run.sp | extracted core | 1 | 8,314 | 8,314 | 8,314 | 8,314 | 0.7% |
 | cex_decade_slip | sparam | run.sp | extracted core | 5 | 0 | 0 | 0 | 0 | 0.0% |
 | servo_inputs_swapped | stability | run.sp | extracted core | 5 | 0 | 0 | 0 | 0 | 0.0% |
@@ -67,6 +67,6 @@ Left out, the Verilog-A model alone: model_conversion.sp of model, 5 runs; model
 
 | Fault | Bench | Deck | Netlist | Runs | Least | Mean | Most | In all | Share |
 |---|---|---|---|---|---|---|---|---|---|
-|  | current_density | run.sp | schematic | 16 | 2,721 | 2,812 | 2,922 | 44,992 | 3.5% |
+|  | current_density | run.sp | schematic | 16 | 2,720 | 2,811 | 2,929 | 44,982 | 3.5% |
 
 16 other logs (post scripts, commands, patches, layout tools) hold no simulation.

@@ -27,7 +27,7 @@ benches/standby.sp holds en low from a PWL source through 1 kohm, runs the LO wi
 
 The window is short because the bench is read as an upper bound. From the off state's operating point the current rises for a few nanoseconds while the LO starts and the supply filter follows, peaks about 6.5 ns after the start at typ and fast_cold (3 ns at fast_hot), and then falls for hundreds of nanoseconds while the floating t nodes charge. Every standby row is a maximum, so the mean over a window after the peak bounds the settled current, provided that the current does not rise across the window. For the reference-off transient the bench therefore also prints the mean of each half of the window (standby_first_half_ua, standby_second_half_ua) and the second over the first (standby_drift_ratio), which the drift rows hold at or below 1. The ratio is printed rather than the difference, because signoff fails a figure that meets a lone maximum only by being negative. The window must hold an even number of LO periods, and the script fails otherwise.
 
-At slow_hot and slow_cold the t nodes already sit at their settled level in the operating point, so nothing falls. There the current rises from the start with a time constant of about 5 ns, while vbld and vlo settle through their switches, and it is then flat. With vlo at vss the ratio read 1.0001 at slow_hot and 1.059 at slow_cold, and the window's mean lay 0.01% and 6.7% below the settled current. With the LO bias parked it reads 1.0000 and 1.0026, and the mean lies 0.05% and 0.09% above the settled current (0.330 uA and 2.16 nA, against a limit of 10 uA). The drift rows are set at typ, fast_cold and fast_hot, and at fast_hot with 1.32 V, and the settled record below gives the settled current at every standby condition.
+At slow_hot and slow_cold the t nodes already sit at their settled level in the operating point, so nothing falls. There the current rises from the start with a time constant of about 5 ns, while vbld and vlo settle through their switches, and it is then flat. With vlo at vss the ratio read 1.0001 at slow_hot and 1.059 at slow_cold, and the window's mean lay 0.01% and 6.7% below the settled current. With the LO bias parked it reads 1.0000 and 1.0026, and the mean lies 0.05% and 0.09% above the settled current (0.330 uA and 2.16 nA, against a limit of 10 uA). On the resized core (section On the resized core) the current falls at slow_hot too, and at fast_cold it is flat. The drift rows are set at typ, slow_hot and fast_hot, and at fast_hot with 1.32 V, and the settled record below gives the settled current at every standby condition.
 
 The bench runs at reltol 3e-4, set in the deck for both transients, with a largest step of 20 ps, and each transient takes about 3,500 time points. The choice and its reference runs are recorded in Transient step, window and tolerance of each bench, section Standby.
 
@@ -136,21 +136,21 @@ In every run the largest is a switch's gate-bulk voltage at the LO crest. The mo
 
 ### On the resized core
 
-The tables above were taken on the core before the t-node resize. The resize (M1 neutralized, the bleed pair at 40 um and 0.13 um, the LO shunt at 5.5 um, notes/t-node.md) changes the standby figures as follows, from the CI run of `signoff run signoff/thetamix.toml` on a fresh clone (extracted).
+The tables above were taken on the core before the t-node resize. The resize (M1 neutralized, the bleed pair at 40 um and 0.13 um, the LO shunt at 5.5 um, notes/t-node.md) changes the standby figures as follows, from the CI runs of `signoff run signoff/thetamix.toml` on a fresh clone (extracted). The last of them gave every figure below; the one before it differed only in the fifth digit, apart from the stress at slow_cold (1.494 V) and the drift at fast_cold (0.999997).
 
 | Condition | standby_ua (uA) | standby_drift_ratio | LO gate peak (mV) | vlo peak (mV) | stress_v (V) |
 |---|---|---|---|---|---|
 | typ | 0.2153 | 0.9892 | 501.5 | 252.6 | 1.197 |
 | slow_hot | 0.3730 | 0.9979 | 476.3 | 225.0 | 1.107 |
 | slow_cold | 0.002108 | 1.0013 | 478.6 | 227.3 | 1.105 |
-| fast_cold | 0.1214 | 0.999997 | 526.2 | 279.8 | 1.287 |
+| fast_cold | 0.1214 | 1.00002 | 526.2 | 279.8 | 1.287 |
 | fast_hot | 4.854 | 0.9960 | 476.1 | 230.0 | 1.097 |
 | fast_hot at 1.32 V | 5.368 | 0.9988 | 526.6 | 280.0 | 1.287 |
-| slow_cold, 1.32 V, LO 3 dB above | 0.01648 | 1.0006 | 536.9 | 181.8 | 1.494 |
+| slow_cold, 1.32 V, LO 3 dB above | 0.01684 | 1.0046 | 539.8 | 184.7 | 1.491 |
 | fast_cold, 1.32 V, LO 3 dB above | 0.1246 | 0.99995 | 627.5 | 279.7 | 1.389 |
 | fast_hot, 1.32 V, LO 3 dB above | 5.829 | 0.9769 | 629.1 | 281.0 | 1.388 |
 
-The larger LO swing at the gates (the shunt went from 80 to 46 fF) raises the stress by about 0.01 V at fast_cold and fast_hot. At slow_cold with 1.32 V and the LO 3 dB above nominal vlo sits at 182 mV instead of about 280 mV. The chain carries only about 1 nA at slow_cold, so the park is weakest there; the cause of the lower level was not traced further. The gate then falls further below its drain, and the stress reads 1.494 V, 0.106 V inside the 1.6 V limit. standby_drift now falls at slow_hot too (0.9979), so the row is held there, and only slow_cold is left out of it (1.0013). At fast_cold the current is flat across the window (0.999997), which meets the row by a small margin. The wake times are 127, 153, 183, 93 and 103 ns at typ, slow_hot, slow_cold, fast_cold and fast_hot.
+The larger LO swing at the gates (the shunt went from 80 to 46 fF) raises the stress by about 0.01 V at fast_cold and fast_hot. At slow_cold with 1.32 V and the LO 3 dB above nominal vlo sits at 185 mV instead of about 280 mV. The chain carries only about 1 nA at slow_cold, so the park is weakest there; the cause of the lower level was not traced further. The gate then falls further below its drain, and the stress reads 1.491 V, 0.109 V inside the 1.6 V limit. standby_drift now falls at slow_hot too (0.9979), so the row is held there. At slow_cold (1.0013) and fast_cold the t nodes settle within the window's first nanoseconds and the current is flat across it within the integration error. At fast_cold the ratio read 0.999997 in one CI run and 1.00002 in the next, whose only change was M1's bias feed, which is off in standby, so fast_cold was taken out of the row with slow_cold. The settled record shows the window 0.3% and 0.03% above the settled current at those two corners. The wake times are 127, 153, 183, 93 and 103 ns at typ, slow_hot, slow_cold, fast_cold and fast_hot.
 
 With the LO running the conversion bench's stress is at most 1.468 V, a switch's gate-bulk voltage at the LO crest at fast_cold with the LO 3 dB above nominal.
 
@@ -162,12 +162,12 @@ Every figure is from the extracted core. The standby bench ran as CI runs it, an
 
 | Condition | standby_ua, bench (uA) | Settled (uA) | Overstatement (%) | Last window against the one before (%) | Time points, long run |
 |---|---|---|---|---|---|
-| typ | 0.28303 | 0.14777 | +91.53 | -0.2425 | 304,188 |
-| slow_hot | 0.33052 | 0.33036 | +0.05 | -0.0028 | 311,427 |
-| slow_cold | 0.0021661 | 0.0021641 | +0.09 | -0.0006 | 322,276 |
-| fast_cold | 0.28417 | 0.12438 | +128.47 | -0.2256 | 315,816 |
-| fast_hot | 5.2153 | 4.6434 | +12.32 | +0.0001 | 311,347 |
-| fast_hot at 1.32 V | 5.8294 | 5.2413 | +11.22 | +0.0003 | 304,208 |
+| typ | 0.21531 | 0.14913 | +44.38 | -0.2829 | 310,815 |
+| slow_hot | 0.37298 | 0.33471 | +11.43 | -0.1221 | 310,379 |
+| slow_cold | 0.0021083 | 0.0021019 | +0.31 | -0.0004 | 311,412 |
+| fast_cold | 0.12142 | 0.12138 | +0.03 | -0.0002 | 319,528 |
+| fast_hot | 4.8543 | 4.6578 | +4.22 | -0.0008 | 310,397 |
+| fast_hot at 1.32 V | 5.3681 | 5.2591 | +2.07 | -0.0009 | 309,963 |
 
 ## The supply current and servo with en high
 

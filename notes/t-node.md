@@ -2,7 +2,7 @@
 
 The RF current of each transconductor divides at its t node between the switch pair (g_sw) and the rest of the node (g_node and c_t). The model bench fits all three at every corner from fit_tnode.sp, with the LO running, and the split at 5.4 GHz is g_sw / |g_sw + g_node + j 2 pi f c_t|. On the release the split was 0.53 at typ (-5.6 dB), against 0.70 in the budget, and the conversion gain and noise figure at slow_hot were 9.93 dB and 10.30 dB. The aims were at least 10.5 dB and at most 9.8 dB there, on the extracted core.
 
-The core now has M1 neutralized, the bleed pair at 40 um and 0.13 um, and t wiring within 30 fF a node. On the extracted core the split is 0.63 at typ (-4.1 dB), and slow_hot gives 12.88 dB and 9.71 dB. Both aims are met.
+The core now has M1 neutralized, the bleed pair at 40 um and 0.13 um, and t wiring within 30 fF a node. On the extracted core the split is 0.63 at typ (-4.0 dB), and slow_hot gives 12.87 dB and 9.73 dB. Both aims are met.
 
 ## Where the t node's admittance comes from
 
@@ -26,13 +26,13 @@ Attempts 1 and 2 ran on the schematic, with 31 fF from each t node to ground sta
 | | Release (extracted) | Reference (schematic) | 1: bleed 48 um, 0.2 um | 2: switches 32 um | 3: neutralized, switches 32 um, Ls 0.45 nH, Lg 3.4 nH (extracted) | Final (extracted) |
 |---|---|---|---|---|---|---|
 | c_t typ / slow_hot (fF) | 321 / 301 | 302 / 282 | 294 / 274 | 319 / 299 | 268 / 253 | 235 / 221 |
-| g_node typ / slow_hot (mS) | 3.76 / 3.72 | 2.90 / 2.89 | 2.92 / 2.91 | 2.97 / 2.94 | 2.56 / 2.39 | 2.69 / 2.52 |
-| g_sw typ / slow_hot (mS) | 8.72 / 7.80 | 8.86 / 7.94 | 8.90 / 8.02 | 9.59 / 8.67 | 9.60 / 8.65 | 8.71 / 7.83 |
-| Split at typ / slow_hot | 0.527 / 0.507 | 0.568 / 0.549 | 0.576 / 0.559 | 0.578 / 0.562 | 0.632 / 0.618 | 0.626 / 0.612 |
-| Gain typ / slow_hot (dB) | 11.85 / 9.93 | 12.03 / 10.21 | 12.20 / 10.41 | 12.37 / 10.64 | 13.93 / 12.26 | 14.44 / 12.88 |
-| NF typ / slow_hot (dB) | 8.82 / 10.30 | 8.65 / 10.04 | 8.55 / 9.93 | 8.50 / 9.82 | 8.49 / 9.87 | 8.32 / 9.71 |
+| g_node typ / slow_hot (mS) | 3.76 / 3.72 | 2.90 / 2.89 | 2.92 / 2.91 | 2.97 / 2.94 | 2.56 / 2.39 | 2.66 / 2.51 |
+| g_sw typ / slow_hot (mS) | 8.72 / 7.80 | 8.86 / 7.94 | 8.90 / 8.02 | 9.59 / 8.67 | 9.60 / 8.65 | 8.73 / 7.82 |
+| Split at typ / slow_hot | 0.527 / 0.507 | 0.568 / 0.549 | 0.576 / 0.559 | 0.578 / 0.562 | 0.632 / 0.618 | 0.628 / 0.613 |
+| Gain typ / slow_hot (dB) | 11.85 / 9.93 | 12.03 / 10.21 | 12.20 / 10.41 | 12.37 / 10.64 | 13.93 / 12.26 | 14.43 / 12.87 |
+| NF typ / slow_hot (dB) | 8.82 / 10.30 | 8.65 / 10.04 | 8.55 / 9.93 | 8.50 / 9.82 | 8.49 / 9.87 | 8.33 / 9.73 |
 | Compression at typ (dB) | 0.69 | 0.73 | 0.74 | 0.78 | 0.76 | 0.74 |
-| LO drive at slow_hot, below / above (dB) | 9.25 / 9.25 | 9.58 / 9.48 | 9.75 / 9.68 | 10.28 / 9.70 | 11.69 / 11.62 | 12.24 / 12.27 |
+| LO drive at slow_hot, below / above (dB) | 9.25 / 9.25 | 9.58 / 9.48 | 9.75 / 9.68 | 10.28 / 9.70 | 11.69 / 11.62 | 12.23 / 12.25 |
 | t wiring, t_p / t_n (fF) | 30.9 / 30.4 | 31 (estimate) | 31 (estimate) | 31 (estimate) | 34.6 / 34.2 | 29.7 / 29.6 |
 
 1. **Bleed 48 um at 0.2 um** (16 fingers of 3 um). It gave +0.20 dB and -0.11 dB at slow_hot. vbld then sits at 0.28 V at slow_hot with the LO at rest, 30 mV above the level where the servo's output sink leaves saturation, so it was not kept. The first run of this attempt read a stale GDS in the model bench (see below) and was repeated.
@@ -51,9 +51,9 @@ Neutralization is kept. The t wiring was then brought within 30 fF, and the nois
 
 The switch width did not change in the end, so the LO gate divider was re-centred for the neutralized core rather than for a new switch.
 
-Over the whole specification (the CI run) every row stays met. The gain rose by 2.2 to 3.0 dB at every corner (12.39 dB at fast_hot is now the least), and the noise figure fell by 0.4 to 0.6 dB. Compression at -20 dBm went from 0.69 to 0.74 dB at typ. The least switch-pair current at the -20 dBm crest fell from 73 to 33 uA at typ, which design review 3 already lists. The offset sigma rose from 1.69 to 2.35 mV against 10 mV. The bleed devices' gate area fell from 12.8 to 5.2 um2, which most likely accounts for it, though no mismatch study separated it. The model's gain error stays within 0.11 dB.
+Over the whole specification (the CI run) every row stays met. The gain rose by 2.2 to 3.0 dB at every corner (12.38 dB at fast_hot is now the least), and the noise figure fell by 0.4 to 0.6 dB. Compression at -20 dBm went from 0.69 to 0.74 dB at typ. The least switch-pair current at the -20 dBm crest fell from 73 to 33 uA at typ, which design review 3 already lists. The offset sigma rose from 1.69 to 2.35 mV against 10 mV. The bleed devices' gate area fell from 12.8 to 5.2 um2, which most likely accounts for it, though no mismatch study separated it. The model's gain error stays within 0.11 dB.
 
-The final figures above come from `signoff sim signoff/thetamix.toml model conversion noise compression --corner typ,slow_hot` on the commit that made these changes. The t wiring comes from `make tnode-wiring`. The figures at every corner are in the README.
+The final column comes from the CI run of the finished issue (`bash .ci/run` on a fresh clone), after M1's replica feed was trimmed by 1.25% to keep M1's finger strips within their current-density bar (notes/density-range.md), which moved the gain by -0.01 dB and the noise figure by +0.02 dB at slow_hot. The design steps above were compared with `signoff sim signoff/thetamix.toml model conversion noise compression --corner typ,slow_hot` on scratch copies before that trim. The t wiring comes from `make tnode-wiring`. The figures at every corner are in the README.
 
 ## A run that misled
 
