@@ -101,9 +101,10 @@ xmoff_ref iref enb vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 xmoff_pd pd en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 * m1 gate bias to vss through the gate feeds; vrep follows through the 1 kohm filter resistor
 xmoff_rf vgrf enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-* vlo parked on the lowest of four matched diodes hung from enb, 0.21 of vdd at every corner (0.23 to 0.28 V).
-* at vss the lo 3 dB above nominal took the switch gates 1.66 V below their drains at 1.32 V, over the
-* cards' 1.6 V; parked, 1.38 V. the switches then conduct at the lo crests, but with m1 off only leakage
+* vlo parked on the lowest of four matched diodes hung from enb, about 0.21 of vdd (0.23 to 0.28 V; 0.18 V
+* at ss, -20 C, 1.32 V with the lo 3 dB above, where the chain carries about 1 nA). at vss the lo 3 dB
+* above nominal took the switch gates 1.66 V below their drains at 1.32 V, over the cards' 1.6 V; parked,
+* at most 1.49 V. the switches then conduct at the lo crests, but with m1 off only leakage
 xmoff_lo vlo enb vpark vss sg13_lv_nmos w=1u l=0.13u ng=1
 * 0.15/10 um, the longest the lv cards cover, so that the chain draws least (23 nA at typ, 91 nA at ff 85 C 1.32 V)
 xmpark4 enb enb park3 vss sg13_lv_nmos w=0.15u l=10u ng=1
