@@ -119,20 +119,20 @@ The project needs these tools on the machine: ngspice 45 with the OSDI models of
 
 ## Processor time
 
-Each bench runs once a corner on one thread, on the extracted core. Times are the mean wall time of one run in the CI run above, including the post script, from the first and last files of its run folder. Eight runs shared the machine's 8 cores, and for part of the job `make standby-settled` and `make plots` ran two more each beside it, so the times are longer than on an idle machine. Points are the accepted transient time points of one run (notes/ci-cost.md), and each transient's step, window and tolerance are justified in notes/run-length.md.
+Each bench runs once a corner on one thread, on the extracted core. Times are the mean wall time of one run in the CI run above, including the post script, from the first and last files of its run folder. Eight runs shared the machine's 8 cores. Points are the accepted transient time points of one run (notes/ci-cost.md), and each transient's step, window and tolerance are justified in notes/run-length.md.
 
 | Bench | Analyses | Points per run | Time per run |
 |---|---|---|---|
-| conversion | operating point, transient of 23.4 ns at -40 dBm | 9,856 to 13,220 | 67 s |
+| conversion | operating point, transient of 23.4 ns at -40 dBm | 9,856 to 13,220 | 50 s |
 | sparam | .sp from 4.5 to 6.5 GHz, LO at rest | 0 | 1 s |
-| noise | .ac, two .noise runs, transient of 23.4 ns | 12,046 to 12,877 | 63 s |
-| compression | transients of 23.4 ns at -20 and -40 dBm, typ only | 20,356 | 122 s |
-| idle | transient of 26.7 ns with the LO running and no RF, nominal and 30 mismatch samples at typ | 12,408 to 12,803 | 66 s |
+| noise | .ac, two .noise runs, transient of 23.4 ns | 12,046 to 12,877 | 54 s |
+| compression | transients of 23.4 ns at -20 and -40 dBm, typ only | 20,356 | 80 s |
+| idle | transient of 26.7 ns with the LO running and no RF, nominal and 30 mismatch samples at typ | 12,408 to 12,803 | 50 s |
 | stability | .ac with the servo loop broken at vbld | 0 | 1 s |
-| powerup | 280 ns with the LO running after a 20 ns ramp, then 2 us with the LO at rest after a 1 us ramp | 36,895 to 38,523 | 150 s |
-| standby | transients of 16 ns with en low and the LO running, reference off, and reference on at the nominal LO | 3,981 to 7,198 | 28 s |
+| powerup | 280 ns with the LO running after a 20 ns ramp, then 2 us with the LO at rest after a 1 us ramp | 36,895 to 38,523 | 114 s |
+| standby | transients of 16 ns with en low and the LO running, reference off, and reference on at the nominal LO | 3,981 to 7,198 | 23 s |
 | wake | transient of 313.5 ns, en rising after 13 ns with the LO and a -40 dBm tone running | 36,011 to 36,357 | 132 s |
-| model | the block benches (fit_tnode's transient of 33.3 ns at 3 ps), the conversion bench, the model at -40 and -20 dBm and its two-tone | 29,379 to 31,423 | 165 s |
+| model | the block benches (fit_tnode's transient of 33.3 ns at 3 ps), the conversion bench, the model at -40 and -20 dBm and its two-tone | 29,379 to 31,423 | 124 s |
 | current_density (make current-density) | transient of 16 ns with the LO running, schematic, 16 conditions | 2,720 to 2,929 | |
 
-The whole CI job wrote 1,277,473 transistor-level time points, 98.3% of its budget of 1.3 million (notes/ci-cost.md, `make cost`). It took 16 minutes 9 seconds on 8 cores on a fresh clone with an empty HOME, and 87.0 processor-minutes (bash's `times` for the job), against 1,210,042 points, 9 minutes 10 seconds and 60.8 processor-minutes for the release before the resize, which ran no current-density or stress runs and had the machine to itself. The three faults took 33 s. On a machine of 2 cores the same job needs about 45 minutes of wall time at this machine's speed. signoff/core.toml takes about 30 s.
+The whole CI job wrote 1,277,473 transistor-level time points, 98.3% of its budget of 1.3 million (notes/ci-cost.md, `make cost`). It took 13 minutes 26 seconds on 8 cores on a fresh clone with an empty HOME, and 83.5 processor-minutes (bash's `times` for the job), against 1,210,042 points, 9 minutes 10 seconds and 60.8 processor-minutes for the release before the resize, which ran no current-density or stress runs. The three faults took 34 s. On a machine of 2 cores the same job needs about 42 minutes of wall time at this machine's speed. signoff/core.toml takes about 30 s.

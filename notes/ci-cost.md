@@ -22,9 +22,9 @@ The processor time is that of the whole CI job, from bash's `times` in build/ci-
 | Part | User (s) | System (s) |
 |---|---|---|
 | the job's shell | 0.0 | 0.0 |
-| its children | 5177.5 | 40.0 |
+| its children | 4970.5 | 40.5 |
 
-In all 87.0 processor-minutes. They include setup, tests, layout, DRC, LVS, extraction and the runs of the model alone, so the 68 processor-minutes a million time points that they give is an upper bound.
+In all 83.5 processor-minutes. They include setup, tests, layout, DRC, LVS, extraction and the runs of the model alone, so the 65 processor-minutes a million time points that they give is an upper bound.
 
 ## build/signoff/core
 
