@@ -497,11 +497,12 @@ def build():
     label(2, "vbld", bleed_row.strips[middle], bias_y)
 
     # t nodes: a trunk each from the transconductor's riser past the quad to the bleed bar
+    gm_trunk = {}
     for side, (t, gm_name, bleed_name) in {-1: ("t_p", "m1", "m7"), 1: ("t_n", "m2", "m8")}.items():
         x = side * trunk_x
         switches = {"t_p": {"m3": 1.0, "m4": 1.0}, "t_n": {"m5": 1.0, "m6": 1.0}}[t]
         bleed_y = bleed_t[side] + side * 0.2
-        trunk(core, x, t_risers[side], tail_y[t], {gm_name: 1.0}, ("gm", t, "trunk, transconductor to quad"))
+        gm_trunk[side] = trunk(core, x, t_risers[side], tail_y[t], {gm_name: 1.0}, ("gm", t, "trunk, transconductor to quad"))
         tap = bleed_tap[side]
         if abs(tap - x) > 0.01:
             # the trunk steps across above the quad and rises into the bleed at the tap
@@ -519,12 +520,12 @@ def build():
     # the trunk; its bottom plate drops across its own transconductor row and runs below both rows
     # to the far gate's island, away from every t bar
     cn = gm["xcn1"]
-    trunk_half = max(metal_width({"m1": 1.0}), TRUNK) / 2
+    assert gm["xcn2"] == cn
     plate_y = snap(ptap_y + 1.6)
     bottom = min(island[1] for island in islands.values())
     lines = {-1: snap(bottom - 1.3), 1: snap(bottom - 2.3)}
     for side, t in ((-1, "t_p"), (1, "t_n")):
-        inner = side * snap(trunk_x + trunk_half + 0.3 + 0.6)
+        inner = side * snap(trunk_x + gm_trunk[side] / 2 + 0.3 + 0.6)
         outer = inner + side * cn["w"]
         core.pcell("cmim", {"w": um(cn["w"]), "l": um(cn["l"])}, min(inner, outer), plate_y)
         centre_y = snap(plate_y + cn["l"] / 2)

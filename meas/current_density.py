@@ -326,12 +326,13 @@ def main(argv=None):
         cli.report({**{f"{name}_ma": value for name, value in currents.items()},
                     "worst_use_pct": max(row[7] for row in rows), "pieces_over": float(len(over(rows)))})
     else:
-        rows, failed = record(args.run, args.straps, runs.load(runs.LIMITS), args.notes, args.made_by)
+        limits = runs.load(runs.LIMITS)
+        rows, failed = record(args.run, args.straps, limits, args.notes, args.made_by)
         problems = [f"{name}: {reason}" for name, reason in failed.items()]
         missed = over(rows)
         if rows:
             cli.report({"worst_use_pct": max(row[7] for row in rows), "pieces_over": float(len(missed)),
-                        "runs_read": float(len(conditions(corners(runs.load(runs.LIMITS)))) - len(failed))})
+                        "runs_read": float(len(conditions(corners(limits))) - len(failed))})
         if missed:
             problems.append(f"{len(missed)} pieces over {USE_LIMIT_PCT:.0f}% of their limit: "
                             + "; ".join(f"{row[0]} {row[1]} {row[2]} {row[7]:.1f}% at {row[8]}" for row in missed))
