@@ -74,7 +74,7 @@ CORE_CELLS := $(addprefix cells/,core.spice gm.spice quad.spice bleed.spice load
 
 layout: build/gds/core.gds
 
-build/gds/core.gds: layout/core.py $(CORE_CELLS) $(VENV)/installed
+build/gds/core.gds: layout/core.py layout/draw.py $(CORE_CELLS) $(VENV)/installed
 	$(PYTHON) layout/core.py $@
 
 layout-png: build/gds/core.gds

@@ -1,38 +1,13 @@
-import json
+"""The drawn core: transconductors, quad, bleed pair and loads from the kit's PCells, sizes read from the
+cells' netlists."""
+
 import math
-import os
-import re
 import sys
 from pathlib import Path
 
-kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/python"
-sys.path += [str(kit), str(kit / "pycell4klayout-api/source/python")]
-
-import klayout.db as db
-import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
+from draw import (BAR, METAL, NWELL, PAD, STRIP, VIA, Drawing, Row, add, devices, finish, snap, trunk, um)
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ROOT / "cells"
-
-ACTIV = (1, 0)
-POLY = (5, 0)
-CONT = (6, 0)
-NWELL = (31, 0)
-METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
-VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
-TEXT = {1: (8, 25), 2: (10, 25)}
-METAL_NAME = {1: "Metal1", 2: "Metal2", 3: "Metal3", 4: "Metal4", 5: "Metal5", 6: "TopMetal1"}
-VIA_NAME = {1: "Via1", 2: "Via2", 3: "Via3", 4: "Via4", 5: "TopVia1"}
-
-SCALE = {"f": 1e-9, "p": 1e-6, "n": 1e-3, "u": 1.0, "m": 1e3}
-
-# widths of gate straps, via landings, bars, via pads and trunks
-STRIP = 0.26
-LANDING = 0.22
-BAR = 0.2
-PAD = 0.5
-TRUNK = 0.3
-VIA_PITCH = 0.41
 
 # device currents in mA that the straps are sized for, about 2% over the most that the current-density
 # record finds over the operating range. m1 and the bleed peak at ff, 85 C, 1.32 V with the lo 3 dB above
@@ -40,271 +15,6 @@ VIA_PITCH = 0.41
 # the strings at ff and 1.32 V (0.134 mA)
 DESIGN_MA = {"m1": 3.5, "m2": 3.5, "m3": 0.65, "m4": 0.65, "m5": 0.65, "m6": 0.65,
              "m7": 2.25, "m8": 2.25, "r1": 1.3, "r2": 1.3, "rs": 0.14, "rl": 0.14}
-# share of each limit that a piece may use
-DERATE = 0.8
-# a bar's stretch between two groups of its own strips longer than this goes up to Metal4, where crossing
-# the other strips and gates couples less
-BRIDGE_MIN = 3.0
-BRIDGE_LEVEL = 4
-
-
-def microns(text):
-    value = re.fullmatch(r"([0-9.eE+-]+)([fpnum]?)", text)
-    return float(value.group(1)) * SCALE.get(value.group(2), 1e6)
-
-
-def devices(name):
-    found = {}
-    for line in (CELLS / f"{name}.spice").read_text().splitlines():
-        words = line.split()
-        if not words or not words[0].lower().startswith("x"):
-            continue
-        params = dict(word.split("=", 1) for word in words if "=" in word)
-        found[words[0].lower()] = {
-            key: int(value) if key == "ng" else microns(value) for key, value in params.items()
-        }
-    return found
-
-
-def snap(value):
-    return round(value / 0.005) * 0.005
-
-
-def um(value):
-    return f"{snap(value):.3f}u"
-
-
-def design(current):
-    return sum(DESIGN_MA[name] * share for name, share in current.items())
-
-
-def add(*currents):
-    total = {}
-    for current in currents:
-        for name, share in current.items():
-            total[name] = total.get(name, 0.0) + share
-    return total
-
-
-def metal_width(current, level=2):
-    # narrow widths carry a fixed current, wide ones a current per um
-    narrow, per_um, least = (0.36, 1.0, 0.16) if level == 1 else (0.6, 2.0, BAR)
-    amps = design(current)
-    if amps <= DERATE * narrow:
-        return least
-    return max(math.ceil(amps / (DERATE * per_um) / 0.05) * 0.05, 0.35 if level == 1 else 0.3)
-
-
-def via_count(current, level):
-    each = 1.4 if level == 5 else 0.4
-    return max(1, math.ceil(design(current) / (DERATE * each)))
-
-
-class Core:
-    def __init__(self):
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
-        self.top = self.layout.create_cell("core")
-        self.pieces = []
-
-    def layer(self, spec):
-        return self.layout.layer(*spec)
-
-    def box(self, spec, x1, y1, x2, y2):
-        shape = db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
-        self.top.shapes(self.layer(spec)).insert(shape)
-        return shape
-
-    def square(self, spec, x, y, size):
-        return self.box(spec, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-    def label(self, metal, name, x, y):
-        self.top.shapes(self.layer(TEXT[metal])).insert(db.DText(name, db.DTrans(db.DVector(snap(x), snap(y)))))
-
-    def via(self, level, x, y):
-        self.square(VIA[level], x, y, 0.19)
-
-    def record(self, block, net, piece, layer, current, width=None, count=None):
-        entry = {"block": block, "net": net, "piece": piece, "layer": layer,
-                 "current": {name: round(share, 6) for name, share in sorted(current.items())}}
-        entry["width_um" if width is not None else "count"] = round(width, 3) if width is not None else count
-        self.pieces.append(entry)
-
-    def stack(self, x, y, low, high, pad=PAD, count=1):
-        offsets = [(k - (count - 1) / 2) * VIA_PITCH for k in range(count)]
-        for level in range(low, high):
-            for dx in offsets:
-                for dy in offsets:
-                    self.via(level, x + dx, y + dy)
-            if level > low:
-                self.square(METAL[level], x, y, pad)
-
-    def riser(self, x, y, low, high, current, where, rows=None):
-        # via arrays from metal low up to metal high, padded on every level; at most 3 rows,
-        # since larger arrays need wider spacing (V1.b1)
-        block, net, piece = where
-        count = max(via_count(current, level) for level in range(low, high))
-        rows = rows or min(3, max(1, round(math.sqrt(count))))
-        columns = math.ceil(count / rows)
-        half_x = (columns - 1) / 2 * VIA_PITCH + 0.095
-        half_y = (rows - 1) / 2 * VIA_PITCH + 0.095
-        for level in range(low, high):
-            for column in range(columns):
-                for row in range(rows):
-                    self.via(level, x + (column - (columns - 1) / 2) * VIA_PITCH, y + (row - (rows - 1) / 2) * VIA_PITCH)
-            self.record(block, net, f"{piece}, via array", VIA_NAME[level], current, count=columns * rows)
-        for level in range(low, high + 1):
-            margin = 0.05 if level == 1 else 0.1
-            self.box(METAL[level], x - half_x - margin, y - half_y - margin, x + half_x + margin, y + half_y + margin)
-        return 2 * (half_x + 0.1), 2 * (half_y + 0.1)
-
-    def pcell(self, name, params, x, y):
-        cell = self.layout.create_cell(name, "SG13_dev", params)
-        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(snap(x), snap(y)))))
-        return cell
-
-    def shapes_of(self, cell, spec):
-        boxes = set()
-        found = cell.begin_shapes_rec(self.layer(spec))
-        while not found.at_end():
-            box = found.shape().dbbox().transformed(found.dtrans())
-            boxes.add((round(box.left, 3), round(box.bottom, 3), round(box.right, 3), round(box.top, 3)))
-            found.next()
-        return sorted(boxes)
-
-
-class Row:
-    def __init__(self, core, kind, finger_w, length, fingers, owners):
-        self.core = core
-        self.height = finger_w
-        self.fingers = fingers
-        self.params = {"w": um(finger_w * fingers), "l": um(length), "ng": fingers}
-        self.cell = core.layout.create_cell(kind, "SG13_dev", self.params)
-        active = max(core.shapes_of(self.cell, ACTIV), key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
-        self.origin = active[:2]
-        self.width = active[2] - active[0]
-        self.strip_offsets = sorted({
-            round((b[0] + b[2]) / 2 - active[0], 3)
-            for b in core.shapes_of(self.cell, METAL[1])
-            if b[3] - b[1] > finger_w / 2
-        })
-        self.gate_offsets = sorted({
-            (round(b[0] - active[0], 3), round(b[2] - active[0], 3)) for b in core.shapes_of(self.cell, POLY)
-        })
-        contacts = core.shapes_of(self.cell, CONT)
-        self.contacts = min(
-            sum(1 for b in contacts if abs((b[0] + b[2]) / 2 - active[0] - offset) < 0.01)
-            for offset in self.strip_offsets
-        )
-        assert len(self.strip_offsets) == fingers + 1 and len(self.gate_offsets) == fingers
-        # owners[i] names the device of finger i, whose current it carries in equal share
-        self.owners = owners
-        self.share = {name: 1 / owners.count(name) for name in set(owners)}
-
-    def strip_current(self, index):
-        current = {}
-        for finger in (index - 1, index):
-            if 0 <= finger < self.fingers:
-                current = add(current, {self.owners[finger]: self.share[self.owners[finger]]})
-        return current
-
-    def place(self, x, y):
-        core = self.core
-        self.left = snap(x)
-        self.bottom = snap(y)
-        self.right = self.left + self.width
-        self.top = self.bottom + self.height
-        instance = db.DTrans(db.DVector(self.left - self.origin[0], self.bottom - self.origin[1]))
-        core.top.insert(db.DCellInstArray(self.cell.cell_index(), instance))
-        self.strips = [self.left + offset for offset in self.strip_offsets]
-        self.gates = [(self.left + a, self.left + b) for a, b in self.gate_offsets]
-        return self
-
-    def landings(self, strips, y):
-        # widen the 0.16 um strips only under each via, to keep the strips' coupling low
-        for index in strips:
-            x = self.strips[index]
-            self.core.box(METAL[1], x - LANDING / 2, y - 0.145, x + LANDING / 2, y + 0.145)
-            self.core.via(1, x, y)
-
-    def bar(self, strips, y, x1=None, x2=None, width=BAR):
-        y = snap(self.bottom + y)
-        x1 = self.left if x1 is None else x1
-        x2 = self.right if x2 is None else x2
-        self.core.box(METAL[2], x1, y - width / 2, x2, y + width / 2)
-        self.landings(strips, y)
-        return y
-
-    def record_strips(self, strips, where):
-        block, net, piece = where
-        worst = max(strips, key=lambda index: design(self.strip_current(index)))
-        current = self.strip_current(worst)
-        piece = f"{piece}, worst of {len(strips)}"
-        self.core.record(block, net, piece, "Metal1", current, width=0.16)
-        self.core.record(block, net, f"{piece}, contacts", "Cont", current, count=self.contacts)
-        self.core.record(block, net, f"{piece}, Via1", "Via1", current, count=1)
-
-    def bus(self, strips, y, tap, grow, where, bridge=False):
-        # a Metal2 bar that widens, away from its fixed edge, only where the strips' current adds up on its way to tap
-        core = self.core
-        block, net, piece = where
-        y = snap(self.bottom + y)
-        self.landings(strips, y)
-        edge = y - grow * BAR / 2
-        own = {self.strips[index] for index in strips}
-        points = sorted(own | {tap})
-        sections = []
-        for a, b in zip(points, points[1:]):
-            far = [index for index in strips if (self.strips[index] <= a if b <= tap else self.strips[index] >= b)]
-            current = add(*[self.strip_current(index) for index in far])
-            width = metal_width(current)
-            if bridge and b - a > BRIDGE_MIN and a in own and b in own:
-                self.bridge(a, b, edge, grow, width, current, where)
-                continue
-            core.box(METAL[2], a - 0.2, edge, b + 0.2, edge + grow * width)
-            if sections and sections[-1][2] == width and sections[-1][1] == a:
-                a0, _, _, before = sections[-1]
-                sections[-1] = (a0, b, width, current if design(current) > design(before) else before)
-            else:
-                sections.append((a, b, width, current))
-        for a, b, width, current in sections:
-            core.record(block, net, f"{piece}, x {a:.2f} to {b:.2f}", "Metal2", current, width=width)
-        self.record_strips(strips, (block, net, piece.replace("bar", "strips")))
-        return y
-
-    def bridge(self, a, b, edge, grow, width, current, where):
-        # the bar's stretch between two groups of its own strips, on Metal4 over the other strips and gates
-        core = self.core
-        block, net, piece = where
-        middle = edge + grow * width / 2
-        ends = []
-        for x, inward in ((a, 1), (b, -1)):
-            pad_w, _ = core.riser(x + inward * 0.5, middle, 2, BRIDGE_LEVEL, current,
-                                  (block, net, f"{piece}, bridge end at x {x:.2f}"), rows=2)
-            core.box(METAL[2], x - inward * 0.2, edge, x + inward * (0.5 + pad_w / 2), edge + grow * width)
-            ends.append(x + inward * 0.5)
-        core.box(METAL[BRIDGE_LEVEL], ends[0], middle - width / 2, ends[1], middle + width / 2)
-        core.record(block, net, f"{piece}, bridge, x {a:.2f} to {b:.2f}", METAL_NAME[BRIDGE_LEVEL], current,
-                    width=width)
-
-    def gate(self, first, last, side):
-        core = self.core
-        x1, x2 = self.gates[first][0], self.gates[last][1]
-        edge = self.top if side > 0 else self.bottom
-        core.box(POLY, x1, edge + side * 0.14, x2, edge + side * 0.50)
-        centre = snap(edge + side * 0.34)
-        for index in range(first + 1, last + 1):
-            core.square(CONT, self.strips[index], centre, 0.16)
-        core.box(METAL[1], x1, centre - STRIP / 2, x2, centre + STRIP / 2)
-        return centre
-
-
-def trunk(core, x, y1, y2, current, where, level=3):
-    block, net, piece = where
-    width = max(metal_width(current), TRUNK)
-    core.box(METAL[level], x - width / 2, min(y1, y2), x + width / 2, max(y1, y2))
-    core.record(block, net, piece, METAL_NAME[level], current, width=width)
-    return width
 
 
 def build():
@@ -328,7 +38,7 @@ def build():
     # its drains a quarter, a half and a quarter
     assert switch["ng"] % 4 == 0 and m7["ng"] % 4 == 0
 
-    core = Core()
+    core = Drawing("core", DESIGN_MA)
     box, via, stack, label = core.box, core.via, core.stack, core.label
 
     slot = switch["ng"] // 2
@@ -373,7 +83,7 @@ def build():
         # the source bar leaves at the outer end and widens downward, over the gate strap and away from the t strips
         stack_x = snap(outer + side * 1.0)
         source_y = row.bus(sources, 0.3, stack_x, -1, ("gm", s, "source bar"))
-        line_y = snap(source_y + BAR / 2 - metal_width({name: 1.0}) - 0.4)
+        line_y = snap(source_y + BAR / 2 - core.metal_width({name: 1.0}) - 0.4)
         stack(stack_x, source_y, 2, 5, 0.8, 2)
         core.square(METAL[2], stack_x, source_y, 0.8)
         label(2, s, stack_x, source_y)
@@ -383,7 +93,7 @@ def build():
         t_y = row.bus(drains, height - 0.3, x, 1, ("gm", t, "drain bar"))
         t_risers[side] = snap(t_y + 0.3)
         _, pad_h = core.riser(x, t_risers[side], 2, 3, {name: 1.0}, ("gm", t, "drain bar riser"), rows=2)
-        t_reach = max(t_reach, t_risers[side] + pad_h / 2, t_y - 0.1 + metal_width({name: 0.5}))
+        t_reach = max(t_reach, t_risers[side] + pad_h / 2, t_y - 0.1 + core.metal_width({name: 0.5}))
 
         # the gate strap drops to a Metal2 line below the source bar at its inner end
         gate_y = row.gate(0, row.fingers - 1, -1)
@@ -438,8 +148,8 @@ def build():
             ends = [row.strips[index] for index in drains[net]] + [x]
             left = [index for index in drains[net] if row.strips[index] < x]
             right = [index for index in drains[net] if row.strips[index] > x]
-            worse = max((add(*[row.strip_current(index) for index in group]) for group in (left, right) if group), key=design)
-            width = metal_width(worse)
+            worse = max((add(*[row.strip_current(index) for index in group]) for group in (left, right) if group), key=core.design)
+            width = core.metal_width(worse)
             out_bars[row, net] = row.bar(drains[net], y, min(ends) - 0.2, max(ends) + 0.2, width)
             where = f"{t} row"
             core.record("quad", net, f"drain bar, {where}", "Metal2", worse, width=width)
@@ -603,7 +313,7 @@ def build():
                        if lower.index(first) < (len(lower) - 1) / 2])
     strap_current = add(half, near)
     strap_low = snap(load_y + high_b)
-    string_y = snap(max(load_y + 3.65 + 1.4, strap_low + metal_width(strap_current) - low_t))
+    string_y = snap(max(load_y + 3.65 + 1.4, strap_low + core.metal_width(strap_current) - low_t))
     strap_high = snap(string_y + low_t)
     upper_y = snap(string_y + row_step)
     placed = resistor_row(lower, string_y)
@@ -632,7 +342,7 @@ def build():
     inside = [index for index in sources if abs(bleed_row.strips[index]) < column_in]
     outside = [index for index in sources if bleed_row.strips[index] > column_out]
     half_inside = add(*[bleed_row.strip_current(index) for index in inside if bleed_row.strips[index] < 0])
-    bus_half = metal_width(half_inside) / 2
+    bus_half = core.metal_width(half_inside) / 2
     box(METAL[2], -bleed_row.width / 2, bus_y - bus_half, bleed_row.width / 2, bus_y + bus_half)
     for side in (-1, 1):
         box(METAL[2], side * column_in, bus_y - bus_half, side * column_out, strap_low + 0.5)
@@ -702,13 +412,6 @@ def build():
         label(2, net, x, out_bars[row_n, net])
 
     return core
-
-
-def finish(core, path):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    core.layout.write(str(path))
-    straps = path.with_suffix(".straps.json")
-    straps.write_text(json.dumps({"design_ma": DESIGN_MA, "derate": DERATE, "pieces": core.pieces}, indent=1) + "\n")
 
 
 if __name__ == "__main__":
