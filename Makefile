@@ -68,17 +68,22 @@ $(MODEL_OSDI): model/thetamix.va
 	mkdir -p $(@D)
 	openvaf $< -o $@
 
-# the drawn core from the kit's pcells, with sizes read from the cells' netlists
+# each drawn block from the kit's pcells, with sizes read from the cells' netlists. the kit's pcell library
+# is not safe when two scripts start at once (signoff builds fault copies side by side), hence the lock
+BLOCKS := $(filter-out draw plot,$(basename $(notdir $(wildcard layout/*.py))))
 CORE_CELLS := $(addprefix cells/,core.spice gm.spice quad.spice bleed.spice load.spice)
 .PHONY: layout layout-png
 
-layout: build/gds/core.gds
+layout: $(BLOCKS:%=build/gds/%.gds)
 
-build/gds/core.gds: layout/core.py layout/draw.py $(CORE_CELLS) $(VENV)/installed
-	$(PYTHON) layout/core.py $@
+build/gds/%.gds: layout/%.py layout/draw.py cells/%.spice $(VENV)/installed
+	mkdir -p $(@D)
+	flock /tmp/thetamix-layout.lock $(PYTHON) layout/$*.py $@
 
-layout-png: build/gds/core.gds
-	$(PYTHON) layout/plot.py $< doc/core.png
+build/gds/core.gds: $(CORE_CELLS)
+
+layout-png: $(BLOCKS:%=build/gds/%.gds)
+	@for block in $(BLOCKS); do $(PYTHON) layout/plot.py build/gds/$$block.gds doc/$$block.png || exit 1; done
 
 # each block's shortest benches once at the crossings of the corner ranges, into notes/crossings.md.
 # signoff exits 1 when a row misses, which the notes record, and 2 when it cannot run
