@@ -184,9 +184,9 @@ match: setup model $(if $(filter extracted,$(MATCH_VIEW)),layout)
 	signoff sim signoff/thetamix.toml sparam --corner typ,slow_hot,slow_cold,fast_cold,fast_hot $(if $(filter schematic,$(MATCH_VIEW)),--schematic) -j 2 --out $(MATCH_OUT) || status=$$?; \
 	$(PYTHON) -m meas.match notes $(MATCH_OUT) notes/match.md --command "make match MATCH_VIEW=$(MATCH_VIEW)" && exit $$status
 
-# current density of the drawn core's straps, vias and strips against the device currents over the operating
-# range: ss and ff, -20 and 85 C, 1.08 and 1.32 V, the lo nominal and 3 dB above (schematic, read by device name),
-# into notes/current-density.md. the notes are written even when a run is missing or a piece is over, and the
+# current density of the drawn blocks' straps, vias and strips against the device currents over the operating
+# range: ss and ff, -20 and 85 C, 1.08 and 1.32 V, the lo nominal and 3 dB above, each with en high and with en
+# low (schematic, read by device name), into notes/current-density.md. the notes are written even when a run is missing or a piece is over, and the
 # target then fails
 .PHONY: current-density tnode-wiring
 DENSITY := build/current_density
@@ -197,7 +197,7 @@ current-density: setup layout model
 	status=0; \
 	signoff sim $(DENSITY)/current_density.toml current_density --corner $$($(PYTHON) -m meas.current_density corners) \
 	  --at lo_amp=$$($(PYTHON) -m meas.current_density levels) --schematic -j 2 --out $(DENSITY)/run || status=$$?; \
-	$(PYTHON) -m meas.current_density record $(DENSITY)/run build/gds/core.straps.json --notes notes/current-density.md --command "make current-density" && exit $$status
+	$(PYTHON) -m meas.current_density record $(DENSITY)/run $(BLOCKS:%=build/gds/%.straps.json) --notes notes/current-density.md --command "make current-density" && exit $$status
 
 # wiring on each t node from the core's extracted netlist as signoff run signoff/core.toml leaves it, into
 # notes/tnode-wiring.md; fails on a t node over 30 fF and on a netlist that is missing, unread or older than the GDS

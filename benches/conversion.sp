@@ -18,7 +18,7 @@ rrf_n rfs_n rf_n 50
 .include benches/lo_drive.inc
 
 * vdsat probes: one finger of m1 and one of a switch, held by e sources at the real
-* finger's terminal voltages, since the extracted core renames its devices
+* finger's terminal voltages, since the extracted blocks rename their devices
 ep1_d p1_d 0 xdut.xcore.t_p 0 1
 ep1_g p1_g 0 xdut.g_p 0 1
 ep1_s p1_s 0 xdut.s_p 0 1
@@ -27,6 +27,10 @@ ep3_d p3_d 0 xdut.out_p 0 1
 ep3_g p3_g 0 xdut.lg_p 0 1
 ep3_s p3_s 0 xdut.xcore.t_p 0 1
 xprobe_sw p3_d p3_g p3_s 0 sg13_lv_nmos w=3u l=0.13u ng=1
+* and one finger of a buffer tail, whose block is extracted too
+ept_d pt_d 0 if_p 0 1
+ept_g pt_g 0 xdut.vtail 0 1
+xprobe_tail pt_d pt_g 0 0 sg13_lv_nmos w=5u l=0.5u ng=1
 
 .control
 set num_threads=1
@@ -35,7 +39,7 @@ set num_threads=1
 op
 let m1_margin_mv = 1e3*(v(xdut.xcore.t_p) - v(xdut.s_p) - @n.xprobe_m1.nsg13_lv_nmos[vdss])
 let switch_margin_mv = 1e3*(v(xdut.out_p) - v(xdut.xcore.t_p) - @n.xprobe_sw.nsg13_lv_nmos[vdss])
-let tail_margin_mv = 1e3*(v(if_p) - @n.xdut.xifbuf.xmt_p.nsg13_lv_nmos[vdss])
+let tail_margin_mv = 1e3*(v(if_p) - @n.xprobe_tail.nsg13_lv_nmos[vdss])
 echo "m1_margin_mv = $&m1_margin_mv"
 echo "switch_margin_mv = $&switch_margin_mv"
 echo "tail_margin_mv = $&tail_margin_mv"

@@ -15,6 +15,12 @@ rrf_n rf_n 0 50
 
 .include benches/lo_drive.inc
 
+* vdsat probe: one finger of the servo's output sink (xmnc2), held by e sources at the real device's
+* terminal voltages, since an extracted bias block renames its devices
+eps_d ps_d 0 xdut.vbld 0 1
+eps_g ps_g 0 xdut.xbias.dc 0 1
+xprobe_sink ps_d ps_g 0 0 sg13_lv_nmos w=4u l=1u ng=1
+
 .control
 set num_threads=1
 
@@ -26,11 +32,11 @@ set num_threads=1
 * points against a run at 5 ps, reltol 1e-4 and 400 ns (slow_cold, where the drop
 * still settles after the slew)
 option reltol=2e-3 trtol=30
-save v(vdd) v(xdut.out_p) v(xdut.out_n) v(xdut.vbld) v(xdut.ref) @n.xdut.xbias.xmnc2.nsg13_lv_nmos[vds] @n.xdut.xbias.xmnc2.nsg13_lv_nmos[vdss]
+save v(vdd) v(xdut.out_p) v(xdut.out_n) v(xdut.vbld) v(xdut.ref) @n.xprobe_sink.nsg13_lv_nmos[vds] @n.xprobe_sink.nsg13_lv_nmos[vdss]
 tran 50p 280n 0 50p uic
 rusage accept
 let out_cm = (v(xdut.out_p) + v(xdut.out_n))/2
-let sink_headroom = @n.xdut.xbias.xmnc2.nsg13_lv_nmos[vds] - @n.xdut.xbias.xmnc2.nsg13_lv_nmos[vdss]
+let sink_headroom = @n.xprobe_sink.nsg13_lv_nmos[vds] - @n.xprobe_sink.nsg13_lv_nmos[vdss]
 
 * means over the last 20 lo periods, and over 20 periods 30 ns earlier
 let late = 280e-9 - 20/5.1e9
@@ -62,11 +68,11 @@ option reltol=1e-4
 reset
 alter @vlo_p[pwl] = [ 0 0 1e-6 0 ]
 alter @vlo_n[pwl] = [ 0 0 1e-6 0 ]
-save v(vdd) v(xdut.out_p) v(xdut.out_n) v(xdut.vbld) v(xdut.ref) @n.xdut.xbias.xmnc2.nsg13_lv_nmos[vds] @n.xdut.xbias.xmnc2.nsg13_lv_nmos[vdss]
+save v(vdd) v(xdut.out_p) v(xdut.out_n) v(xdut.vbld) v(xdut.ref) @n.xprobe_sink.nsg13_lv_nmos[vds] @n.xprobe_sink.nsg13_lv_nmos[vdss]
 tran 10n 2u 0 10n uic
 rusage accept
 let out_cm = (v(xdut.out_p) + v(xdut.out_n))/2
-let sink_headroom = @n.xdut.xbias.xmnc2.nsg13_lv_nmos[vds] - @n.xdut.xbias.xmnc2.nsg13_lv_nmos[vdss]
+let sink_headroom = @n.xprobe_sink.nsg13_lv_nmos[vds] - @n.xprobe_sink.nsg13_lv_nmos[vdss]
 meas tran rest_vdd avg v(vdd) from=1.9e-6 to=2e-6
 meas tran rest_cm avg out_cm from=1.9e-6 to=2e-6
 meas tran rest_ref avg v(xdut.ref) from=1.9e-6 to=2e-6

@@ -1,8 +1,8 @@
 thetamix differential input match, lo at rest
-* the undrawn levels around the core, for the core's own configuration, which lists the core alone
+* the undrawn levels around the core, for the core's own configuration, which lists the core alone; lg and ls
+* come from the model file that both configurations include
 .include cells/bias.spice
 .include cells/ifbuf.spice
-.include cells/inductor.spice
 .include cells/thetamix.spice
 
 xdut vdd 0 rf_p rf_n lo_p lo_n if_p if_n iref vdd thetamix

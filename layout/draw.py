@@ -313,5 +313,5 @@ def finish(drawing, path):
     path.parent.mkdir(parents=True, exist_ok=True)
     drawing.layout.write(str(path))
     straps = path.with_suffix(".straps.json")
-    straps.write_text(json.dumps({"design_ma": drawing.design_ma, "derate": DERATE, "pieces": drawing.pieces},
-                                 indent=1) + "\n")
+    straps.write_text(json.dumps({"cell": drawing.top.name, "design_ma": drawing.design_ma, "derate": DERATE,
+                                  "pieces": drawing.pieces}, indent=1) + "\n")

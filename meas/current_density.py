@@ -1,20 +1,21 @@
-"""Current-density record of the drawn core: each strap from the layout script against simulated device currents.
+"""Current-density record of the drawn blocks: each strap from the layout scripts against simulated device currents.
 
     python3 -m meas.current_density config build/current_density/current_density.toml
     python3 -m meas.current_density corners
     python3 -m meas.current_density levels
-    python3 -m meas.current_density post RAW STRAPS
-    python3 -m meas.current_density record RUN STRAPS [--notes FILE --command TEXT]
+    python3 -m meas.current_density post RAW STANDBY_RAW STRAPS...
+    python3 -m meas.current_density record RUN STRAPS... [--notes FILE --command TEXT]
 
 config writes the configuration that runs benches/current_density.sp over the operating range, corners
 and levels print the corner names and LO amplitudes that the run takes. post reads one run's transient
-(device currents by name, LO running) and prints its currents and worst piece. record reads every run of
-the range from the signoff run folder RUN, takes each piece's worst and names the condition that sets
-it, and fails on a run that is missing, unsettled or unreadable and on a piece over 80% of its limit.
+(device currents by name, LO running, en high) and its standby operating point (en low) and prints its
+currents and worst piece. record reads every run of the range from the signoff run folder RUN, takes each
+piece's worst over both modes and names the condition that sets it, and fails on a run that is missing,
+unsettled or unreadable and on a piece over 80% of its limit.
 
-STRAPS is the list that layout/core.py writes beside the GDS (core.straps.json). The limits are those of
-SG13G2 Process Specification, section 2.15 (DC average, 11 years at 105 C), and rppdG2_ipspec of the
-kit for rppd.
+Each STRAPS is the list that a layout script writes beside its GDS (build/gds/CELL.straps.json). The limits
+are those of SG13G2 Process Specification, section 2.15 (DC average, 11 years at 105 C), and rppdG2_ipspec
+of the kit for rppd.
 """
 
 import argparse
@@ -26,15 +27,19 @@ from pathlib import Path
 from meas import cli, rawfile, runs, tone
 
 NAME = "current_density"
+CELLS = ("core", "bias", "ifbuf")
 BENCH = {"name": NAME, "deck": "benches/current_density.sp",
-         "post": "python3 -m meas.current_density post current_density.raw build/gds/core.straps.json"}
+         "post": "python3 -m meas.current_density post current_density.raw current_density_standby.raw "
+                 + " ".join(f"build/gds/{cell}.straps.json" for cell in CELLS)}
 RAW = "current_density.raw"
+STANDBY_RAW = "current_density_standby.raw"
 
 LO_HZ = 5.1e9
 PERIODS = 20
 SETTLE_PCT = 0.3
-DEVICES = ("m1", "m2", "m3", "m4", "m5", "m6", "m7", "m8", "r1", "r2", "rs", "rl")
 USE_LIMIT_PCT = 80.0
+# devices that carry current only with en low: the iref pin's pull-down takes a reference current left on
+STANDBY_ONLY = ("moff_ref",)
 
 # the operating range: ss and ff, -20 and 85 C, 1.08 and 1.32 V, the lo nominal and 3 dB above.
 # each process and temperature takes its passives from the locked corner of the same process and temperature
@@ -119,11 +124,11 @@ def write_config(output):
     runs.write_config(output, build(config, limits), header)
 
 
-def device_currents(vectors, flo=LO_HZ, periods=PERIODS, settle_pct=SETTLE_PCT, path="record"):
-    """Mean |current| of every device in mA over the last whole LO periods of the record.
+def device_currents(vectors, names, flo=LO_HZ, periods=PERIODS, settle_pct=SETTLE_PCT, path="record"):
+    """Mean |current| in mA of each named device over the last whole LO periods of the record.
 
     The window is split in halves, and a device whose halves differ by more than settle_pct
-    fails, because the run has not settled.
+    fails, because the run has not settled. A device of STANDBY_ONLY may carry none.
     """
     time = rawfile.vector(vectors, "time", path)
     time = time.real
@@ -132,7 +137,7 @@ def device_currents(vectors, flo=LO_HZ, periods=PERIODS, settle_pct=SETTLE_PCT, 
     if periods < 2 or start < time[0]:
         raise DensityError(f"{path}: the record is shorter than {periods} LO periods")
     currents = {}
-    for name in DEVICES:
+    for name in names:
         key = name if name in vectors else f"i({name})"
         values = rawfile.vector(vectors, key, path).real
         if not all(map(math.isfinite, values)):
@@ -141,6 +146,9 @@ def device_currents(vectors, flo=LO_HZ, periods=PERIODS, settle_pct=SETTLE_PCT, 
         first = tone.mean(time, values, start, period, half)
         second = tone.mean(time, values, start + half * period, period, periods - half)
         whole = tone.mean(time, values, start, period, periods)
+        if name in STANDBY_ONLY:
+            currents[name] = abs(whole) * 1e3
+            continue
         if whole == 0:
             raise DensityError(f"{path}: {key} carries no current")
         if abs(second - first) > settle_pct / 100 * abs(whole):
@@ -151,7 +159,22 @@ def device_currents(vectors, flo=LO_HZ, periods=PERIODS, settle_pct=SETTLE_PCT, 
     return currents
 
 
+def standby_currents(vectors, names, path="record"):
+    """|current| in mA of each named device at the standby operating point; a device of STANDBY_ONLY must carry some."""
+    currents = {}
+    for name in names:
+        key = name if name in vectors else f"i({name})"
+        values = rawfile.vector(vectors, key, path).real
+        if values.size != 1 or not math.isfinite(values[0]):
+            raise DensityError(f"{path}: {key} holds {values.size} points or a value that is not finite, one expected")
+        currents[name] = abs(float(values[0])) * 1e3
+        if name in STANDBY_ONLY and currents[name] == 0:
+            raise DensityError(f"{path}: {key} carries no current with en low")
+    return currents
+
+
 def read_straps(path):
+    """The pieces of one strap list, each with the list's cell (the file's own, or its name's stem)."""
     path = Path(path)
     try:
         data = json.loads(path.read_text())
@@ -162,17 +185,37 @@ def read_straps(path):
     pieces = data.get("pieces") if isinstance(data, dict) else None
     if not pieces:
         raise DensityError(f"{path}: no pieces listed")
+    cell = data.get("cell") or path.name.split(".")[0]
     for number, piece in enumerate(pieces):
         missing = [key for key in ("block", "net", "piece", "layer", "current") if key not in piece]
         if missing or ("width_um" in piece) == ("count" in piece):
             raise DensityError(f"{path}: piece {number} lacks {', '.join(missing) or 'exactly one of width_um and count'}")
         if not isinstance(piece["current"], dict) or not piece["current"]:
             raise DensityError(f"{path}: piece {number} ({piece['piece']}) names no device current")
+        piece.setdefault("cell", cell)
     return pieces
 
 
+def read_all_straps(paths):
+    """The pieces of every list; a device may be named by one cell's list only."""
+    pieces, owners = [], {}
+    for path in paths:
+        found = read_straps(path)
+        for piece in found:
+            for name in piece["current"]:
+                if owners.setdefault(name, piece["cell"]) != piece["cell"]:
+                    raise DensityError(f"{path}: device {name!r} is named by cells {owners[name]} and {piece['cell']}")
+        pieces += found
+    return pieces
+
+
+def devices(pieces):
+    """Every device that a piece carries current of, in first-seen order."""
+    return list(dict.fromkeys(name for piece in pieces for name in piece["current"]))
+
+
 def table(pieces, currents):
-    """Rows of (block, net, piece, layer, size, current mA, limit mA, use %), in list order."""
+    """Rows of (cell, block, net, piece, layer, size, current mA, limit mA, use %), in list order."""
     rows = []
     for piece in pieces:
         total = 0.0
@@ -188,8 +231,8 @@ def table(pieces, currents):
         else:
             size = piece["width_um"]
             limit = limit_ma(piece["layer"], width=size)
-        rows.append((piece["block"], piece["net"], piece["piece"], piece["layer"], size, total, limit,
-                     100 * total / limit))
+        rows.append((piece.get("cell", ""), piece["block"], piece["net"], piece["piece"], piece["layer"], size, total,
+                     limit, 100 * total / limit))
     return rows
 
 
@@ -198,27 +241,36 @@ def worst(tables):
     names = list(tables)
     result = []
     for index in range(len(tables[names[0]]) if names else 0):
-        name = max(names, key=lambda key: tables[key][index][7])
+        name = max(names, key=lambda key: tables[key][index][8])
         result.append((*tables[name][index], name))
     return result
 
 
 def over(rows, use_pct=USE_LIMIT_PCT):
-    return [row for row in rows if row[7] > use_pct]
+    return [row for row in rows if row[8] > use_pct]
 
 
-def read_runs(run_folder, names):
-    """({condition: currents}, {condition: reason}) for the runs that read and those that did not."""
+def standby_name(name):
+    return f"{name}_standby"
+
+
+def read_runs(run_folder, names, needed):
+    """({condition: currents}, {condition: reason}) for the runs that read and those that did not.
+
+    Each run gives two conditions: the transient with en high and the standby operating point."""
     measured, failed = {}, {}
     for name in names:
-        path = Path(run_folder) / "spec" / NAME / name / RAW
-        if not path.is_file():
-            failed[name] = f"no {RAW} in {path.parent}"
-            continue
-        try:
-            measured[name] = device_currents(rawfile.read(path), path=path)
-        except (ValueError, OSError) as error:
-            failed[name] = str(error)
+        for condition, raw, reader in ((name, RAW, lambda vectors, path: device_currents(vectors, needed, path=path)),
+                                       (standby_name(name), STANDBY_RAW,
+                                        lambda vectors, path: standby_currents(vectors, needed, path=path))):
+            path = Path(run_folder) / "spec" / NAME / name / raw
+            if not path.is_file():
+                failed[condition] = f"no {raw} in {path.parent}"
+                continue
+            try:
+                measured[condition] = reader(rawfile.read(path), path)
+            except (ValueError, OSError) as error:
+                failed[condition] = str(error)
     return measured, failed
 
 
@@ -226,71 +278,93 @@ def size_text(size):
     return f"{size}" if isinstance(size, int) else f"{size:.2f}"
 
 
-def notes(rows, tables, measured, failed, labels, command, run_folder):
-    lines = ["# Current density of the drawn core", ""]
+def notes(rows, tables, measured, failed, labels, command, run_folder, pieces):
+    lines = ["# Current density of the drawn blocks", ""]
+    cells = list(dict.fromkeys(piece["cell"] for piece in pieces))
     lines.append(
-        "Every strap, finger strip, contact group and via group of the drawn core is listed by layout/core.py "
-        "beside the GDS, with the device currents it carries and its share of each. The currents are the "
-        "schematic's with the LO running, at every combination of ss and ff, -20 and 85 C, 1.08 and 1.32 V, and "
-        "the LO nominal (0.3 V) and 3 dB above (0.424 V), 16 runs. Each corner takes the passives of the locked "
+        "Every strap, finger strip, contact group and via group of the drawn blocks ("
+        + ", ".join(cells) + ") is listed by its layout script beside the GDS, with the device currents it carries and "
+        "its share of each. The currents are the schematic's at every combination of ss and ff, -20 and 85 C, 1.08 and "
+        "1.32 V, and the LO nominal (0.3 V) and 3 dB above (0.424 V), 16 runs, each in both modes: with en high and "
+        "the LO running, from a transient, and with en low and a reference current left on, from an operating point. "
+        "Each corner takes the passives of the locked "
         "corner of its process and temperature (ss at 85 C those of slow_hot, ss at -20 C those of slow_cold, ff "
-        f"those of fast_cold and fast_hot, all bcs). Each current is averaged over the last {PERIODS} LO periods "
-        f"({PERIODS / LO_HZ * 1e9:.2f} ns) of the transient, whose two halves must agree within {SETTLE_PCT:g}%. "
+        f"those of fast_cold and fast_hot, all bcs). Each current with en high is averaged over the last {PERIODS} LO "
+        f"periods ({PERIODS / LO_HZ * 1e9:.2f} ns) of the transient, whose two halves must agree within {SETTLE_PCT:g}%. "
         "The bench's start state, step and window are justified in Transient step, window and tolerance of each bench, "
         "section Current density. The limits are the DC "
         "averages for 11 years at 105 C of SG13G2 Process Specification, section 2.15, and rppdG2_ipspec of the "
-        "kit for rppd. Each piece is listed at the run where its use is highest, and may use at most "
+        "kit for rppd. Each piece is listed at the condition where its use is highest, and may use at most "
         f"{USE_LIMIT_PCT:.0f}% of its limit.")
     lines.append("")
     if failed:
-        lines.append(f"{len(failed)} of {len(labels)} runs gave no currents, so the record is incomplete:")
+        lines.append(f"{len(failed)} of {len(labels)} conditions gave no currents, so the record is incomplete:")
         lines.append("")
         lines += [f"- {labels.get(name, name)}: {reason}" for name, reason in failed.items()]
         lines.append("")
     if rows:
-        top = max(rows, key=lambda row: row[7])
+        top = max(rows, key=lambda row: row[8])
         missed = over(rows)
         if missed:
             lines.append(f"{len(missed)} of {len(rows)} pieces are over {USE_LIMIT_PCT:.0f}%, the worst "
-                         f"{top[2]} ({top[1]}) at {top[7]:.1f}% ({labels[top[8]]}).")
+                         f"{top[0]} {top[3]} ({top[2]}) at {top[8]:.1f}% ({labels[top[9]]}).")
         else:
             lines.append(f"All {len(rows)} pieces are within {USE_LIMIT_PCT:.0f}%, the worst "
-                         f"{top[2]} ({top[1]}) at {top[7]:.1f}% ({labels[top[8]]}).")
+                         f"{top[0]} {top[3]} ({top[2]}) at {top[8]:.1f}% ({labels[top[9]]}).")
+        for cell in cells:
+            own = [row for row in rows if row[0] == cell]
+            if own:
+                worst_own = max(own, key=lambda row: row[8])
+                lines.append(f"In {cell}, {len(own)} pieces, the worst {worst_own[3]} ({worst_own[2]}) at "
+                             f"{worst_own[8]:.1f}%.")
         lines.append("")
     lines.append("Vias and contacts are counted per group, and the PCell's bar contacts in an rppd head are "
                  "counted as square contacts at their pitch. vdd is taken as entering at its pin on the middle of "
-                 "the strap, and the gate, LO and vbld lines carry no DC current, so they are not listed.")
+                 "the core's strap, and the gate, LO and bias lines that carry no DC current are not listed.")
     lines.append("")
     lines.append(f"Made by `{command}` from the runs in {run_folder} (schematic).")
     lines.append("")
     if measured:
-        lines += ["## Device currents", "", "Currents in mA, with each run's most used piece.", "",
-                  "| Run | " + " | ".join(DEVICES) + " | Worst piece (%) |",
-                  "|---|" + "---|" * (len(DEVICES) + 1)]
-        for name, currents in measured.items():
-            use = max(row[7] for row in tables[name])
-            lines.append(f"| {labels[name]} | " + " | ".join(f"{currents[device]:.3f}" for device in DEVICES)
-                         + f" | {use:.1f} |")
+        owner = {name: piece["cell"] for piece in pieces for name in piece["current"]}
+        lines += ["## Device currents", "",
+                  "The most current of each device in mA over the runs in each mode, with the condition.", "",
+                  "| Cell | Device | en high (mA) | Condition | en low (mA) | Condition |", "|---|---|---|---|---|---|"]
+        for device in devices(pieces):
+            cells_text = []
+            for standby in (False, True):
+                found = {name: currents[device] for name, currents in measured.items()
+                         if name.endswith("_standby") == standby and device in currents}
+                if found:
+                    name = max(found, key=found.get)
+                    cells_text.append(f"{found[name]:.4g} | {labels[name]}")
+                else:
+                    cells_text.append("none read | ")
+            lines.append(f"| {owner[device]} | {device} | " + " | ".join(cells_text) + " |")
         lines.append("")
     if rows:
         lines += ["## Pieces", "",
-                  "| Block | Net | Piece | Layer | Width (um) or count | Current (mA) | Limit (mA) | Use (%) | Run |",
-                  "|---|---|---|---|---|---|---|---|---|"]
-        for block, net, piece, layer, size, current, limit, use, name in rows:
-            lines.append(f"| {block} | {net} | {piece} | {layer} | {size_text(size)} | {current:.3f} | {limit:.3f} | "
-                         f"{use:.1f} | {labels[name]} |")
+                  "| Cell | Block | Net | Piece | Layer | Width (um) or count | Current (mA) | Limit (mA) | Use (%) "
+                  "| Condition |",
+                  "|---|---|---|---|---|---|---|---|---|---|"]
+        for cell, block, net, piece, layer, size, current, limit, use, name in rows:
+            lines.append(f"| {cell} | {block} | {net} | {piece} | {layer} | {size_text(size)} | {current:.3f} | "
+                         f"{limit:.3f} | {use:.1f} | {labels[name]} |")
     return "\n".join(lines) + "\n"
 
 
 def record(run_folder, straps, limits, notes_path=None, command="python3 -m meas.current_density record"):
-    """Read every run of the range, write the notes, and return (rows, failed runs)."""
-    pieces = read_straps(straps)
-    labels = {name: describe(corner, level) for name, corner, level in conditions(corners(limits))}
-    measured, failed = read_runs(run_folder, list(labels))
+    """Read every run of the range, write the notes, and return (rows, failed conditions)."""
+    pieces = read_all_straps(straps)
+    labels = {}
+    for name, corner, level in conditions(corners(limits)):
+        labels[name] = describe(corner, level)
+        labels[standby_name(name)] = f"{describe(corner, level)}, en low"
+    runs_list = [name for name, _, _ in conditions(corners(limits))]
+    measured, failed = read_runs(run_folder, runs_list, devices(pieces))
     tables = {name: table(pieces, currents) for name, currents in measured.items()}
     rows = worst(tables)
     if notes_path:
-        Path(notes_path).write_text(notes(rows, tables, measured, failed, labels, command, run_folder))
+        Path(notes_path).write_text(notes(rows, tables, measured, failed, labels, command, run_folder, pieces))
     return rows, failed
 
 
@@ -304,10 +378,11 @@ def main(argv=None):
     commands.add_parser("levels", help="print the LO amplitudes, comma-separated")
     post = commands.add_parser("post", help="one run's currents and worst piece")
     post.add_argument("raw")
-    post.add_argument("straps")
+    post.add_argument("standby_raw")
+    post.add_argument("straps", nargs="+")
     whole = commands.add_parser("record", help="the record over every run of the range")
     whole.add_argument("run", help="the signoff run folder")
-    whole.add_argument("straps")
+    whole.add_argument("straps", nargs="+")
     whole.add_argument("--notes", help="markdown file to write the record into")
     whole.add_argument("--command", dest="made_by", default="python3 -m meas.current_density record",
                        help="command named in the notes")
@@ -320,22 +395,28 @@ def main(argv=None):
     elif args.command == "levels":
         print(",".join(LO_LEVELS))
     elif args.command == "post":
+        pieces = read_all_straps(args.straps)
+        needed = devices(pieces)
         path = cli.locate(args.raw)
-        currents = device_currents(rawfile.read(path), path=path)
-        rows = table(read_straps(args.straps), currents)
+        currents = device_currents(rawfile.read(path), needed, path=path)
+        standby_path = cli.locate(args.standby_raw)
+        standby = standby_currents(rawfile.read(standby_path), needed, path=standby_path)
+        rows = table(pieces, currents) + table(pieces, standby)
         cli.report({**{f"{name}_ma": value for name, value in currents.items()},
-                    "worst_use_pct": max(row[7] for row in rows), "pieces_over": float(len(over(rows)))})
+                    **{f"{name}_standby_ma": value for name, value in standby.items() if name in STANDBY_ONLY},
+                    "worst_use_pct": max(row[8] for row in rows), "pieces_over": float(len(over(rows)))})
     else:
         limits = runs.load(runs.LIMITS)
         rows, failed = record(args.run, args.straps, limits, args.notes, args.made_by)
         problems = [f"{name}: {reason}" for name, reason in failed.items()]
         missed = over(rows)
         if rows:
-            cli.report({"worst_use_pct": max(row[7] for row in rows), "pieces_over": float(len(missed)),
-                        "runs_read": float(len(conditions(corners(limits))) - len(failed))})
+            cli.report({"worst_use_pct": max(row[8] for row in rows), "pieces_over": float(len(missed)),
+                        "conditions_read": float(2 * len(conditions(corners(limits))) - len(failed))})
         if missed:
             problems.append(f"{len(missed)} pieces over {USE_LIMIT_PCT:.0f}% of their limit: "
-                            + "; ".join(f"{row[0]} {row[1]} {row[2]} {row[7]:.1f}% at {row[8]}" for row in missed))
+                            + "; ".join(f"{row[0]} {row[1]} {row[2]} {row[3]} {row[8]:.1f}% at {row[9]}"
+                                        for row in missed))
         if problems:
             print("meas.current_density: error: " + "\n".join(problems), file=sys.stderr)
             sys.exit(1)

@@ -28,6 +28,23 @@ CURRENTS_MA = {"m1": 1.0, "m2": 1.1, "m3": 0.3, "m4": 0.35, "m5": 0.4, "m6": 0.2
 EXPECTED_USE = [83.333333, 62.5, 29.375, 22.916667, 41.666667]
 
 
+NAMES = list(CURRENTS_MA)
+# leakage with en low, in mA
+STANDBY_MA = {name: 1e-5 * (index + 1) for index, name in enumerate(CURRENTS_MA)}
+
+
+def write_standby_raw(path, currents=STANDBY_MA):
+    names = list(currents)
+    lines = ["Title: current density case, standby", "Date: today", "Plotname: Operating Point", "Flags: real",
+             f"No. Variables: {len(names)}", "No. Points: 1", "Variables:"]
+    lines += [f"\t{k}\ti({name})\tcurrent" for k, name in enumerate(names)]
+    lines.append("Values:")
+    lines.append(f" 0\t{-currents[names[0]] * 1e-3:.15e}")
+    lines += [f"\t{-currents[name] * 1e-3:.15e}" for name in names[1:]]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
 def write_raw(path, currents=CURRENTS_MA, periods=120, drift=None, skip=()):
     # uneven steps, a ripple at the lo and its second harmonic, which whole periods cancel
     steps = np.concatenate([np.linspace(0, 1, 17, endpoint=False), [0.03, 0.41, 0.77]])
@@ -71,8 +88,8 @@ def test_impossible_sizes_fail(layer, width, count):
 
 def test_device_currents_average_whole_periods(tmp_path):
     raw = write_raw(tmp_path / "case.raw")
-    currents = density.device_currents(rawfile.read(raw), periods=100, path=raw)
-    assert set(currents) == set(density.DEVICES)
+    currents = density.device_currents(rawfile.read(raw), NAMES, periods=100, path=raw)
+    assert set(currents) == set(NAMES)
     # straight lines between uneven points leave a trace of the ripple, 1e-4 of the level
     for name, expected in CURRENTS_MA.items():
         assert currents[name] == pytest.approx(abs(expected), rel=1e-3), name
@@ -82,33 +99,34 @@ def test_unsettled_record_fails(tmp_path):
     # 3% over the record is 2.5% across the window's halves
     raw = write_raw(tmp_path / "drift.raw", drift=0.03)
     with pytest.raises(density.DensityError, match="not settled"):
-        density.device_currents(rawfile.read(raw), periods=100, path=raw)
+        density.device_currents(rawfile.read(raw), NAMES, periods=100, path=raw)
 
 
 def test_short_record_fails(tmp_path):
     raw = write_raw(tmp_path / "short.raw", periods=50)
     with pytest.raises(density.DensityError, match="shorter"):
-        density.device_currents(rawfile.read(raw), periods=100, path=raw)
+        density.device_currents(rawfile.read(raw), NAMES, periods=100, path=raw)
 
 
 def test_missing_device_fails(tmp_path):
     raw = write_raw(tmp_path / "partial.raw", skip=("m7",))
     with pytest.raises(rawfile.RawFileError, match="i\\(m7\\)"):
-        density.device_currents(rawfile.read(raw), periods=100, path=raw)
+        density.device_currents(rawfile.read(raw), NAMES, periods=100, path=raw)
 
 
 def test_dead_device_fails(tmp_path):
     raw = write_raw(tmp_path / "dead.raw", currents={**CURRENTS_MA, "rs": 0.0})
     with pytest.raises(density.DensityError, match="no current"):
-        density.device_currents(rawfile.read(raw), periods=100, path=raw)
+        density.device_currents(rawfile.read(raw), NAMES, periods=100, path=raw)
 
 
 def test_table_of_the_case():
     rows = density.table(density.read_straps(CASES / "current_density_straps.json"),
                          {name: abs(value) for name, value in CURRENTS_MA.items()})
-    assert [row[7] for row in rows] == pytest.approx(EXPECTED_USE, rel=1e-6)
-    assert rows[0][5] == pytest.approx(0.5, rel=1e-12) and rows[0][6] == pytest.approx(0.6, rel=1e-12)
-    assert [row[2] for row in density.over(rows)] == ["drain bar"]
+    assert [row[8] for row in rows] == pytest.approx(EXPECTED_USE, rel=1e-6)
+    assert rows[0][6] == pytest.approx(0.5, rel=1e-12) and rows[0][7] == pytest.approx(0.6, rel=1e-12)
+    assert [row[3] for row in density.over(rows)] == ["drain bar"]
+    assert {row[0] for row in rows} == {"core"}
 
 
 def scaled(factor, **changes):
@@ -125,6 +143,7 @@ def run_folder(root, currents=None, skip=(), drift=None):
         folder.mkdir(parents=True)
         write_raw(folder / density.RAW, (currents or {}).get(name, scaled(0.7 + 0.01 * number)),
                   drift=(drift or {}).get(name))
+        write_standby_raw(folder / density.STANDBY_RAW)
     return names
 
 
@@ -159,7 +178,8 @@ def test_config_runs_the_bench_at_every_corner(tmp_path, meas_cli):
 
 
 def test_post_prints_one_run(tmp_path, meas_cli):
-    result = meas_cli("current_density", "post", write_raw(tmp_path / "case.raw"), CASES / "current_density_straps.json")
+    result = meas_cli("current_density", "post", write_raw(tmp_path / "case.raw"),
+                      write_standby_raw(tmp_path / "standby.raw"), CASES / "current_density_straps.json")
     found = ok(result)
     assert found["worst_use_pct"] == pytest.approx(83.333, rel=1e-3) and found["pieces_over"] == 1
     assert found["m7_ma"] == pytest.approx(0.6, rel=1e-3)
@@ -172,12 +192,12 @@ def test_record_takes_each_piece_at_its_worst_run(tmp_path, meas_cli):
     notes = tmp_path / "notes.md"
     result = meas_cli("current_density", "record", tmp_path / "run", CASES / "current_density_straps.json",
                       "--notes", notes, "--command", "make current-density")
-    assert ok(result) == pytest.approx({"worst_use_pct": 79.1667, "pieces_over": 0, "runs_read": 16}, rel=1e-3)
+    assert ok(result) == pytest.approx({"worst_use_pct": 79.1667, "pieces_over": 0, "conditions_read": 32}, rel=1e-3)
     text = notes.read_text()
     assert len(names) == 16 and "All 5 pieces are within 80%" in text
-    assert "| gm | t_p | drain bar | Metal2 | 0.20 | 0.475 | 0.600 | 79.2 | ff, 85 C, 1.32 V, LO 0.424 V |" in text
-    assert "| load | vdd | strap | Metal2 | 2.00 | 1.148 | 4.000 | 28.7 | ff, -20 C, 1.32 V, LO 0.424 V |" in text
-    assert text.count("| ss, -20 C, 1.08 V, LO 0.3 V |") == 1
+    assert "| core | gm | t_p | drain bar | Metal2 | 0.20 | 0.475 | 0.600 | 79.2 | ff, 85 C, 1.32 V, LO 0.424 V |" in text
+    assert "| core | load | vdd | strap | Metal2 | 2.00 | 1.148 | 4.000 | 28.7 | ff, -20 C, 1.32 V, LO 0.424 V |" in text
+    assert "| core | m7 | 0.7201 | ff, -20 C, 1.32 V, LO 0.424 V | 7e-05 | ss, -20 C, 1.08 V, LO 0.3 V, en low |" in text
     assert "Made by `make current-density`" in text
 
 
@@ -188,7 +208,7 @@ def test_record_fails_on_a_piece_over(tmp_path, meas_cli):
                       "--notes", notes)
     assert result.returncode == 1
     assert figures(result.stdout)["pieces_over"] == 1
-    assert "gm t_p drain bar 83.3% at ss_hot_1v08_lo_amp_0.3" in result.stderr
+    assert "core gm t_p drain bar 83.3% at ss_hot_1v08_lo_amp_0.3" in result.stderr
     assert "1 of 5 pieces are over 80%" in notes.read_text()
 
 
@@ -202,10 +222,10 @@ def test_record_fails_on_a_run_missing_or_unsettled(tmp_path, meas_cli, skip, dr
     result = meas_cli("current_density", "record", tmp_path / "run", CASES / "current_density_straps.json",
                       "--notes", notes)
     assert result.returncode == 1
-    assert figures(result.stdout)["runs_read"] == 15
+    assert figures(result.stdout)["conditions_read"] == 32 - len(skip) * 2 - (1 if drift else 0)
     assert words in result.stderr
     text = notes.read_text()
-    assert "1 of 16 runs gave no currents" in text and words in text
+    assert f"{2 * len(skip) or 1} of 32 conditions gave no currents" in text and words in text
     assert len(names) == 16
 
 
@@ -222,7 +242,7 @@ def test_record_with_no_run_at_all_fails(tmp_path, meas_cli):
     result = meas_cli("current_density", "record", tmp_path / "absent", CASES / "current_density_straps.json",
                       "--notes", notes)
     assert result.returncode == 1 and result.stdout == ""
-    assert "16 of 16 runs gave no currents" in notes.read_text()
+    assert "32 of 32 conditions gave no currents" in notes.read_text()
 
 
 def test_unknown_device_in_straps_fails():
@@ -249,10 +269,11 @@ def test_garbled_straps_fail(tmp_path, text, match):
 
 def test_missing_files_fail(tmp_path, meas_cli):
     shutil.copy(CASES / "current_density_straps.json", tmp_path / "straps.json")
-    result = meas_cli("current_density", "post", tmp_path / "none.raw", tmp_path / "straps.json")
+    result = meas_cli("current_density", "post", tmp_path / "none.raw", write_standby_raw(tmp_path / "standby.raw"),
+                      tmp_path / "straps.json")
     assert result.returncode == 1 and "no such file" in result.stderr
     raw = write_raw(tmp_path / "case.raw")
-    result = meas_cli("current_density", "post", raw, tmp_path / "none.json")
+    result = meas_cli("current_density", "post", raw, tmp_path / "standby.raw", tmp_path / "none.json")
     assert result.returncode == 1 and "cannot read" in result.stderr
     run_folder(tmp_path / "run")
     result = meas_cli("current_density", "record", tmp_path / "run", tmp_path / "none.json")
@@ -263,5 +284,28 @@ def test_truncated_record_fails(tmp_path, meas_cli):
     raw = write_raw(tmp_path / "case.raw")
     text = raw.read_text()
     raw.write_text(text[:len(text) // 2])
-    result = meas_cli("current_density", "post", raw, CASES / "current_density_straps.json")
+    result = meas_cli("current_density", "post", raw, write_standby_raw(tmp_path / "standby.raw"),
+                      CASES / "current_density_straps.json")
     assert result.returncode == 1 and "truncated" in result.stderr
+
+
+def test_standby_device_is_read_with_en_low(tmp_path):
+    # the iref pin's pull-down carries no current with en high and the reference current with en low
+    raw = write_raw(tmp_path / "case.raw", currents={**CURRENTS_MA, "moff_ref": 0.0})
+    currents = density.device_currents(rawfile.read(raw), NAMES + ["moff_ref"], periods=100, path=raw)
+    assert currents["moff_ref"] == 0
+    standby = write_standby_raw(tmp_path / "standby.raw", {**STANDBY_MA, "moff_ref": 0.1})
+    found = density.standby_currents(rawfile.read(standby), NAMES + ["moff_ref"], path=standby)
+    assert found["moff_ref"] == pytest.approx(0.1, rel=1e-12) and found["m1"] == pytest.approx(1e-5, rel=1e-12)
+    dead = write_standby_raw(tmp_path / "dead.raw", {**STANDBY_MA, "moff_ref": 0.0})
+    with pytest.raises(density.DensityError, match="en low"):
+        density.standby_currents(rawfile.read(dead), ["moff_ref"], path=dead)
+
+
+def test_a_device_named_by_two_cells_fails(tmp_path):
+    other = json.loads((CASES / "current_density_straps.json").read_text())
+    other["cell"] = "ifbuf"
+    path = tmp_path / "ifbuf.straps.json"
+    path.write_text(json.dumps(other))
+    with pytest.raises(density.DensityError, match="named by cells core and ifbuf"):
+        density.read_all_straps([CASES / "current_density_straps.json", path])
