@@ -25,6 +25,7 @@ import numpy as np
 from meas import cli, conversion, rawfile, runs, sparam, tone
 
 CELLS = Path("cells")
+INDUCTOR = Path("model/inductor.lib")
 
 STACK_CORNERS = ("typ", "slow_hot", "slow_cold")
 BLEED_SHARES = (0.0, 0.25, 0.45, 0.6, 0.72, 0.85)
@@ -194,19 +195,21 @@ def thetamix_copy(text, lg_nh):
 
 
 def coil_copy(text):
-    text = _replace(text, r"^\.subckt inductor ", ".subckt coil ", 1, "cells/inductor.spice")
-    return _replace(text, r"^\.ends inductor\b", ".ends coil", 1, "cells/inductor.spice")
+    text = _replace(text, r"^\.subckt inductor ", ".subckt coil ", 1, str(INDUCTOR))
+    return _replace(text, r"^\.ends inductor\b", ".ends coil", 1, str(INDUCTOR))
 
 
-def write_cells(folder, cex_um, lg_nh, source=CELLS):
-    """Every cell of source in folder, with Cex and Lg changed."""
+def write_cells(folder, cex_um, lg_nh, source=CELLS, inductor=INDUCTOR):
+    """Every cell of source in folder, with Cex and Lg changed, and the inductor model as coil."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     files = sorted(Path(source).glob("*.spice"))
     names = {path.name for path in files}
-    for needed in ("gm.spice", "thetamix.spice", "inductor.spice"):
+    for needed in ("gm.spice", "thetamix.spice"):
         if needed not in names:
             raise PortingError(f"{source}/{needed}: no such file")
+    if not Path(inductor).is_file():
+        raise PortingError(f"{inductor}: no such file")
     for path in files:
         text = path.read_text()
         if path.name == "gm.spice":
@@ -214,7 +217,7 @@ def write_cells(folder, cex_um, lg_nh, source=CELLS):
         elif path.name == "thetamix.spice":
             text = thetamix_copy(text, lg_nh)
         (folder / path.name).write_text(text)
-    (folder / "coil.spice").write_text(coil_copy((Path(source) / "inductor.spice").read_text()))
+    (folder / "coil.spice").write_text(coil_copy(Path(inductor).read_text()))
 
 
 # configurations

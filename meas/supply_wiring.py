@@ -56,10 +56,14 @@ def element_lines(text):
             if line.strip() and not line.startswith(("*", "."))]
 
 
-def subckt_ports(folder):
-    """{subckt name: [ports]} over every .spice file of a cell folder."""
+# lg and ls, a model file outside the cells
+INDUCTOR = Path(__file__).resolve().parents[1] / "model" / "inductor.lib"
+
+
+def subckt_ports(folder, extra=(INDUCTOR,)):
+    """{subckt name: [ports]} over every .spice file of a cell folder and the extra model files."""
     ports = {}
-    for path in sorted(Path(folder).glob("*.spice")):
+    for path in list(extra) + sorted(Path(folder).glob("*.spice")):
         for line in path.read_text().splitlines():
             match = SUBCKT.match(line.strip())
             if match:
