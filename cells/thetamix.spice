@@ -13,11 +13,18 @@ xlg_n rfi_n g_n inductor ind=3.22n
 xls_p s_p vss inductor ind=0.4n
 xls_n s_n vss inductor ind=0.4n
 
-* estimated wire loads: 10 fF for the 100 um runs to the buffer, the sense and the rf gates
+* estimated loads of the wires between the drawn blocks, about 0.1 fF/um on Metal3
+* out: 100 um from the loads to the buffer's couplings and the servo's sense strips
 cw_outp out_p vss 10f
 cw_outn out_n vss 10f
+* g: 100 um from m1's gate islands to the gate feeds and the rf dc blocks beside lg
 cw_gp g_p vss 10f
 cw_gn g_n vss 10f
-* 5 fF for vbld, which sits on its 3.8 pF capacitor
+* lg: 30 um from the lo couplings at the bias block's edge to the quad's gate lines
+cw_lgp lg_p vss 3f
+cw_lgn lg_n vss 3f
+* vbld: 50 um to the bleed's gate stub; it sits on its own 3.8 pF
 cw_vbld vbld vss 5f
+* ref, tlo and vtail carry only dc and the servo's slow common mode, so their few femtofarads are left
+* out; s and rfi are the inductors' terminals, which the lumped models stand for
 .ends thetamix

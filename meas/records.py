@@ -151,6 +151,11 @@ def notes_text(found, sigma, short, command, date):
         "seeds, on the schematic. Each figure is printed by its bench at every sample. The sigma is "
         "the one that signoff gives for the row, and the mean and range are taken over the samples.",
         "",
+        "The records stay on the schematic of every block, although the core, the bias block and the IF "
+        "buffer are drawn, because the pairs bench reads the switch currents by device name "
+        "(@n.xdut.xcore.xquad.xm3 and its neighbours), which an extracted block renames. The offset and "
+        "power-up records run in the same call, so that all three share the same netlists.",
+        "",
         f"The run was made with `{command}` on {date}.",
         "",
     ]
