@@ -211,7 +211,7 @@ tnode-wiring: setup
 .PHONY: cost
 COST_FOLDERS := $(addprefix build/signoff/,$(notdir $(basename $(CONFIGS)))) $(DENSITY)/run
 COST_TIMES ?= build/ci-times.txt
-COST_BUDGET ?= 1300000
+COST_BUDGET ?= 1600000
 COST_NOTES ?= notes/ci-cost.md
 
 cost: setup
