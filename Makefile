@@ -230,3 +230,21 @@ standby-settled: setup layout model
 	signoff sim $(SETTLED_OUT)/settled.toml standby standby_settled --corner typ,slow_hot,slow_cold,fast_cold,fast_hot -j 2 --out $(SETTLED_OUT)/run || status=$$?; \
 	signoff sim $(SETTLED_OUT)/settled.toml standby standby_settled --corner fast_hot --at vdd=1.32 -j 2 --out $(SETTLED_OUT)/high_supply || status=$$?; \
 	$(PYTHON) -m meas.standby_settled notes $(SETTLED_OUT)/run $(SETTLED_OUT)/high_supply notes/power-down.md --command "make standby-settled" && exit $$status
+
+# the kit's antenna deck on every drawn block, one process and one thread, into notes/antenna.md; signoff runs
+# no antenna rules. fails on a violation, on a report that is missing or unreadable, and on a deck that crashes.
+# the notes are written even when a block fails
+.PHONY: antenna
+ANTENNA := build/antenna
+ANTENNA_DECK := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
+
+antenna: setup layout
+	@for block in $(BLOCKS); do \
+	  folder=$(CURDIR)/$(ANTENNA)/$$block; rm -rf $$folder && mkdir -p $$folder; \
+	  start=$$(date +%s.%N); \
+	  $(PYTHON) $(ANTENNA_DECK) --path=$(CURDIR)/build/gds/$$block.gds --topcell=$$block --antenna_only \
+	    --mp=1 --density_thr=1 --run_dir=$$folder > $$folder/deck.log 2>&1; \
+	  echo $$? > $$folder/deck.status; \
+	  awk -v start=$$start -v end=$$(date +%s.%N) 'BEGIN { print end - start }' > $$folder/deck.seconds; \
+	done
+	$(PYTHON) -m meas.antenna $(addprefix $(ANTENNA)/,$(BLOCKS)) --notes notes/antenna.md --command "make antenna"
