@@ -3,8 +3,9 @@
 
 * ac coupling, about 3 ns: a shorter one lets the bias resistors dominate the if noise
 * 0.5 pF, 15 times the follower's input load
-xcc_p out_p fg_p cap_cmim w=18u l=18u
-xcc_n out_n fg_n cap_cmim w=18u l=18u
+* fg on the top plate, away from the substrate: 2.3 fF less to vss on fg than on the bottom plate
+xcc_p fg_p out_p cap_cmim w=18u l=18u
+xcc_n fg_n out_n cap_cmim w=18u l=18u
 * 6 kohm to vdd, 17 times the load resistor
 xrb_p vdd fg_p vss rppd w=0.5u l=11.3u
 xrb_n vdd fg_n vss rppd w=0.5u l=11.3u

@@ -121,18 +121,18 @@ def build():
     upper = snap(feed_y + (high_b + high_t) / 2)
     box(METAL[2], -feed_x - PAD / 2, rail_y - BAR / 2, feed_x + PAD / 2, rail_y + BAR / 2)
 
-    # couplings above the feeds, mirrored about the centre line; bottom plate fg, top plate out
+    # couplings above the feeds, mirrored about the centre line
     gap = 1.5
-    mim_bottom = snap(feed_y + high_t + 1.3)
+    mim_bottom = snap(upper + 1.5)
     mim_top = mim_bottom + coupling["l"]
-    island_y = snap(mim_top + 1.5)
+    island_y = snap(mim_top + 1.0)
     for side, (fg, out) in ((-1, ("fg_p", "out_p")), (1, ("fg_n", "out_n"))):
         x = side * feed_x
         buffer.pcell("rppd", params, x - feed["w"] / 2, feed_y)
         via(1, x, lower)
         box(METAL[2], x - PAD / 2, rail_y, x + PAD / 2, lower + PAD / 2)
 
-        # fg line out to the feed, and a trunk up to the feed's upper head and the bottom plate
+        # fg line out to the feed, and a trunk up to the feed's upper head
         _, line_y = lines["mf_p" if side < 0 else "mf_n"]
         near = followers.left if side > 0 else followers.right
         box(METAL[2], near - side * 0.2, line_y - BAR / 2, x + side * PAD / 2, line_y + BAR / 2)
@@ -140,26 +140,27 @@ def build():
         buffer.square(METAL[2], x, line_y, PAD)
         buffer.square(METAL[3], x, line_y, PAD)
         box(METAL[3], x - TRUNK / 2, line_y, x + TRUNK / 2, upper)
-        stack(x, upper, 1, 5)
-        buffer.square(METAL[5], x, upper, PAD)
-        box(METAL[5], x - PAD / 2, upper, x + PAD / 2, mim_bottom)
         label(2, fg, near + side * 0.4, line_y)
+
+        # fg takes the top plate, away from the substrate: a TopMetal1 bridge comes down from the plate to a
+        # Metal5 island over the feed's upper head
+        stack(x, upper, 1, 5)
+        box(METAL[5], x - 0.5, upper - 0.5, x + 0.5, upper + 0.5)
+        buffer.square(VIA[5], x, upper, 0.42)
+        box(METAL[6], x - 1.0, upper - 0.7, x + 1.0, mim_bottom + 0.72)
 
         inner = side * gap
         outer = inner + side * coupling["w"]
         buffer.pcell("cmim", {"w": um(coupling["w"]), "l": um(coupling["l"])}, min(inner, outer), mim_bottom)
 
-        # the top plate leaves upward through a TopMetal1 bridge to a Metal5 island, and down to a Metal2 pin
-        bridge_x = snap(inner + side * 1.22)
-        box(METAL[5], bridge_x - 0.5, island_y - 0.5, bridge_x + 0.5, island_y + 0.5)
-        buffer.square(VIA[5], bridge_x, island_y, 0.42)
-        box(METAL[6], inner + side * 0.22, mim_top - 0.72, inner + side * 2.22, island_y + 0.7)
-        stack(bridge_x, island_y, 2, 5)
-        buffer.square(METAL[2], bridge_x, island_y, PAD)
-        label(2, out, bridge_x, island_y)
+        # the bottom plate (out) leaves upward on Metal5 to a Metal2 pin
+        pin_x = snap(inner + side * 1.22)
+        box(METAL[5], pin_x - 0.5, mim_top, pin_x + 0.5, island_y + 0.5)
+        stack(pin_x, island_y, 2, 5)
+        buffer.square(METAL[2], pin_x, island_y, PAD)
+        label(2, out, pin_x, island_y)
 
     return buffer
-
 
 
 if __name__ == "__main__":

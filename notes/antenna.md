@@ -8,5 +8,5 @@ Both blocks are clean.
 
 | Block | Result | Rules checked | Violations | Deck time (s) |
 |---|---|---|---|---|
-| core | clean | 31 | 0 | 3.5 |
-| ifbuf | clean | 31 | 0 | 3.2 |
+| core | clean | 31 | 0 | 3.9 |
+| ifbuf | clean | 31 | 0 | 3.9 |
