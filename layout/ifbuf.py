@@ -80,12 +80,12 @@ def build():
         buffer.riser(x, tail_y, 2, 3, {tail_name: 1.0}, ("tail", net, "drain bar riser"), rows=2)
 
     # follower gates: a strap under each run of one device's fingers, a tab down to that device's line
-    lines = {"mf_p": ("fg_p", snap(followers.bottom - 0.865)), "mf_n": ("fg_n", snap(followers.bottom - 1.565))}
+    lines = {"mf_p": snap(followers.bottom - 0.865), "mf_n": snap(followers.bottom - 1.565)}
     start = 0
     for finger in range(1, followers.fingers + 1):
         if finger < followers.fingers and followers.owners[finger] == followers.owners[start]:
             continue
-        _, line_y = lines[followers.owners[start]]
+        line_y = lines[followers.owners[start]]
         strap_y = followers.gate(start, finger - 1, -1)
         x = followers.strips[(start + finger) // 2]
         box(METAL[1], x - STRIP / 2, line_y - 0.145, x + STRIP / 2, strap_y)
@@ -133,7 +133,7 @@ def build():
         box(METAL[2], x - PAD / 2, rail_y, x + PAD / 2, lower + PAD / 2)
 
         # fg line out to the feed, and a trunk up to the feed's upper head
-        _, line_y = lines["mf_p" if side < 0 else "mf_n"]
+        line_y = lines["mf_p" if side < 0 else "mf_n"]
         near = followers.left if side > 0 else followers.right
         box(METAL[2], near - side * 0.2, line_y - BAR / 2, x + side * PAD / 2, line_y + BAR / 2)
         via(2, x, line_y)
