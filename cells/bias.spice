@@ -76,9 +76,9 @@ xrsn_n out_n cm vss rppd w=0.5u l=38u
 * servo amplifier: nmos pair, current-mirror output into vbld
 * 40 uA tail, 0.4 of the master
 xmst stail vtail vss vss sg13_lv_nmos w=4u l=0.5u ng=1
-* input pair in weak inversion at 20 uA for gain
-xmsa da cm stail vss sg13_lv_nmos w=4u l=0.5u ng=1
-xmsb db ref stail vss sg13_lv_nmos w=4u l=0.5u ng=1
+* input pair in weak inversion at 20 uA for gain; two 2 um fingers each, drawn abba about one centre
+xmsa da cm stail vss sg13_lv_nmos w=4u l=0.5u ng=2
+xmsb db ref stail vss sg13_lv_nmos w=4u l=0.5u ng=2
 * 1 um mirrors: vbld sits far from the mirror diodes, so channel-length modulation sets the offset
 xmpa da da vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 xmpb db db vdd vdd sg13_lv_pmos w=8u l=1u ng=2
