@@ -47,12 +47,13 @@ def dc(current):
 class Unit:
     """One PCell of a row: the net on each strip, the device of each finger and the net on each gate."""
 
-    def __init__(self, drawing, kind, size, nets, owners, gates, top=()):
+    def __init__(self, drawing, kind, size, nets, owners, gates):
         width, length = size
         self.row = Row(drawing, kind, width, length, len(owners), owners)
         self.nets = nets
         self.gates = gates
-        self.top = set(top)
+        # where the outer fingers' gate differs from the inner ones', it is strapped on top
+        self.top = {gates[0]} if gates[0] == gates[-1] and len(set(gates)) > 1 else set()
         assert len(nets) == len(owners) + 1 == len(gates) + 1
 
     def runs(self):
@@ -200,7 +201,7 @@ class Group:
                 strips = [index for index, name in enumerate(unit.nets) if name == net]
                 carried = [index for index in strips if dc(row.strip_current(index))]
                 if carried:
-                    piece = f"{'/'.join(sorted(set(row.owners)))} {'source' if net == self.rail else 'drain'} strips"
+                    piece = f"{'/'.join(sorted(set(row.owners)))} at x {row.left:.2f}, {net} strips"
                     self.record_strips(row, carried, net, piece)
         for net in drain_nets:
             self.track(net, drain_y[net], landings[net], currents[net], drawing.metal_width(currents[net]))
@@ -334,16 +335,12 @@ def build():
         device = bias[name]
         return device["w"] / device["ng"], device["l"]
 
-    def unit(kind, name, nets, owners=None, gates=None, top=(), shape=None):
-        device = bias[name]
-        fingers = len(nets) - 1
-        owners = owners or [name[1:]] * fingers
-        gates = gates or [device_gate[name]] * fingers
-        return Unit(drawing, kind, shape or size(name), nets, owners, gates, top)
+    # every gate is drawn on the net that the netlist gives its device
+    gate_net = {name: line[2] for name, line in netlist_lines().items()}
 
-    device_gate = {}
-    for name, line in netlist_lines().items():
-        device_gate[name] = line[2]
+    def unit(kind, name, nets, owners=None):
+        owners = owners or [name[1:]] * (len(nets) - 1)
+        return Unit(drawing, kind, size(name), nets, owners, [gate_net[f"x{owner}"] for owner in owners])
 
     # the matched devices share a finger width with their dummies
     for first, second in (("xmir", "xmc1"), ("xmnt", "xmrs"), ("xmnt", "xmls"), ("xmpd", "xmpt"),
@@ -360,7 +357,7 @@ def build():
     # reference mirror abba, the iref switch beside it
     reference = Group(drawing, "reference", "vss", [
         dummy(drawing, "nmos", size("xmir"), "vss"),
-        unit("nmos", "xmir", ["iref", "vss", "pd", "vss", "iref"], ["mir", "mc1", "mc1", "mir"], ["iref"] * 4),
+        unit("nmos", "xmir", ["iref", "vss", "pd", "vss", "iref"], ["mir", "mc1", "mc1", "mir"]),
         dummy(drawing, "nmos", size("xmir"), "vss"),
         unit("nmos", "xmoff_ref", ["vss", "iref"]),
     ])
@@ -369,7 +366,7 @@ def build():
     tail = Group(drawing, "tail", "vss", [
         dummy(drawing, "nmos", size("xmnt"), "vss"),
         unit("nmos", "xmnt", ["tlo", "vss", "vtail", "vss", "ref", "vss", "tlo", "vss"],
-             ["mls", "mnt", "mnt", "mrs", "mrs", "mls", "mls"], ["vtail"] * 7),
+             ["mls", "mnt", "mnt", "mrs", "mrs", "mls", "mls"]),
         unit("nmos", "xmst", ["vss", "stail"]),
         dummy(drawing, "nmos", size("xmst"), "vss"),
         unit("nmos", "xmoff_tail", ["vtail", "vss"]),
@@ -378,18 +375,17 @@ def build():
     # servo input pair abba (cm outside, ref inside) and its output sink abbaabba
     servo = Group(drawing, "servo", "vss", [
         dummy(drawing, "nmos", size("xmsa"), "vss"),
-        unit("nmos", "xmsa", ["da", "stail", "db", "stail", "da"], ["msa", "msb", "msb", "msa"],
-             ["cm", "ref", "ref", "cm"], top=["cm"]),
+        unit("nmos", "xmsa", ["da", "stail", "db", "stail", "da"], ["msa", "msb", "msb", "msa"]),
         dummy(drawing, "nmos", size("xmsa"), "vss"),
         dummy(drawing, "nmos", size("xmnc"), "vss"),
         unit("nmos", "xmnc", ["dc", "vss", "vbld", "vss", "dc", "vss", "vbld", "vss", "dc"],
-             ["mnc", "mnc2", "mnc2", "mnc", "mnc", "mnc2", "mnc2", "mnc"], ["dc"] * 8),
+             ["mnc", "mnc2", "mnc2", "mnc", "mnc", "mnc2", "mnc2", "mnc"]),
         dummy(drawing, "nmos", size("xmnc"), "vss"),
     ])
 
     # m1's replica in single fingers, so that no strip carries two of its fingers, and its switch beside it
     replica = [unit("nmos", "xmref", ["vrep", "sret"]) for _ in range(bias["xmref"]["ng"])]
-    small = Group(drawing, "replica", "vss", replica + [unit("nmos", "xmoff_rf", ["vgrf", "vss"])])
+    replica_group = Group(drawing, "replica", "vss", replica + [unit("nmos", "xmoff_rf", ["vgrf", "vss"])])
 
     # lo bias replica and its switch, the park chain in one diffusion, and the enable inverter's nmos
     park = bias["xmpark1"]
@@ -397,8 +393,7 @@ def build():
     chain = Group(drawing, "park", "vss", [
         unit("nmos", "xmlo", ["vlo", "tlo"]),
         unit("nmos", "xmoff_lo", ["vlo", "vpark"]),
-        Unit(drawing, "nmos", size("xmpark1"), ["enb", "park3", "park2", "vpark", "vss"],
-             ["mpark4", "mpark3", "mpark2", "mpark1"], ["enb", "park3", "park2", "vpark"]),
+        unit("nmos", "xmpark1", ["enb", "park3", "park2", "vpark", "vss"], ["mpark4", "mpark3", "mpark2", "mpark1"]),
         unit("nmos", "xmen_n", ["enb", "vss"]),
     ])
 
@@ -419,15 +414,13 @@ def build():
     # servo mirrors: a abba with b, and a2 abba with b2 beside them
     loads = Group(drawing, "loads", "vdd", [
         dummy(drawing, "pmos", size("xmpa"), "vdd"),
-        unit("pmos", "xmpa", ["da", "vdd", "db", "vdd", "da"], ["mpa", "mpb", "mpb", "mpa"],
-             ["da", "db", "db", "da"], top=["da"]),
-        unit("pmos", "xmpa2", ["vbld", "vdd", "dc", "vdd", "vbld"], ["mpa2", "mpb2", "mpb2", "mpa2"],
-             ["da", "db", "db", "da"], top=["da"]),
+        unit("pmos", "xmpa", ["da", "vdd", "db", "vdd", "da"], ["mpa", "mpb", "mpb", "mpa"]),
+        unit("pmos", "xmpa2", ["vbld", "vdd", "dc", "vdd", "vbld"], ["mpa2", "mpb2", "mpb2", "mpa2"]),
         dummy(drawing, "pmos", size("xmpa"), "vdd"),
         unit("pmos", "xmoff_bld", ["vbld", "vdd"]),
     ], pmos=True)
 
-    groups = [reference, tail, servo, small, master, loads, chain]
+    groups = [reference, tail, servo, replica_group, master, loads, chain]
 
     # a device drawn in several units shares its current over all its fingers
     fingers = {}
