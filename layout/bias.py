@@ -21,8 +21,6 @@ DESIGN_MA = {"mpr": 0.5, "mref": 0.5, "mls": 0.2, "moff_ref": 0.15,
 LINE_MA = {
     "vdd": {name: 1.0 for name in ("mpr", "mpd", "mpt", "mpl", "mpa", "mpb", "mpa2", "mpb2")},
     "vss": {name: 1.0 for name in ("mir", "mc1", "mnt", "mrs", "mls", "mst", "mnc", "mnc2", "moff_ref")},
-    # in standby the reference current leaves through the switch instead of the diode
-    "iref": {"mir": 1.0, "moff_ref": 1.0},
     "pd": {"mc1": 1.0}, "vrep": {"mpr": 1.0}, "vtail": {"mpt": 1.0}, "ref": {"mrs": 1.0},
     "vlo": {"mpl": 1.0}, "tlo": {"mlo": 1.0}, "stail": {"mst": 1.0}, "da": {"mpa": 1.0}, "db": {"mpb": 1.0},
     "dc": {"mpb2": 1.0}, "vbld": {"mpa2": 1.0},
@@ -40,7 +38,7 @@ SPACE = 0.3
 LINE_PITCH = 0.5
 
 
-def dc(current):
+def carried(current):
     return {name: share for name, share in current.items() if name in DESIGN_MA}
 
 
@@ -138,7 +136,7 @@ class Group:
         for unit in self.units:
             for index, net in enumerate(unit.nets):
                 if net in currents:
-                    currents[net] = add(currents[net], dc(unit.row.strip_current(index)))
+                    currents[net] = add(currents[net], carried(unit.row.strip_current(index)))
         drain_y = {}
         level = self.top + 0.34
         previous = None
@@ -192,17 +190,17 @@ class Group:
                     box(METAL[1], strip - 0.08, row.top, strip + 0.08, tie_y + 0.5)
                     drawing.via(1, strip, tie_y + 0.5)
                     rail_strips.append(strip)
-                    rail_current = add(rail_current, dc(row.strip_current(index)))
+                    rail_current = add(rail_current, carried(row.strip_current(index)))
                 elif net in drain_y:
                     box(METAL[1], strip - 0.08, row.top, strip + 0.08, drain_y[net])
                     row.landings([index], drain_y[net])
                     landings[net].append(strip)
             for net in set(unit.nets):
                 strips = [index for index, name in enumerate(unit.nets) if name == net]
-                carried = [index for index in strips if dc(row.strip_current(index))]
-                if carried:
+                loaded = [index for index in strips if carried(row.strip_current(index))]
+                if loaded:
                     piece = f"{'/'.join(sorted(set(row.owners)))} at x {row.left:.2f}, {net} strips"
-                    self.record_strips(row, carried, net, piece)
+                    self.record_strips(row, loaded, net, piece)
         for net in drain_nets:
             self.track(net, drain_y[net], landings[net], currents[net], drawing.metal_width(currents[net]))
 
@@ -311,9 +309,6 @@ class Bus:
         drawing.box(METAL[4], *shape)
         drawing.via(3, end, y)
         self.reach[net].append(y)
-
-    def block(self, net, shape):
-        self.metal4.append((net, shape))
 
     def lines(self):
         drawing = self.drawing
@@ -435,12 +430,11 @@ def build():
     y = 0.0
     for group in groups:
         y += group.place(0.0, y) + 0.6
-    rows_top = y
     # the park chain is the one long row, and the lines pass over its far end
     bus = Bus(drawing, max(group.right for group in groups if group is not chain) + 2.5, groups)
     bus.rows()
 
-    passives(drawing, bias, bus, rows_top)
+    passives(drawing, bias, bus)
     bus.lines()
     labels(drawing, groups, bus)
     return drawing
@@ -496,7 +490,7 @@ def rise(drawing, x, y, high):
         drawing.square(METAL[level], x, y, PAD)
 
 
-def passives(drawing, bias, bus, rows_top):
+def passives(drawing, bias, bus):
     box = drawing.box
     lines = netlist_lines()
 
