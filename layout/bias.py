@@ -195,7 +195,7 @@ class Group:
                     box(METAL[1], strip - 0.08, row.top, strip + 0.08, drain_y[net])
                     row.landings([index], drain_y[net])
                     landings[net].append(strip)
-            for net in set(unit.nets):
+            for net in dict.fromkeys(unit.nets):
                 strips = [index for index, name in enumerate(unit.nets) if name == net]
                 loaded = [index for index in strips if carried(row.strip_current(index))]
                 if loaded:
