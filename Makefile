@@ -154,23 +154,27 @@ supply-wiring: setup model
 	signoff sim $(WIRING_OUT)/before.toml supply_wiring --corner slow_cold,slow_hot --schematic --at rwire=2,1e-6 -j 2 --out $(WIRING_OUT)/before/run || status=$$?; \
 	$(PYTHON) -m meas.supply_wiring notes $(WIRING_OUT)/after $(WIRING_OUT)/before/run --before-top $(WIRING_OUT)/before/cells/thetamix.spice notes/supply-wiring.md --command "make supply-wiring" && exit $$status
 
-# servo loop gain with the lo running, by injection at the servo amplifier's gate, on the schematic at
-# slow_hot and fast_cold, beside the stability bench, into notes/servo-loop.md; run outside CI.
-# the tones divide 5.1 GHz and bracket each corner's unity-gain frequency; about 22 minutes on 2 cores
+# servo loop gain with the lo running, by injection at the servo amplifier's gate, at every corner beside the
+# stability bench, into notes/servo-loop.md; run outside CI. it runs on the schematic only, because it rewrites
+# the amplifier's input device line in a copy of cells/bias.spice and an extracted bias block has no such line.
+# each corner's tones divide 5.1 GHz and bracket its unity-gain frequency at cm; about 40 minutes on 2 cores
 .PHONY: servo-loop
 SERVO_OUT ?= build/servo-loop
-SERVO_TONES_SLOW_HOT := 5e6,10e6,20e6
-SERVO_TONES_FAST_COLD := 17e6,34e6,68e6
+SERVO_TONES := typ:15e6,30e6,60e6 slow_hot:5e6,10e6,20e6 slow_cold:10e6,20e6,40.8e6 \
+  fast_cold:17e6,34e6,68e6 fast_hot:10e6,20e6,40.8e6
 
 servo-loop: setup model
 	$(PYTHON) -m meas.servo_loop patch $(SERVO_OUT)/cells
-	$(PYTHON) -m meas.servo_loop config $(SERVO_OUT)/servo_loop.toml --cells $(SERVO_OUT)/cells
+	$(PYTHON) -m meas.servo_loop config $(SERVO_OUT)/servo_loop.toml --cells $(SERVO_OUT)/cells --tones $(SERVO_TONES)
+	corners=$$($(PYTHON) -m meas.servo_loop corners) || exit 1; \
 	status=0; \
-	signoff sim signoff/thetamix.toml stability --corner slow_hot,fast_cold --schematic -j 2 --out $(SERVO_OUT)/stability || status=$$?; \
-	signoff sim $(SERVO_OUT)/servo_loop.toml servo_loop_ac --corner slow_hot,fast_cold --schematic -j 2 --out $(SERVO_OUT)/ac || status=$$?; \
-	signoff sim $(SERVO_OUT)/servo_loop.toml servo_loop --corner slow_hot --schematic --at ftest=$(SERVO_TONES_SLOW_HOT) --at lo_amp=0,0.3 -j 2 --out $(SERVO_OUT)/tones_slow_hot || status=$$?; \
-	signoff sim $(SERVO_OUT)/servo_loop.toml servo_loop --corner fast_cold --schematic --at ftest=$(SERVO_TONES_FAST_COLD) --at lo_amp=0,0.3 -j 2 --out $(SERVO_OUT)/tones_fast_cold || status=$$?; \
-	$(PYTHON) -m meas.servo_loop notes $(SERVO_OUT) notes/servo-loop.md --command "make servo-loop" --tones slow_hot:$(SERVO_TONES_SLOW_HOT) fast_cold:$(SERVO_TONES_FAST_COLD) && exit $$status
+	signoff sim signoff/thetamix.toml stability --corner $$corners --schematic -j 2 --out $(SERVO_OUT)/stability || status=$$?; \
+	signoff sim $(SERVO_OUT)/servo_loop.toml servo_loop_ac --corner $$corners --schematic -j 2 --out $(SERVO_OUT)/ac || status=$$?; \
+	for entry in $(SERVO_TONES); do \
+	  corner=$${entry%%:*}; \
+	  signoff sim $(SERVO_OUT)/servo_loop.toml servo_loop --corner $$corner --schematic --at ftest=$${entry#*:} --at lo_amp=0,0.3 -j 2 --out $(SERVO_OUT)/tones_$$corner || status=$$?; \
+	done; \
+	$(PYTHON) -m meas.servo_loop notes $(SERVO_OUT) notes/servo-loop.md --command "make servo-loop" --tones $(SERVO_TONES) && exit $$status
 
 # input match at every corner into notes/match.md: Sdd11 at 5.4 GHz, its minimum and the input impedance.
 # MATCH_VIEW=schematic simulates the schematic core, MATCH_VIEW=extracted the drawn core; the notes

@@ -8,6 +8,8 @@ from conftest import ROOT, figures, write_binary_raw
 from meas import servo_loop
 
 LO_HZ = 5.1e9
+CORNERS = ["typ", "slow_hot", "slow_cold", "fast_cold", "fast_hot"]
+TONES = {"slow_hot": [5e6, 10e6, 20e6], "fast_cold": [17e6, 34e6, 68e6], "typ": [15e6, 30e6, 60e6]}
 
 
 def uneven_time(stop, step=7e-12, seed=3):
@@ -156,8 +158,10 @@ def single_pole(freq, dc=100.0, pole=0.1e6):
     return dc / (1 + 1j * freq / pole)
 
 
-def fake_loop_run(folder, corners=servo_loop.CORNERS, skip=()):
-    for corner in corners:
+def fake_loop_run(folder, tones, skip=()):
+    """A single pole of 100 at each corner, its unity-gain frequency just below the corner's middle tone."""
+    for corner, corner_tones in tones.items():
+        pole = 0.1e6 * sorted(corner_tones)[1] / 10e6
         stability = folder / "stability" / "spec" / "stability" / corner
         stability.mkdir(parents=True)
         (stability / "run.log").write_text("phase_margin_deg = 85.1\nunity_mhz = 10.2\nloop_gain_db = 40\n")
@@ -165,42 +169,111 @@ def fake_loop_run(folder, corners=servo_loop.CORNERS, skip=()):
         ac.mkdir(parents=True)
         (ac / "run.log").write_text("phase_margin_deg = 90.6\nunity_mhz = 9.95\nloop_gain_db = 40\n")
         frequencies = np.logspace(3, 9, 241)
-        write_ac_raw(ac / "servo_loop_ac.raw", frequencies, single_pole(frequencies))
+        write_ac_raw(ac / "servo_loop_ac.raw", frequencies, single_pole(frequencies, pole=pole))
         for amp in (0.0, 0.3):
-            for freq in (5e6, 10e6, 20e6):
+            for freq in corner_tones:
                 if (corner, amp, freq) in skip:
                     continue
                 run = folder / f"tones_{corner}" / "spec" / "servo_loop" / f"{corner}_ftest_{freq}_lo_amp_{amp}"
                 run.mkdir(parents=True)
-                gain = single_pole(freq) * (0.9 if amp else 1.0)
+                gain = single_pole(freq, pole=pole) * (0.9 if amp else 1.0)
                 (run / "post.log").write_text(
                     f"ftest_mhz = {freq / 1e6}\nloop_gain_db = {20 * math.log10(abs(gain))}\n"
-                    f"loop_phase_deg = {math.degrees(cmath.phase(gain))}\nperiods = 2\ndriven_mv = 3\n")
+                    f"loop_phase_deg = {math.degrees(cmath.phase(gain))}\nperiods = 2\ndriven_mv = 3\n"
+                    "settle_ns = 250\n")
 
 
-def test_notes_interpolate_each_corner_and_compare_with_ac(tmp_path):
-    fake_loop_run(tmp_path)
+def table_row(text, start):
+    line = next(line for line in text.splitlines() if line.startswith(start))
+    return [cell.strip() for cell in line.strip("| ").split("|")]
+
+
+def test_notes_interpolate_each_corner_with_its_own_tones(tmp_path):
+    fake_loop_run(tmp_path, TONES)
     output = tmp_path / "notes.md"
-    assert servo_loop.write_notes(tmp_path, output, "make servo-loop") == []
+    corners = ["slow_hot", "fast_cold", "typ"]
+    assert servo_loop.write_notes(tmp_path, output, "make servo-loop", corners, TONES) == []
     text = output.read_text()
-    # a single pole of 100 at 0.1 MHz crosses unity at 9.95 MHz; 0.9 of it at 8.95 MHz
+
+    # a single pole of 100 at 0.1 MHz crosses unity at 9.95 MHz, 0.9 of it at 8.95 MHz, both
+    # scaled with the pole at each corner
     assert "| slow_hot | 10.20 MHz, 85.1 deg | 9.95 MHz, 90.6 deg | 10.0" in text
-    row = next(line for line in text.splitlines() if line.startswith("| fast_cold | 10.20"))
-    rest, running = row.split(" | ")[3:5]
-    assert abs(float(rest.split()[0]) - 9.95) < 0.1 and abs(float(running.split()[0]) - 8.95) < 0.1
+    for corner in corners:
+        scale = TONES[corner][1] / 10e6
+        rest, running, move = table_row(text, f"| {corner} | 10.20")[3:6]
+        assert float(rest.split()[0]) == pytest.approx(9.95 * scale, rel=0.01)
+        assert float(running.split()[0]) == pytest.approx(8.95 * scale, rel=0.01)
+        assert move.startswith("-10.")
     assert "| slow_hot | running | 10.000 | 2 | 3.00 | " in text
+    assert "| fast_cold | rest | 68.000 | 2 | 3.00 | " in text
+    assert "| typ | 40.0 | 40.0 | 15, 30, 60 |" in text
+
+
+def test_notes_name_the_running_lo_move_over_every_corner(tmp_path):
+    fake_loop_run(tmp_path, TONES)
+    output = tmp_path / "notes.md"
+    servo_loop.write_notes(tmp_path, output, "make servo-loop", ["slow_hot", "fast_cold", "typ"], TONES)
+    assert "Over the 3 corners read with the LO both at rest and running" in output.read_text()
 
 
 def test_notes_report_a_missing_tone_and_a_missing_bench(tmp_path):
-    fake_loop_run(tmp_path, skip={("fast_cold", 0.3, 10e6)})
+    fake_loop_run(tmp_path, TONES, skip={("fast_cold", 0.3, 34e6)})
     (tmp_path / "stability" / "spec" / "stability" / "slow_hot" / "run.log").write_text("nothing\n")
     output = tmp_path / "notes.md"
-    tones = servo_loop.parse_tones(["slow_hot:5e6,10e6,20e6", "fast_cold:5e6,10e6,20e6"])
-    failures = servo_loop.write_notes(tmp_path, output, "make servo-loop", tones)
+    failures = servo_loop.write_notes(tmp_path, output, "make servo-loop", list(TONES), TONES)
     assert any("slow_hot: the stability bench" in line for line in failures)
-    assert "fast_cold, LO running, 10 MHz: not run (no run folder)" in failures
+    assert "fast_cold, LO running, 34 MHz: not run (no run folder)" in failures
     assert len(failures) == 2
-    assert "| slow_hot | missing |" in output.read_text()
+    text = output.read_text()
+    assert "| slow_hot | missing |" in text
+    assert "## Failures" in text
+
+
+def test_notes_name_a_corner_without_tones_or_runs(tmp_path):
+    fake_loop_run(tmp_path, TONES)
+    output = tmp_path / "notes.md"
+    failures = servo_loop.write_notes(tmp_path, output, "make servo-loop", CORNERS, TONES)
+    assert "slow_cold: no test tones were given" in failures
+    assert "fast_hot: the stability bench gave no phase margin" in failures
+    assert table_row(output.read_text(), "| slow_cold |")[1:] == ["missing"] * 5
+    assert "| fast_hot | missing | missing | none given |" in output.read_text()
+
+
+def test_notes_name_a_failed_tone_and_skip_the_crossing_it_leaves_unbracketed(tmp_path):
+    tones = {"typ": [15e6, 30e6]}
+    fake_loop_run(tmp_path, tones)
+    (tmp_path / "tones_typ" / "spec" / "servo_loop" / "typ_ftest_30000000.0_lo_amp_0.3" / "post.log").write_text("")
+    failures = servo_loop.write_notes(tmp_path, tmp_path / "notes.md", "make servo-loop", ["typ"], tones)
+    assert "typ, LO running, 30 MHz: no loop gain (run failed)" in failures
+    assert any(line.startswith("typ, LO running: 1 test tones") for line in failures)
+    assert table_row((tmp_path / "notes.md").read_text(), "| typ |")[4:6] == ["missing", "missing"]
+
+
+def test_tones_are_checked_against_the_corners_and_the_lo():
+    corners = ["typ", "slow_hot"]
+    servo_loop.check_tones({"typ": [15e6, 30e6, 60e6], "slow_hot": [5e6, 10e6, 40.8e6]}, corners)
+    with pytest.raises(servo_loop.LoopError, match="no tones for slow_hot"):
+        servo_loop.check_tones({"typ": [15e6, 30e6]}, corners)
+    with pytest.raises(servo_loop.LoopError, match="fast_hot, which is not a corner"):
+        servo_loop.check_tones({"typ": [15e6, 30e6], "slow_hot": [5e6, 10e6], "fast_hot": [5e6, 10e6]}, corners)
+    with pytest.raises(servo_loop.LoopError, match="40 MHz is not 5.1 GHz"):
+        servo_loop.check_tones({"typ": [15e6, 40e6], "slow_hot": [5e6, 10e6]}, corners)
+    with pytest.raises(servo_loop.LoopError, match="two different tones"):
+        servo_loop.check_tones({"typ": [15e6, 15e6], "slow_hot": [5e6, 10e6]}, corners)
+
+
+def test_every_corner_of_the_limits_is_run():
+    limits = {"corner": [{"name": name} for name in CORNERS]}
+    assert servo_loop.corner_names(limits) == CORNERS
+    with pytest.raises(servo_loop.LoopError, match="no \\[\\[corner\\]\\]"):
+        servo_loop.corner_names({})
+
+
+def test_config_runs_every_corner_of_the_limits(tmp_path):
+    signoff = ROOT / "signoff"
+    config, limits = servo_loop.runs.project(signoff / "thetamix.toml", signoff / "thetamix.limits.toml")
+    data = servo_loop.build(config, limits, tmp_path / "cells")
+    assert [entry["name"] for entry in data["corner"]] == [entry["name"] for entry in limits["corner"]]
 
 
 def test_tones_must_name_a_corner_and_numbers():
