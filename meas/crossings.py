@@ -143,7 +143,10 @@ def miss_lines(rows, items, values):
 
 
 def drawn_cells(data):
-    drawn = [f"{cell['name']} ({cell['layout']})" for cell in data.get("cell", []) if cell.get("layout")]
+    library = data.get("library", {})
+    drawn = [f"{name} ({library['layout'].replace('{cell}', name)})" for name in library.get("cells", [])
+             if library.get("layout")]
+    drawn += [f"{cell['name']} ({cell['layout']})" for cell in data.get("cell", []) if cell.get("layout")]
     return " Drawn cells were simulated from their extracted layout: " + ", ".join(drawn) + "." if drawn else ""
 
 
