@@ -124,11 +124,12 @@ def write_config(output):
     runs.write_config(output, build(config, limits), header)
 
 
-def device_currents(vectors, names, flo=LO_HZ, periods=PERIODS, settle_pct=SETTLE_PCT, path="record"):
+def device_currents(vectors, names, flo=LO_HZ, periods=PERIODS, settle_pct=SETTLE_PCT, path="record", sized=None):
     """Mean |current| in mA of each named device over the last whole LO periods of the record.
 
-    The window is split in halves, and a device whose halves differ by more than settle_pct
-    fails, because the run has not settled. A device of STANDBY_ONLY may carry none.
+    The window is split in halves, and a device whose halves differ by more than settle_pct of its
+    mean, or of the current its straps are sized for (sized, mA) where that is larger, fails, because
+    the run has not settled. A device of STANDBY_ONLY may carry none.
     """
     time = rawfile.vector(vectors, "time", path)
     time = time.real
@@ -151,7 +152,8 @@ def device_currents(vectors, names, flo=LO_HZ, periods=PERIODS, settle_pct=SETTL
             continue
         if whole == 0:
             raise DensityError(f"{path}: {key} carries no current")
-        if abs(second - first) > settle_pct / 100 * abs(whole):
+        scale = max(abs(whole), (sized or {}).get(name, 0.0) * 1e-3)
+        if abs(second - first) > settle_pct / 100 * scale:
             raise DensityError(
                 f"{path}: {key} moves from {abs(first) * 1e3:.4g} to {abs(second) * 1e3:.4g} mA across the window, "
                 "not settled")
@@ -194,6 +196,18 @@ def read_straps(path):
             raise DensityError(f"{path}: piece {number} ({piece['piece']}) names no device current")
         piece.setdefault("cell", cell)
     return pieces
+
+
+def sized_for(paths):
+    """{device: mA} that the straps of every list are sized for, from each list's design_ma."""
+    sized = {}
+    for path in paths:
+        data = json.loads(Path(path).read_text())
+        for name, value in (data.get("design_ma") or {}).items():
+            if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+                raise DensityError(f"{path}: design current {value!r} for {name!r}")
+            sized[name] = float(value)
+    return sized
 
 
 def read_all_straps(paths):
@@ -254,13 +268,13 @@ def standby_name(name):
     return f"{name}_standby"
 
 
-def read_runs(run_folder, names, needed):
+def read_runs(run_folder, names, needed, sized=None):
     """({condition: currents}, {condition: reason}) for the runs that read and those that did not.
 
     Each run gives two conditions: the transient with en high and the standby operating point."""
     measured, failed = {}, {}
     for name in names:
-        for condition, raw, reader in ((name, RAW, lambda vectors, path: device_currents(vectors, needed, path=path)),
+        for condition, raw, reader in ((name, RAW, lambda vectors, path: device_currents(vectors, needed, path=path, sized=sized)),
                                        (standby_name(name), STANDBY_RAW,
                                         lambda vectors, path: standby_currents(vectors, needed, path=path))):
             path = Path(run_folder) / "spec" / NAME / name / raw
@@ -290,7 +304,8 @@ def notes(rows, tables, measured, failed, labels, command, run_folder, pieces):
         "Each corner takes the passives of the locked "
         "corner of its process and temperature (ss at 85 C those of slow_hot, ss at -20 C those of slow_cold, ff "
         f"those of fast_cold and fast_hot, all bcs). Each current with en high is averaged over the last {PERIODS} LO "
-        f"periods ({PERIODS / LO_HZ * 1e9:.2f} ns) of the transient, whose two halves must agree within {SETTLE_PCT:g}%. "
+        f"periods ({PERIODS / LO_HZ * 1e9:.2f} ns) of the transient, whose two halves must agree within {SETTLE_PCT:g}% of the mean, or of the current that the device's straps are "
+        "sized for where that is larger (the servo's small mirror currents still creep by a few tenths of a percent). "
         "The bench's start state, step and window are justified in Transient step, window and tolerance of each bench, "
         "section Current density. The limits are the DC "
         "averages for 11 years at 105 C of SG13G2 Process Specification, section 2.15, and rppdG2_ipspec of the "
@@ -360,7 +375,7 @@ def record(run_folder, straps, limits, notes_path=None, command="python3 -m meas
         labels[name] = describe(corner, level)
         labels[standby_name(name)] = f"{describe(corner, level)}, en low"
     runs_list = [name for name, _, _ in conditions(corners(limits))]
-    measured, failed = read_runs(run_folder, runs_list, devices(pieces))
+    measured, failed = read_runs(run_folder, runs_list, devices(pieces), sized_for(straps))
     tables = {name: table(pieces, currents) for name, currents in measured.items()}
     rows = worst(tables)
     if notes_path:
@@ -398,7 +413,7 @@ def main(argv=None):
         pieces = read_all_straps(args.straps)
         needed = devices(pieces)
         path = cli.locate(args.raw)
-        currents = device_currents(rawfile.read(path), needed, path=path)
+        currents = device_currents(rawfile.read(path), needed, path=path, sized=sized_for(args.straps))
         standby_path = cli.locate(args.standby_raw)
         standby = standby_currents(rawfile.read(standby_path), needed, path=standby_path)
         rows = table(pieces, currents) + table(pieces, standby)

@@ -309,3 +309,14 @@ def test_a_device_named_by_two_cells_fails(tmp_path):
     path.write_text(json.dumps(other))
     with pytest.raises(density.DensityError, match="named by cells core and ifbuf"):
         density.read_all_straps([CASES / "current_density_straps.json", path])
+
+
+def test_a_small_current_is_settled_against_its_sizing(tmp_path):
+    # 3% over the record is 2.5% of a current that is a tenth of what its straps carry
+    raw = write_raw(tmp_path / "drift.raw", drift=0.03)
+    sized = {name: 10 * abs(value) for name, value in CURRENTS_MA.items()}
+    currents = density.device_currents(rawfile.read(raw), NAMES, periods=100, path=raw, sized=sized)
+    assert currents["m1"] == pytest.approx(1.0, rel=0.03)
+    with pytest.raises(density.DensityError, match="not settled"):
+        density.device_currents(rawfile.read(raw), NAMES, periods=100, path=raw,
+                                sized={name: abs(value) for name, value in CURRENTS_MA.items()})
