@@ -20,13 +20,13 @@ thetamix is a double-balanced active downconversion mixer for the 5 GHz WLAN rec
 | Switching quad | M3 to M6: 24 um (8 fingers of 3 um), L = 0.13 um | Gilbert switches, common centroid in the layout |
 | Bleed pair | M7, M8: 40 um pmos (16 fingers of 2.5 um), L = 0.13 um | Carries the transconductor current that the switches do not |
 | Loads | rppd, 350 ohm a side from 2 um unit strips, with a ten-strip reference string and an eighteen-strip LO bias string of the same unit | IF load, the servo's reference drop and the LO bias, all from one vdd strap |
-| Bias | mirrors, M1 gate replica, vlo replica, servo amplifier, power-down switches, vlo's park chain | Holds the load drop to a reference made from iref, and with it the switch current; turns every bias off with en low |
-| IF buffer | AC coupling, source followers, mirror tails | Drives the IF load |
-| Lg, Ls | 3.22 nH and 0.4 nH lumped, Q of 10 at 5.4 GHz | Kept outside the drawn core; with M1 neutralized the match lies at about 5.55 GHz, where the noise figure is lower |
+| Bias | mirrors, M1 gate replica, vlo replica, servo amplifier (input pair 4 um in two fingers, L = 0.5 um), power-down switches, vlo's park chain, RF DC blocks, LO couplings | Holds the load drop to a reference made from iref, and with it the switch current; turns every bias off with en low |
+| IF buffer | 0.5 pF AC couplings, followers of 40 um (16 fingers of 2.5 um), L = 0.13 um, mirror tails of 120 um, L = 0.5 um | Drives the IF load |
+| Lg, Ls | 3.22 nH and 0.4 nH lumped, Q of 10 at 5.4 GHz (model/inductor.lib) | Kept outside the drawn blocks; with M1 neutralized the match lies at about 5.55 GHz, where the noise figure is lower |
 
 At the t node the RF current divides between the switch pair and the rest of the node. With the transconductor neutralized and the bleed pair short and narrow, the pair takes 0.60 to 0.63 of it at 5.4 GHz over the corners (model fit, notes/t-node.md). The switch current is the transconductor current less the bleed current, so a slow servo holds it where it is used. It compares the common mode of the outputs with vdd less a reference drop, made by a copy of iref in a string of the load's own rppd strips drawn beside the loads on the same vdd strap, and drives the bleed gates (vbld). The load drop, and with it the switch current, then follows iref and the rppd ratio at every corner, whether the LO runs or rests.
 
-The IP has three views. The schematic is cells/*.spice. The drawn core (transconductors, quad, bleed pair, loads and strings) comes from layout/core.py and is simulated from its extracted netlist, with the bias, the buffer and the inductors as schematic around it. The Verilog-A model (model/thetamix.va) follows the signal path and is fitted at each corner from block benches on the extracted core.
+The IP has three views. The schematic is cells/*.spice. The three drawn blocks, the core (transconductors, quad, bleed pair, loads and strings), the bias block and the IF buffer, come from layout/core.py, layout/bias.py and layout/ifbuf.py and are simulated from their extracted netlists, with Lg and Ls as lumped models and estimated loads on the wires between the blocks. The Verilog-A model (model/thetamix.va) follows the signal path and is fitted at each corner from block benches on the extracted blocks.
 
 ## Ports
 
@@ -49,42 +49,44 @@ The IP has three views. The schematic is cells/*.spice. The drawn core (transcon
 | LO | 5.1 GHz, trapezoid with 40 ps edges (10 to 90%), 0.212 to 0.424 V peak a side at the source |
 | Reference current | 100 uA |
 
-The supply current is 9.13 mA at typ (extracted core, idle bench), an upper bound of the settled current, which lies about 0.5% lower (run-length note), of which the transconductors take 5.6 mA (schematic, LO running), the followers 2.4 mA and the bias, the servo, the strings and iref the rest. Over 30 mismatch samples at typ it lies between 8.50 and 9.56 mA.
+The supply current is 9.10 mA at typ (extracted blocks, idle bench), an upper bound of the settled current, which lies about 0.5% lower (run-length note), of which the transconductors take 5.6 mA (schematic, LO running), the followers 2.4 mA and the bias, the servo, the strings and iref the rest. Over 30 mismatch samples at typ it lies between 8.72 and 9.47 mA.
 
 ## Power-down
 
-| Mode | en | Supply current (extracted core) |
+| Mode | en | Supply current (extracted blocks) |
 |---|---|---|
-| On | high | 9.13 mA at typ |
-| Power-down | low | 0.215 uA at typ, 0.0021 to 4.85 uA over the corners, 5.37 uA at fast_hot with 1.32 V; settled 0.149 uA, 0.0021 to 4.66 uA and 5.26 uA (`make standby-settled`) |
+| On | high | 9.10 mA at typ |
+| Power-down | low | 0.207 uA at typ, 0.0021 to 4.81 uA over the corners, 5.33 uA at fast_hot with 1.32 V; settled 0.149 uA, 0.0021 to 4.66 uA and 5.26 uA (`make standby-settled`, run before the bias block and buffer were drawn) |
 
-With en low the bias block ties every bias node to a rail or a parked level: the iref pin, M1's gate bias and the tail master to vss, the pmos master gate and vbld to vdd, and vlo to the foot of a chain of four matched diode-connected nmos hung from enb, at about 0.21 of the supply. A reference current left on flows to vss through the iref switch at 13 to 22 mV on the pin, and the supply current then rises by at most 0.11 uA. The LO may keep running. The switch gates then swing about the parked vlo and peak at 0.48 to 0.53 V with the LO nominal, so the switches conduct a little at the crests, but with M1 off they carry only its leakage. With 1.32 V and the LO 3 dB above nominal, the largest gate-drain, gate-source or gate-bulk voltage of a core device is 1.39 to 1.49 V, within the 1.6 V of the lv MOS cards (standby_stress). With vlo at vss it was 1.65 to 1.66 V. After en rises, with the LO and a -40 dBm tone running, every IF period lies within 0.5 dB of the settled amplitude after 127 ns at typ and at most 183 ns over the corners (wake bench), against the 2 us that the RX/TX turnaround of IEEE 802.11 (OFDM PHY characteristics) allows.
+With en low the bias block ties every bias node to a rail or a parked level: the iref pin, M1's gate bias and the tail master to vss, the pmos master gate and vbld to vdd, and vlo to the foot of a chain of four matched diode-connected nmos hung from enb, at about 0.21 of the supply. A reference current left on flows to vss through the iref switch at 13 to 22 mV on the pin, and the supply current then rises by at most 0.11 uA. The LO may keep running. The switch gates then swing about the parked vlo and peak at 0.48 to 0.53 V with the LO nominal, so the switches conduct a little at the crests, but with M1 off they carry only its leakage. With 1.32 V and the LO 3 dB above nominal, the largest gate-drain, gate-source or gate-bulk voltage of a core device is 1.38 to 1.48 V, within the 1.6 V of the lv MOS cards (standby_stress). With vlo at vss it was 1.65 to 1.66 V. After en rises, with the LO and a -40 dBm tone running, every IF period lies within 0.5 dB of the settled amplitude after 130 ns at typ and at most 187 ns over the corners (wake bench), against the 2 us that the RX/TX turnaround of IEEE 802.11 (OFDM PHY characteristics) allows.
 
 ## Results
 
-The corners are typ (tt, 1.2 V, 27 C), slow_hot (ss, 1.08 V, 85 C, res bcs with cap and hbt wcs), slow_cold (ss, 1.08 V, -20 C, wcs), fast_cold (ff, 1.32 V, -20 C, bcs) and fast_hot (ff, 1.08 V, 85 C, bcs). Every figure comes from `signoff run signoff/thetamix.toml` in CI's job on 2026-12-24, except the two-tone row. Extracted means the drawn core from its extracted netlist with the schematic of the blocks around it; model means the Verilog-A model fitted at that corner.
+The corners are typ (tt, 1.2 V, 27 C), slow_hot (ss, 1.08 V, 85 C, res bcs with cap and hbt wcs), slow_cold (ss, 1.08 V, -20 C, wcs), fast_cold (ff, 1.32 V, -20 C, bcs) and fast_hot (ff, 1.08 V, 85 C, bcs). Every figure comes from `signoff run signoff/thetamix.toml` in CI's job on 2026-12-24, except the two-tone row. Extracted means the three drawn blocks from their extracted netlists; model means the Verilog-A model fitted at that corner.
 
 | Figure | Limit | typ | slow_hot | slow_cold | fast_cold | fast_hot | Source |
 |---|---|---|---|---|---|---|---|
-| Conversion gain (dB) | >= 8 | 14.43 | 12.87 | 15.17 | 14.33 | 12.38 | extracted |
-| Gain, LO 3 dB below / above nominal (dB) | >= 8 | 13.92 / 13.60 | 12.23 / 12.25 | 15.05 / 14.12 | 13.77 / 13.50 | 11.67 / 11.60 | extracted |
-| Differential S11 at 5.4 GHz (dB) | <= -8 | -15.6 | -13.4 | -14.2 | -17.1 | -14.5 | extracted |
-| SSB noise figure, estimate (dB) | <= 11 | 8.33 | 9.73 | 8.03 | 7.57 | 9.45 | extracted |
-| Compression at -20 dBm (dB) | <= 1 | 0.74 | | | | | extracted |
-| Offset sigma, 30 samples (mV) | <= 10 | 2.35 | | | | | extracted |
-| Supply current (mA) | <= 11 | 9.13 | | | | | extracted |
-| Servo phase margin (deg) | >= 60 | 78.5 | 84.6 | 80.4 | 74.0 | 79.7 | extracted |
-| Load drop after power-up (%) | <= 10 | 2.47 | 0.39 | 1.33 | 3.99 | 3.99 | extracted |
-| Standby current, en low (uA) | <= 1 at typ, <= 10 | 0.215 | 0.373 | 0.0021 | 0.121 | 4.85 (5.37 at 1.32 V) | extracted |
-| Device stress in standby, 1.32 V, LO 3 dB above (V) | <= 1.6 | | | 1.491 | 1.389 | 1.388 | extracted |
-| Wake time (ns) | <= 2000 | 127 | 153 | 183 | 93 | 103 | extracted |
-| IIP3 (dBm) | >= -12 | -5.76 | -5.92 | -7.74 | -5.59 | -6.46 | model |
-| Model gain less transistor gain (dB) | within 1 | +0.05 | -0.04 | +0.03 | -0.11 | +0.09 | model |
-| Compression at -20 dBm, model (dB) | | 0.33 | 0.33 | 0.51 | 0.31 | 0.38 | model |
-| Switch pair's share of the RF current at t | | 0.628 | 0.613 | 0.628 | 0.632 | 0.602 | model fit |
+| Conversion gain (dB) | >= 8 | 14.20 | 12.63 | 14.97 | 14.07 | 12.11 | extracted |
+| Gain, LO 3 dB below / above nominal (dB) | >= 8 | 13.56 / 13.50 | 11.87 / 12.15 | 14.74 / 14.08 | 13.37 / 13.39 | 11.26 / 11.46 | extracted |
+| Differential S11 at 5.4 GHz (dB) | <= -8 | -15.4 | -13.5 | -14.4 | -16.6 | -14.2 | extracted |
+| SSB noise figure, estimate (dB) | <= 11 | 8.32 | 9.71 | 7.99 | 7.56 | 9.45 | extracted |
+| Compression at -20 dBm (dB) | <= 1 | 0.71 | | | | | extracted |
+| Offset sigma, 30 samples (mV) | <= 10 | 1.94 | | | | | extracted |
+| Supply current (mA) | <= 11 | 9.10 | | | | | extracted |
+| Servo phase margin (deg) | >= 60 | 75.9 | 82.9 | 78.0 | 70.6 | 77.3 | extracted |
+| Load drop after power-up (%) | <= 10 | 2.48 | 0.39 | 1.31 | 4.02 | 3.98 | extracted |
+| Standby current, en low (uA) | <= 1 at typ, <= 10 | 0.207 | 0.367 | 0.0021 | 0.121 | 4.81 (5.33 at 1.32 V) | extracted |
+| Device stress in standby, 1.32 V, LO 3 dB above (V) | <= 1.6 | | | 1.477 | 1.383 | 1.382 | extracted |
+| Wake time (ns) | <= 2000 | 130 | 157 | 187 | 97 | 107 | extracted |
+| IIP3 (dBm) | >= -12 | -5.75 | -5.93 | -7.75 | -5.56 | -6.44 | model |
+| Model gain less transistor gain (dB) | within 1 | +0.06 | +0.00 | +0.05 | -0.10 | +0.11 | model |
+| Compression at -20 dBm, model (dB) | | 0.32 | 0.33 | 0.51 | 0.31 | 0.38 | model |
+| Switch pair's share of the RF current at t | | 0.634 | 0.619 | 0.636 | 0.638 | 0.609 | model fit |
+| Servo amplifier's input offset, sigma of 30 samples (mV) | <= 5 | 3.18 | | | | | extracted bias block, signoff/bias.toml |
+| Buffer gain at 300 MHz into the IF load (V/V) | >= 0.6 | 0.652 | 0.642 | 0.661 | 0.656 | 0.629 | extracted buffer, signoff/ifbuf.toml |
 | IIP3, two tones at -30 dBm a tone (dBm) | | -8.82 | -7.70 | -9.11 | -9.07 | -8.63 | extracted, first drawing |
 
-The standby, stress and wake rows are the project's own, beside the specification's. With the LO running the largest gate-drain, gate-source or gate-bulk voltage of a core device is 1.47 V, a switch's gate-bulk at the LO crest at fast_cold with the LO 3 dB above nominal (conversion bench). The transistor figures come from transients cut to the shortest window and loosest tolerance that agree with a reference run at half the step and a tighter tolerance (run-length note): the conversion gain reads 0.02 to 0.03 dB below such a reference, and the standby and supply currents are read before they settle, as upper bounds. The two-tone row was run on the extracted core of the first drawing (M1 in 18 fingers of 5 um, Lg 3.6 nH), at typ and slow_cold by `make twotone` and at the other corners in the same way, and was not rerun on the redrawn or the resized core. The model's IIP3 then read 0.8 to 2.7 dB above it, so the model was within 1 dB of the transistors at slow_cold only. The model leaves out the products that already arise at M1's gate, part of the quad's and the buffer's mixing with the LO ripple (model fitting note). The stretch IIP3 of -8 dBm is met by the model at every corner, but the transistors of the first drawing missed it at four of five corners (all but slow_hot), so the datasheet states the transistors' figure. The model's compression at -20 dBm (0.33 dB at typ) likewise reads lower than the transistors' 0.74 dB.
+The standby, stress and wake rows are the project's own, beside the specification's, and so are the servo offset and buffer gain rows of the bias block's and buffer's own configurations. The LO 3 dB below nominal now costs 0.77 dB of gain at slow_hot and the LO 3 dB above 0.49 dB (0.64 and 0.62 dB with the schematic bias block, where the LO shunt was centred), since the drawn bias block adds its own wiring to the LO gate divider. The servo's phase margin is lowest at fast_cold, 70.6 degrees against 74.1 on the schematic (servo-loop note). With the LO running the largest gate-drain, gate-source or gate-bulk voltage of a core device is 1.46 V, a switch's gate-bulk at the LO crest at fast_cold with the LO 3 dB above nominal (conversion bench). The transistor figures come from transients cut to the shortest window and loosest tolerance that agree with a reference run at half the step and a tighter tolerance (run-length note): the conversion gain reads 0.02 to 0.03 dB below such a reference, and the standby and supply currents are read before they settle, as upper bounds. The two-tone row was run on the extracted core of the first drawing (M1 in 18 fingers of 5 um, Lg 3.6 nH), at typ and slow_cold by `make twotone` and at the other corners in the same way, and was not rerun on the redrawn or the resized core. The model's IIP3 then read 0.8 to 2.7 dB above it, so the model was within 1 dB of the transistors at slow_cold only. The model leaves out the products that already arise at M1's gate, part of the quad's and the buffer's mixing with the LO ripple (model fitting note). The stretch IIP3 of -8 dBm is met by the model at every corner, but the transistors of the first drawing missed it at four of five corners (all but slow_hot), so the datasheet states the transistors' figure. The model's compression at -20 dBm (0.32 dB at typ) likewise reads lower than the transistors' 0.71 dB.
 
 The noise figure is an estimate. ngspice has no periodic noise analysis, so the noise bench takes the RF stage from .noise at 5.4 and 4.8 GHz with the quad held at balance, folds its internal noise to the IF by pi^2/4 (the RF and image bands and the odd LO harmonics of an ideally switched quad, for white noise), counts the source in the signal and image bands at 290 K, takes the IF side from .noise at 300 MHz, and refers both to the output through the conversion gain of a short transient in the same bench.
 
@@ -147,7 +149,7 @@ Without Cex, gm Ls / Ct sets too high an input resistance and Lg grows to 5.3 nH
 
 model/thetamix.va has the ports of the thetamix subcircuit. Each side holds a series R, L and C input network, a transconductor i = gm v - g3 v^3 on the voltage across that C, a t node of g_node and C_t against a switch pair that follows a square law from its sources and never carries negative current, switching by tanh(a_lo v_lo / v_k), switches that leave saturation as their drains near their sources, loads with the buffer's input behind its coupling, and the buffer's gain, cubic, coupling and output pole. `make model` compiles it with OpenVAF into build/model/thetamix.osdi.
 
-The model bench fits it once at each corner from block benches on the extracted core (meas/model.py), write the .model card into the run folder and run it there:
+The model bench fits it once at each corner from block benches on the extracted blocks (meas/model.py), write the .model card into the run folder and run it there:
 
 | Parameter | Block bench |
 |---|---|
@@ -164,7 +166,9 @@ The model bench fits it once at each corner from block benches on the extracted 
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| servo_inputs_swapped | the servo amplifier's inputs swapped in the bias block | servo_stability at every corner (the loop's sign reads negative, -180 degrees at every corner on the extracted core); servo_startup fails too |
+| servo_inputs_swapped | the servo amplifier's inputs swapped in the bias block's netlist, from which layout/bias.py draws every gate, rebuilt with make layout | servo_stability at every corner (the loop's sign reads negative, -180 degrees at every corner on the extracted blocks); servo_startup fails too |
 | crossed_lo_layout | the LO of one switch pair crossed in the layout script | lvs in signoff/core.toml |
-| cex_decade_slip | both Cex 80 um wide instead of 8 um, in the netlist from which the layout script draws them | s11 (-1.97 dB at typ, -1.69 to -2.34 dB over the corners); the model's fitted c_in moved from 0.26 to 0.72 pF under it on an earlier drawing |
-| bleed_pullup_on_enb | the bleed-gate pull-up driven from the inverter's output instead of en, so the bleed is off while the mixer is on | conversion_typ (5.46 dB) |
+| cex_decade_slip | both Cex 80 um wide instead of 8 um, in the netlist from which the layout script draws them | s11 (-1.73 to -2.39 dB over the corners); the model's fitted c_in moved from 0.26 to 0.72 pF under it on an earlier drawing |
+| bleed_pullup_on_enb | the bleed-gate pull-up driven from the inverter's output instead of en, so the bleed is off while the mixer is on; drawn as netlisted, as servo_inputs_swapped | conversion_typ (4.88 dB) |
+| servo_pair_crossed_layout | the servo input pair's drains crossed in layout/bias.py | lvs in signoff/bias.toml |
+| feed_stack_slip_layout | the via stack of a buffer gate resistor drawn on its lower head instead of its upper one in layout/ifbuf.py | lvs in signoff/ifbuf.toml |
