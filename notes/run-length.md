@@ -353,3 +353,5 @@ Cuts tried and not made, at ff, 85 C, 1.32 V with the LO at 0.424 V:
 | fast loop aimed at ref | common mode held 21 mV below its running value | the servo's equilibrium is not at ref |
 | LO started at its plateau | no change | the coupling capacitors block the LO's start value from the operating point |
 | reltol changed between `stop` and `resume` | the step did not change | ngspice keeps the tolerance of the run it resumes |
+
+The bias block's and the buffer's devices are read from the same transient. The bias devices carry DC with the servo's slow creep on it: at ss, -20 C, 1.08 V with the LO 3 dB above, the current of the servo mirror's diode (mnc, 15 uA) moved by 0.27% across the window, over the 0.3% of its mean that the record first allowed, while it is a tenth of the 0.15 mA that its straps carry. A device's halves must therefore agree within 0.3% of its mean, or of the current its straps are sized for where that is larger, so a creep is judged against the current that its pieces are measured by. The standby case, en low with a reference current left on, is an operating point after the transient with no reset between them (`alter @ven[dc] = 0` and `op`), which writes no time points. In it only the iref pin's pull-down (moff_ref) carries more than leakage, the 100 uA of the reference.
