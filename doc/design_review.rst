@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it. Each finding below was shown with a failing case, and the plan was mended before the limits were locked. The first cut, with every block as transistors, was then reviewed by simulation, and findings 13 to 18 come from that review. Findings 19 to 24 come from a review of the signed-off release with the core drawn, which simulated small decks of its own and read the netlists, the layout script and the sign-off logs. Findings 25 to 28 come from a review of the release with the redrawn core and the power-down mode, and findings 29 to 33 from a review of the plan for the steps after it. The table carries each finding by its number, with the test or run that covers it and its state in this release. Each figure quoted names its bench and says whether it comes from the schematic or from the extracted core (the drawn core of signoff/core.toml, simulated by signoff/thetamix.toml).
+The plan was reviewed before any design work by reviewers who had no part in it. Each finding below was shown with a failing case, and the plan was mended before the limits were locked. The first cut, with every block as transistors, was then reviewed by simulation, and findings 13 to 18 come from that review. Findings 19 to 24 come from a review of the signed-off release with the core drawn, which simulated small decks of its own and read the netlists, the layout script and the sign-off logs. Findings 25 to 28 come from a review of the release with the redrawn core and the power-down mode, and findings 29 to 33 from a review of the plan for the steps after it. The table carries each finding by its number, with the test or run that covers it and its state in this release. Each figure quoted names its bench and says whether it comes from the schematic or from the extracted core (the drawn core of signoff/core.toml, simulated by signoff/thetamix.toml). Since findings 30 and later were closed, signoff/thetamix.toml simulates the bias block and the buffer from their layouts as well, and figures taken then say extracted blocks.
 
 .. list-table::
    :header-rows: 1
@@ -136,7 +136,7 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - The current-density record took its currents at fast_cold only. At ff, 85 C, 1.32 V with the LO 3 dB above nominal M1 carries 3.45 mA and each bleed side 2.21 mA, and 20 pieces exceed 80% (bleed drain bars 84.2%).
      - serious
      - Straps sized for the worst condition over ss and ff, -20 and 85 C, 1.08 and 1.32 V, the LO nominal and 3 dB above, in the redraw that resizes the t node.
-     - ``make current-density`` runs the current-density bench at all 16 of those conditions (schematic currents, a generated configuration of eight corners and two LO levels), takes each piece at its worst run and names the condition, and fails CI on a piece over 80% or a run that is missing, unsettled or unread. layout/core.py sizes for 3.5 mA in M1 and 2.25 mA in a bleed device (ff, 85 C, 1.32 V, the LO 3 dB above). On the resized core all 177 pieces are within 80%, the worst M1's finger strips at 79.1% at that condition, after M1's replica feed was trimmed by 1.25% because a reference run read them at 80.003% (current-density and density-range notes). signoff has no current-density check, so the record stands in for it (pending: current-density, a tool row). Done.
+     - ``make current-density`` runs the current-density bench at all 16 of those conditions (schematic currents, a generated configuration of eight corners and two LO levels), takes each piece at its worst run and names the condition, and fails CI on a piece over 80% or a run that is missing, unsettled or unread. layout/core.py sizes for 3.5 mA in M1 and 2.25 mA in a bleed device (ff, 85 C, 1.32 V, the LO 3 dB above). On the resized core all 177 pieces are within 80%, the worst M1's finger strips at 79.1% at that condition, after M1's replica feed was trimmed by 1.25% because a reference run read them at 80.003% (current-density and density-range notes). With the bias block and buffer drawn the record covers all three blocks, 459 pieces, with en high and with en low and a reference current left on, the worst M1's source strips at 79.0%, the bias block's at 61.7% and the buffer's at 73.6%. signoff has no current-density check, so the record stands in for it (pending: current-density, a tool row). Done.
    * - 26
      - In standby vlo sits at vss, so the running LO takes the switch gates to -0.33 V with their drains at vdd: 1.659 V gate-drain at ss, -20 C, 1.32 V with the LO 3 dB above, against the 1.6 V of the lv MOS cards. The standby reading is also taken before the off state settles.
      - serious
@@ -161,7 +161,7 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - Once the bias block and buffer are simulated from their layouts, the faults that patch only cells/bias.spice reach no simulated netlist, and the by-name reads in powerup.sp and conversion.sp void their runs.
      - serious
      - Each bias fault planted in both views, replica probes in place of by-name reads, before thetamix.toml takes the drawn blocks.
-     - Not started; it comes with the drawn bias block and buffer. Open.
+     - The bias block and the buffer are drawn (layout/bias.py, layout/ifbuf.py) and signoff/thetamix.toml simulates every block from its layout. layout/bias.py draws every gate on the net that cells/bias.spice gives its device, so the two bias faults keep their netlist patch and name ``build = "make layout"``; the rebuilt drawing carries the fault and still matches its netlist. Both are caught on the extracted blocks: servo_stability at -180 degrees at every corner and conversion_typ at 4.88 dB (CI run). powerup.sp and conversion.sp read a replica finger of the servo sink and of a buffer tail, held by E sources at the real device's terminal voltages (311.30 against 311.27 mV by name for the sink margin at typ on the schematic). ``make records`` and ``make servo-loop`` stay on the schematic and say so in their notes (the pairs bench reads the switch currents by name, and the servo-loop record patches the amplifier's device line). Every bench runs at every corner on the three extracted blocks, and each block's own configuration catches one slip in its layout script by LVS. Done.
    * - 31
      - The plan's budget of 2.0 million points was about 157 processor-minutes, not 80, and the count left out runs outside signoff and points before a transient's first saved time.
      - serious
@@ -176,4 +176,4 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - Sizing the t node last would redo the straps, the LO gate divider, the records, the model's fitted g_sw, g_node and c_t, and anything published from them.
      - serious
      - The t-node sizing directly after the cost cut, in the same redraw as the range's straps, with each t node held to 30 fF of wiring.
-     - The resize and the redraw for the range's straps were made together. ``make tnode-wiring`` reads each t node's wiring from the core's extracted netlist in CI and fails over 30 fF: 29.7 fF on t_p and 29.6 fF on t_n (tnode-wiring note). The LO gate divider and the model's fitted t node follow the resized core. The crossings and mismatch records have not been rerun on it yet (pending: crossings-redraw). Done.
+     - The resize and the redraw for the range's straps were made together. ``make tnode-wiring`` reads each t node's wiring from the core's extracted netlist in CI and fails over 30 fF: 29.7 fF on t_p and 29.6 fF on t_n (tnode-wiring note). The LO gate divider and the model's fitted t node follow the resized core. ``make crossings`` was rerun on the three extracted blocks (every row met at every crossing, crossings note) and ``make records`` on the schematic of the drawn IP (mismatch-records note). Done.
