@@ -171,8 +171,12 @@ def points(spec_folder, row, bench, figure):
     return found
 
 
+DRAWN = ("core", "bias", "ifbuf")
+
+
 def netlist_source(folders):
-    """"extracted core" when every run simulated Magic's extraction of the core, else "schematic"."""
+    """"extracted blocks" when every run simulated Magic's extraction of every drawn block, "extracted core"
+    (or the blocks named) when of some, else "schematic"."""
     kinds = set()
     for folder in folders:
         path = Path(folder) / "cells.spice"
@@ -180,7 +184,13 @@ def netlist_source(folders):
             text = path.read_text(errors="replace")
         except OSError as error:
             raise PlotError(f"{path}: cannot read ({error.strerror})") from None
-        kinds.add("extracted core" if "* core, extracted by" in text else "schematic")
+        extracted = [name for name in DRAWN if f"* {name}, extracted by" in text]
+        if len(extracted) == len(DRAWN):
+            kinds.add("extracted blocks")
+        elif extracted:
+            kinds.add("extracted " + ", ".join(extracted))
+        else:
+            kinds.add("schematic")
     if len(kinds) != 1:
         raise PlotError(f"runs differ in their netlists ({', '.join(sorted(kinds))})")
     return kinds.pop()

@@ -323,3 +323,14 @@ def test_cli_fails_on_missing_runs(tmp_path, meas_cli):
     assert result.returncode == 1
     assert "error" in result.stderr
     assert not (tmp_path / "doc").exists()
+
+
+def test_source_names_every_extracted_block(tmp_path):
+    for name, text in (("all", "* core, extracted by Magic\n* bias, extracted by Magic\n* ifbuf, extracted by Magic\n"),
+                       ("some", "* core, extracted by Magic\n* ifbuf, extracted by Magic\n"),
+                       ("none", ".subckt core\n")):
+        (tmp_path / name).mkdir()
+        (tmp_path / name / "cells.spice").write_text(text)
+    assert plots.netlist_source([tmp_path / "all"]) == "extracted blocks"
+    assert plots.netlist_source([tmp_path / "some"]) == "extracted core, ifbuf"
+    assert plots.netlist_source([tmp_path / "none"]) == "schematic"

@@ -92,19 +92,19 @@ The noise figure is an estimate. ngspice has no periodic noise analysis, so the 
 
 ## Curves
 
-Each plot is made by the commands of `make plots` (meas/plots.py) on the extracted resized core, run on 2026-12-24 with the cells of the finished release, except the drawn core, which `make layout-png` draws. The runs use the benches as CI runs them (the conversion bench's window of one IF period from 20 ns at 4 ps).
+Each plot is made by the commands of `make plots` (meas/plots.py) on the three extracted blocks, run on 2026-12-24 with the cells of the finished release, except the drawn blocks, which `make layout-png` draws. The runs use the benches as CI runs them (the conversion bench's window of one IF period from 20 ns at 4 ps).
 
 ![Conversion gain against LO drive](gain_lo_drive.png)
 
-The gain against the LO amplitude at the source stays within 0.84 dB of nominal between the 3 dB points at every corner plotted (0.84 dB at typ, 0.64 dB at slow_hot, 0.77 dB at fast_hot). At 0.15 V it is 10.01 dB at slow_hot and 9.41 dB at fast_hot, and it falls below 8 dB only at 0.1 V (6.73 and 6.13 dB). At 0.5 V it is 11.56 dB at slow_hot and 10.87 dB at fast_hot, where the on switch goes further into triode at the LO crest (LO drive note).
+The gain against the LO amplitude at the source stays within 0.85 dB of nominal between the 3 dB points at every corner plotted (0.70 dB at typ, 0.77 dB at slow_hot, 0.85 dB at fast_hot). At 0.15 V it is 9.58 dB at slow_hot and 8.93 dB at fast_hot, and it falls below 8 dB only at 0.1 V (6.27 and 5.62 dB). At 0.5 V it is 11.49 dB at slow_hot and 10.76 dB at fast_hot, where the on switch goes further into triode at the LO crest (LO drive note).
 
 ![Conversion gain against input power](compression.png)
 
-At typ the gain is 0.74 dB down at -20 dBm, and 1 dB down at -18.7 dBm.
+At typ the gain is 0.71 dB down at -20 dBm, and 1 dB down at -18.6 dBm.
 
 ![Differential S11](s11.png)
 
-With Lg at 3.22 nH and M1 neutralized the best match lies at 5.55 GHz at typ and between 5.44 and 5.64 GHz over the corners (match note), and S11 at 5.4 GHz lies between -13.4 and -17.1 dB.
+With Lg at 3.22 nH and M1 neutralized the best match lies at 5.55 GHz at typ and between 5.44 and 5.64 GHz over the corners (match note), and S11 at 5.4 GHz lies between -13.5 and -16.6 dB.
 
 ![Noise contributions](noise.png)
 
@@ -112,7 +112,17 @@ At typ the folded RF stage gives 35% of the output noise, the IF side (loads, qu
 
 ![Drawn core](core.png)
 
-The core measures 1938 um2, with 29.7 fF of wiring on t_p and 29.6 fF on t_n against at most 30 fF (`signoff run signoff/core.toml` and `make tnode-wiring` in the CI run). The neutralization plates sit beside the t trunks. Every strap, strip and via group carries at most 80% of its current-density limit at its worst over ss and ff, -20 and 85 C, 1.08 and 1.32 V and the LO nominal and 3 dB above (worst 79.1%, M1's finger strips at ff, 85 C, 1.32 V with the LO 3 dB above, `make current-density`).
+The core measures 1938 um2, with 29.7 fF of wiring on t_p and 29.6 fF on t_n against at most 30 fF (`signoff run signoff/core.toml` and `make tnode-wiring` in the CI run). The neutralization plates sit beside the t trunks.
+
+![Drawn bias block](bias.png)
+
+The bias block measures 16,801 um2 with 408 fF of wiring (`signoff run signoff/bias.toml`). Its transistors stand in seven rows on the left, the mirrors interdigitated between dummies and the servo's input pair ABBA, and its capacitors and resistors lie to the right. The servo amplifier's input offset has a sigma of 3.18 mV over 30 samples at typ on the extracted block (at most 5 mV, the block's own row).
+
+![Drawn IF buffer](ifbuf.png)
+
+The buffer measures 2323 um2 with 100 fF of wiring (`signoff run signoff/ifbuf.toml`). Its followers and tails are ABBA pairs, and its couplings and gate resistors are mirrored. Its gain at 300 MHz into the IF load is 0.629 to 0.661 V/V over the corners on the extracted block (at least 0.6, the block's own row).
+
+Every strap, strip and via group of the three blocks carries at most 80% of its current-density limit at its worst over ss and ff, -20 and 85 C, 1.08 and 1.32 V and the LO nominal and 3 dB above, with en high and with en low (worst 79.0%, M1's source strips at ff, 85 C, 1.32 V with the LO 3 dB above, `make current-density`), and the kit's antenna deck finds no violation in any block (`make antenna`).
 
 ## Porting from 180 nm at 2 V
 
