@@ -12,6 +12,8 @@ cw_outp out_p 0 10f
 cw_outn out_n 0 10f
 cw_gp g_p 0 10f
 cw_gn g_n 0 10f
+cw_lgp lg_p 0 3f
+cw_lgn lg_n 0 3f
 cw_vbld vbld 0 5f
 
 * loop break: closed at dc, open above a few hertz, driven through cinj

@@ -13,6 +13,8 @@ cw_outp out_p 0 10f
 cw_outn out_n 0 10f
 cw_gp g_p 0 10f
 cw_gn g_n 0 10f
+cw_lgp lg_p 0 3f
+cw_lgn lg_n 0 3f
 cw_vbld vbld 0 5f
 
 * metal wiring between the blocks

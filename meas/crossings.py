@@ -143,10 +143,7 @@ def miss_lines(rows, items, values):
 
 
 def drawn_cells(data):
-    library = data.get("library", {})
-    drawn = [f"{name} ({library['layout'].replace('{cell}', name)})" for name in library.get("cells", [])
-             if library.get("layout")]
-    drawn += [f"{cell['name']} ({cell['layout']})" for cell in data.get("cell", []) if cell.get("layout")]
+    drawn = runs.drawn_layouts(data)
     return " Drawn cells were simulated from their extracted layout: " + ", ".join(drawn) + "." if drawn else ""
 
 

@@ -54,6 +54,24 @@ def settings(config, limits):
     return result
 
 
+def drawn(data, name):
+    """True when the configuration simulates the cell from a layout: a [[cell]] of its own, or the library's."""
+    if any(cell.get("name") == name and cell.get("layout") for cell in data.get("cell", [])):
+        return True
+    library = data.get("library", {})
+    own = [cell for cell in data.get("cell", []) if cell.get("name") == name]
+    return name in library.get("cells", []) and bool(library.get("layout")) and not own
+
+
+def drawn_layouts(data):
+    """"NAME (path)" of every cell that the configuration simulates from a layout."""
+    library = data.get("library", {})
+    own = {cell.get("name") for cell in data.get("cell", [])}
+    found = [f"{name} ({library['layout'].replace('{cell}', name)})" for name in library.get("cells", [])
+             if library.get("layout") and name not in own]
+    return found + [f"{cell['name']} ({cell['layout']})" for cell in data.get("cell", []) if cell.get("layout")]
+
+
 def with_cells(config, limits, name, cells):
     """The shared settings under another name, with every cell's schematic taken from the folder cells."""
     data = {"name": name, **settings(config, limits)}

@@ -110,8 +110,8 @@ def build(config, limits):
     """Both benches at every corner. The rows bound nothing and name no 'at', so that signoff sim runs
     the corners as asked, and a supply other than the corner's is given to it with --at."""
     data = {"name": NAME, **runs.settings(config, limits)}
-    if not any(cell.get("name") == "core" and cell.get("layout") for cell in data.get("cell", [])):
-        raise runs.RunError(f"{runs.CONFIG}: no [[cell]] core with a layout, so the core would not be extracted")
+    if not runs.drawn(data, "core"):
+        raise runs.RunError(f"{runs.CONFIG}: the core has no layout, so it would not be extracted")
     data["bench"] = runs.benches(config, limits, [CI_BENCH]) + [{"name": BENCH, "deck": DECK, "post": POST}]
     data["corner"] = [dict(entry) for entry in limits.get("corner", [])]
     data["spec"] = [

@@ -60,8 +60,8 @@ def row(levels=LEVELS):
 
 def build(config, limits, levels=LEVELS):
     data = {"name": NAME, **runs.settings(config, limits)}
-    if not any(cell.get("name") == "core" and cell.get("layout") for cell in data.get("cell", [])):
-        raise runs.RunError(f"{runs.CONFIG}: no [[cell]] core with a layout, so the core would not be extracted")
+    if not runs.drawn(data, "core"):
+        raise runs.RunError(f"{runs.CONFIG}: the core has no layout, so it would not be extracted")
     data["bench"] = [{"name": BENCH, "deck": DECK, "post": POST}]
     data["corner"] = [runs.corner(limits, name) for name in CORNERS]
     data["spec"] = [row(levels)]
@@ -198,7 +198,7 @@ def levels_of(data):
 
 def notes_text(data, results, failures, levels, command, date, run_folder):
     corners = [entry["name"] for entry in data["corner"]]
-    drawn = [f"{entry['name']} ({entry['layout']})" for entry in data.get("cell", []) if entry.get("layout")]
+    drawn = runs.drawn_layouts(data)
     level_words = " and ".join(f"{level:g}" for level in levels)
     lines = [
         "# Two-tone intercept on the transistors",

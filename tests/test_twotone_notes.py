@@ -61,15 +61,15 @@ def test_config(project, config_path):
     assert [corner["name"] for corner in data["corner"]] == ["typ", "slow_cold"]
     assert data["bench"] == [{"name": "twotone", "deck": "benches/twotone.sp", "post": twotone_notes.POST}]
     assert data["spec"][0]["at"] == {"prf_dbm": [-30.0, -36.0]}
-    assert {"name": "core", "layout": "build/gds/core.gds"} in data["cell"]
+    assert runs.drawn(data, "core") and "core" in data["library"]["cells"]
     assert data["spice"] == project[0]["spice"]
     assert data["library"] == project[0]["library"]
 
 
 def test_config_needs_the_drawn_core(project):
     config, limits = project
-    config = {key: value for key, value in config.items() if key != "cell"}
-    with pytest.raises(runs.RunError, match="no \\[\\[cell\\]\\] core"):
+    config = {key: value for key, value in config.items() if key not in ("cell", "library")}
+    with pytest.raises(runs.RunError, match="the core has no layout"):
         twotone_notes.build(config, limits)
 
 
