@@ -131,7 +131,7 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - In power-down a reference current left on cannot flow through the reference diode with its gate at vss; the gate-bias settling is longer than its time constant; the servo loop was read only with the LO at rest.
      - minor
      - A switch from the iref pin to vss that carries the reference current; the wake measured as a settling time; the loop gain read with the LO running by injection at the servo amplifier's gate.
-     - Standby bench with the reference off and on (iref pin at 13 to 22 mV with 100 uA, supply current unchanged within 0.12 uA). Wake bench at every corner: 93 to 180 ns against 2000 ns. ``make servo-loop`` (schematic, run with Lg at 3.35 nH and the earlier replica of two 5 um fingers): with the LO running the unity-gain frequency moves by +0.6% at slow_hot and -2.3% at fast_cold and the phase margin by 0.2 deg or less, 85.9 and 75.6 deg (servo-loop note). Done.
+     - Standby bench with the reference off and on (iref pin at 13 to 22 mV with 100 uA, supply current unchanged within 0.12 uA). Wake bench at every corner: 93 to 180 ns against 2000 ns. ``make servo-loop`` at every corner (schematic, since it parts the amplifier's input device line in a copy of the bias netlist): with the LO running the unity-gain frequency moves by -1.5 to -4.4% and the phase margin by -0.1 to +0.4 deg, the least 74.6 deg at fast_cold, against 74.4 deg from the stability bench on the schematic and 70.6 deg on the extracted blocks (servo-loop note, CI run). Done.
    * - 25
      - The current-density record took its currents at fast_cold only. At ff, 85 C, 1.32 V with the LO 3 dB above nominal M1 carries 3.45 mA and each bleed side 2.21 mA, and 20 pieces exceed 80% (bleed drain bars 84.2%).
      - serious

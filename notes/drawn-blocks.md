@@ -6,7 +6,7 @@ The mixer was first simulated from the three drawn blocks at typ (`signoff sim s
 |---|---|---|---|
 | Conversion gain at typ | 14.43 dB | 14.20 dB | the buffer's gate wiring (about 13 fF to other nets on each fg) takes 3% of its gain; the followers' 16 fingers and the couplings turned over take 0.06 dB on the schematic |
 | Gain with the LO 3 dB below / above, slow_hot | 12.23 / 12.25 dB (0.64 / 0.62 dB under nominal) | 11.87 / 12.15 dB (0.77 / 0.49 dB under 12.63) | the drawn bias block adds its wiring on lg and the 3 fF estimate of the run to the quad, so the LO divider at the gates is no longer centred where the shunt was set |
-| Servo phase margin, fast_cold | 74.0 deg | 70.6 deg | the bias block's wiring on the servo amplifier's nodes (408 fF over the block) |
+| Servo phase margin, fast_cold | 74.0 deg | 70.6 deg | the bias block's wiring on the servo amplifier's nodes (408 fF over the block); the schematic reads 74.4 deg (servo-loop note) |
 | Offset sigma at typ | 2.35 mV | 1.94 mV | the extracted bias and buffer hold one device a finger, and each finger draws its own mismatch |
 | Supply current at typ | 9.13 mA | 9.10 mA | |
 

@@ -12,7 +12,7 @@ benches/servo_loop.sp runs a transient with a 5 mV sine at the test frequency, f
 
 benches/stability.sp breaks the loop at vbld instead. There the amplifier's output is loaded by its own 3.8 pF only, while the bleed gates' capacitance hangs on the driven side of the break, so that bench reads the same DC loop gain but a higher unity-gain frequency than the injection at cm.
 
-Every run is on the schematic of every block (signoff sim --schematic), made by `make servo-loop` into build/servo-loop. When the notes were written, the cells were those of commit 532ceaf.
+Every run is on the schematic of every block (signoff sim --schematic), made by `make servo-loop` into build/servo-loop. When the notes were written, the cells were those of commit c9fa2d0.
 
 ## Results
 
@@ -20,21 +20,21 @@ Unity-gain frequency and phase margin at each corner, on the schematic. The last
 
 | Corner | Stability bench (vbld break, LO at rest) | .ac at cm (LO at rest) | Transient at cm, LO at rest | Transient at cm, LO running | LO running against rest |
 |---|---|---|---|---|---|
-| typ | 21.30 MHz, 78.6 deg | 20.40 MHz, 78.8 deg | 20.29 MHz, 78.4 deg | 19.62 MHz, 78.5 deg | -3.3 %, +0.2 deg |
-| slow_hot | 10.14 MHz, 84.8 deg | 9.82 MHz, 85.0 deg | 9.81 MHz, 85.0 deg | 9.66 MHz, 84.9 deg | -1.5 %, -0.1 deg |
-| slow_cold | 17.63 MHz, 80.5 deg | 16.98 MHz, 80.6 deg | 16.92 MHz, 80.5 deg | 16.68 MHz, 80.3 deg | -1.4 %, -0.2 deg |
-| fast_cold | 34.92 MHz, 74.1 deg | 32.94 MHz, 74.2 deg | 32.90 MHz, 74.1 deg | 31.54 MHz, 74.4 deg | -4.1 %, +0.3 deg |
-| fast_hot | 17.64 MHz, 79.8 deg | 16.88 MHz, 80.3 deg | 16.83 MHz, 80.1 deg | 16.33 MHz, 80.1 deg | -2.9 %, +0.1 deg |
+| typ | 21.14 MHz, 78.8 deg | 20.27 MHz, 78.9 deg | 20.17 MHz, 78.5 deg | 19.51 MHz, 78.7 deg | -3.2 %, +0.2 deg |
+| slow_hot | 10.31 MHz, 84.6 deg | 9.98 MHz, 84.9 deg | 9.98 MHz, 84.9 deg | 9.81 MHz, 84.7 deg | -1.7 %, -0.1 deg |
+| slow_cold | 17.42 MHz, 80.7 deg | 16.79 MHz, 80.8 deg | 16.74 MHz, 80.6 deg | 16.49 MHz, 80.4 deg | -1.5 %, -0.1 deg |
+| fast_cold | 34.60 MHz, 74.4 deg | 32.68 MHz, 74.4 deg | 32.64 MHz, 74.3 deg | 31.21 MHz, 74.6 deg | -4.4 %, +0.4 deg |
+| fast_hot | 17.72 MHz, 79.8 deg | 16.97 MHz, 80.2 deg | 16.92 MHz, 80.0 deg | 16.41 MHz, 80.1 deg | -3.0 %, +0.0 deg |
 
-Over the 5 corners read with the LO both at rest and running, the running LO moves the unity-gain frequency by -4.1 to -1.4 % and the phase margin by -0.2 to +0.3 degrees.
+Over the 5 corners read with the LO both at rest and running, the running LO moves the unity-gain frequency by -4.4 to -1.5 % and the phase margin by -0.1 to +0.4 degrees.
 
 DC loop gain of the two .ac benches, and the test tones of each corner.
 
 | Corner | DC loop gain, stability bench (dB) | DC loop gain, .ac at cm (dB) | Test tones (MHz) |
 |---|---|---|---|
 | typ | 32.9 | 32.9 | 15, 30, 60 |
-| slow_hot | 27.4 | 27.4 | 5, 10, 20 |
-| slow_cold | 32.0 | 32.0 | 10, 20, 40.8 |
+| slow_hot | 27.6 | 27.6 | 5, 10, 20 |
+| slow_cold | 31.9 | 31.9 | 10, 20, 40.8 |
 | fast_cold | 35.8 | 35.8 | 17, 34, 68 |
 | fast_hot | 30.5 | 30.5 | 10, 20, 40.8 |
 
@@ -44,39 +44,39 @@ Loop gain (dB) and phase (deg) at each test tone, against .ac at cm at the same 
 
 | Corner | LO | Tone (MHz) | Periods read | Driven (mV) | Gain (dB) | Phase (deg) | .ac gain (dB) | .ac phase (deg) |
 |---|---|---|---|---|---|---|---|---|
-| typ | rest | 15.000 | 3 | 3.14 | 2.87 | -98.13 | 2.87 | -98.13 |
-| typ | rest | 30.000 | 6 | 4.85 | -3.71 | -106.20 | -3.71 | -106.21 |
-| typ | rest | 60.000 | 12 | 5.69 | -11.12 | -123.23 | -11.12 | -123.24 |
-| typ | running | 15.000 | 3 | 3.22 | 2.56 | -98.40 | 2.87 | -98.13 |
-| typ | running | 30.000 | 6 | 4.90 | -4.05 | -106.35 | -3.71 | -106.21 |
-| typ | running | 60.000 | 12 | 5.66 | -11.53 | -123.29 | -11.12 | -123.24 |
-| slow_hot | rest | 5.000 | 1 | 2.22 | 6.07 | -89.62 | 6.07 | -89.63 |
-| slow_hot | rest | 10.000 | 2 | 3.74 | -0.17 | -95.12 | -0.17 | -95.12 |
-| slow_hot | rest | 20.000 | 4 | 4.94 | -6.63 | -101.91 | -6.63 | -101.91 |
-| slow_hot | running | 5.000 | 1 | 2.25 | 5.97 | -89.92 | 6.07 | -89.63 |
-| slow_hot | running | 10.000 | 2 | 3.78 | -0.31 | -95.38 | -0.17 | -95.12 |
-| slow_hot | running | 20.000 | 4 | 4.96 | -6.79 | -102.07 | -6.63 | -101.91 |
-| slow_cold | rest | 10.000 | 2 | 2.57 | 4.87 | -94.78 | 4.87 | -94.78 |
-| slow_cold | rest | 20.000 | 4 | 4.26 | -1.55 | -101.06 | -1.55 | -101.06 |
-| slow_cold | rest | 40.800 | 9 | 5.40 | -8.68 | -112.32 | -8.68 | -112.33 |
-| slow_cold | running | 10.000 | 2 | 2.61 | 4.75 | -95.17 | 4.87 | -94.78 |
-| slow_cold | running | 20.000 | 4 | 4.30 | -1.69 | -101.31 | -1.55 | -101.06 |
-| slow_cold | running | 40.800 | 9 | 5.41 | -8.84 | -112.45 | -8.68 | -112.33 |
-| fast_cold | rest | 17.000 | 4 | 2.33 | 6.24 | -98.41 | 6.24 | -98.41 |
-| fast_cold | rest | 34.000 | 7 | 4.24 | -0.31 | -106.25 | -0.31 | -106.26 |
-| fast_cold | rest | 68.000 | 14 | 5.83 | -7.48 | -121.59 | -7.47 | -121.61 |
-| fast_cold | running | 17.000 | 4 | 2.42 | 5.86 | -98.68 | 6.24 | -98.41 |
-| fast_cold | running | 34.000 | 7 | 4.34 | -0.71 | -106.45 | -0.31 | -106.26 |
-| fast_cold | running | 68.000 | 14 | 5.83 | -7.92 | -121.92 | -7.47 | -121.61 |
-| fast_hot | rest | 10.000 | 2 | 2.58 | 4.83 | -94.84 | 4.83 | -94.84 |
-| fast_hot | rest | 20.000 | 4 | 4.29 | -1.60 | -101.64 | -1.60 | -101.64 |
-| fast_hot | rest | 40.800 | 9 | 5.46 | -8.70 | -113.78 | -8.70 | -113.80 |
-| fast_hot | running | 10.000 | 2 | 2.65 | 4.56 | -95.15 | 4.83 | -94.84 |
-| fast_hot | running | 20.000 | 4 | 4.35 | -1.88 | -101.82 | -1.60 | -101.64 |
-| fast_hot | running | 40.800 | 9 | 5.46 | -9.00 | -113.92 | -8.70 | -113.80 |
+| typ | rest | 15.000 | 3 | 3.15 | 2.80 | -98.10 | 2.80 | -98.10 |
+| typ | rest | 30.000 | 6 | 4.86 | -3.76 | -106.13 | -3.76 | -106.13 |
+| typ | rest | 60.000 | 12 | 5.68 | -11.11 | -122.88 | -11.11 | -122.89 |
+| typ | running | 15.000 | 3 | 3.23 | 2.50 | -98.34 | 2.80 | -98.10 |
+| typ | running | 30.000 | 6 | 4.90 | -4.08 | -106.19 | -3.76 | -106.13 |
+| typ | running | 60.000 | 12 | 5.66 | -11.48 | -122.93 | -11.11 | -122.89 |
+| slow_hot | rest | 5.000 | 1 | 2.19 | 6.22 | -89.66 | 6.22 | -89.66 |
+| slow_hot | rest | 10.000 | 2 | 3.71 | -0.02 | -95.15 | -0.02 | -95.15 |
+| slow_hot | rest | 20.000 | 4 | 4.93 | -6.46 | -101.93 | -6.45 | -101.93 |
+| slow_hot | running | 5.000 | 1 | 2.22 | 6.11 | -89.95 | 6.22 | -89.66 |
+| slow_hot | running | 10.000 | 2 | 3.75 | -0.17 | -95.41 | -0.02 | -95.15 |
+| slow_hot | running | 20.000 | 4 | 4.95 | -6.63 | -102.09 | -6.45 | -101.93 |
+| slow_cold | rest | 10.000 | 2 | 2.60 | 4.76 | -94.78 | 4.76 | -94.78 |
+| slow_cold | rest | 20.000 | 4 | 4.28 | -1.65 | -101.03 | -1.65 | -101.03 |
+| slow_cold | rest | 40.800 | 9 | 5.40 | -8.75 | -112.18 | -8.75 | -112.19 |
+| slow_cold | running | 10.000 | 2 | 2.63 | 4.64 | -95.15 | 4.76 | -94.78 |
+| slow_cold | running | 20.000 | 4 | 4.31 | -1.79 | -101.25 | -1.65 | -101.03 |
+| slow_cold | running | 40.800 | 9 | 5.40 | -8.90 | -112.35 | -8.75 | -112.19 |
+| fast_cold | rest | 17.000 | 4 | 2.35 | 6.16 | -98.38 | 6.16 | -98.38 |
+| fast_cold | rest | 34.000 | 7 | 4.25 | -0.39 | -106.18 | -0.39 | -106.19 |
+| fast_cold | rest | 68.000 | 14 | 5.82 | -7.51 | -121.36 | -7.51 | -121.38 |
+| fast_cold | running | 17.000 | 4 | 2.45 | 5.75 | -98.61 | 6.16 | -98.38 |
+| fast_cold | running | 34.000 | 7 | 4.35 | -0.81 | -106.30 | -0.39 | -106.19 |
+| fast_cold | running | 68.000 | 14 | 5.80 | -7.96 | -121.50 | -7.51 | -121.38 |
+| fast_hot | rest | 10.000 | 2 | 2.57 | 4.87 | -94.84 | 4.87 | -94.84 |
+| fast_hot | rest | 20.000 | 4 | 4.28 | -1.55 | -101.62 | -1.55 | -101.62 |
+| fast_hot | rest | 40.800 | 9 | 5.46 | -8.61 | -113.65 | -8.61 | -113.66 |
+| fast_hot | running | 10.000 | 2 | 2.64 | 4.60 | -95.19 | 4.87 | -94.84 |
+| fast_hot | running | 20.000 | 4 | 4.35 | -1.84 | -101.83 | -1.55 | -101.62 |
+| fast_hot | running | 40.800 | 9 | 5.46 | -8.92 | -113.80 | -8.61 | -113.66 |
 
 ## Processor time
 
 Each run is one ngspice thread, timed from its deck to the last line of its log.
-The 15 runs with the LO running took 57.4 minutes in all, from 214 to 244 s a run, for 450 to 485 ns of transient.
-The 15 runs with the LO at rest took 6.4 minutes in all, from 21 to 31 s a run, for 450 to 485 ns of transient.
+The 15 runs with the LO running took 61.3 minutes in all, from 202 to 329 s a run, for 450 to 485 ns of transient.
+The 15 runs with the LO at rest took 7.0 minutes in all, from 21 to 46 s a run, for 450 to 485 ns of transient.
