@@ -135,22 +135,22 @@ The project needs these tools on the machine: ngspice 45 with the OSDI models of
 
 ## Processor time
 
-Each bench runs once a corner on one thread, on the three extracted blocks. Times are the mean wall time of one run in the CI run above, including the post script, from the first and last files of its run folder. The runs shared the machine's 8 cores with a two-run record outside CI (`make servo-loop`), so they are slower than on an idle machine. Points are the accepted transient time points of one run (notes/ci-cost.md), and each transient's step, window and tolerance are justified in notes/run-length.md.
+Each bench runs once a corner on one thread, on the three extracted blocks. Times are the mean wall time of one run in the last CI run (on the final commit, with the same points and figures as the run above), including the post script, from the first and last files of its run folder. Eight runs shared the machine's 8 cores. Points are the accepted transient time points of one run (notes/ci-cost.md), and each transient's step, window and tolerance are justified in notes/run-length.md.
 
 | Bench | Analyses | Points per run | Time per run |
 |---|---|---|---|
-| conversion | operating point, transient of 23.4 ns at -40 dBm | 9,742 to 12,972 | 101 s |
+| conversion | operating point, transient of 23.4 ns at -40 dBm | 9,742 to 12,972 | 77 s |
 | sparam | .sp from 4.5 to 6.5 GHz, LO at rest | 0 | 2 s |
-| noise | .ac, two .noise runs, transient of 23.4 ns | 11,911 to 12,761 | 113 s |
-| compression | transients of 23.4 ns at -20 and -40 dBm, typ only | 20,274 | 174 s |
-| idle | transient of 26.7 ns with the LO running and no RF, nominal and 30 mismatch samples at typ | 12,643 to 12,757 | 115 s |
+| noise | .ac, two .noise runs, transient of 23.4 ns | 11,911 to 12,761 | 77 s |
+| compression | transients of 23.4 ns at -20 and -40 dBm, typ only | 20,274 | 124 s |
+| idle | transient of 26.7 ns with the LO running and no RF, nominal and 30 mismatch samples at typ | 12,643 to 12,757 | 94 s |
 | stability | .ac with the servo loop broken at vbld | 0 | 2 s |
-| powerup | 280 ns with the LO running after a 20 ns ramp, then 2 us with the LO at rest after a 1 us ramp | 36,677 to 38,415 | 270 s |
-| standby | transients of 16 ns with en low and the LO running, reference off, and reference on at the nominal LO | 3,947 to 7,350 | 41 s |
-| wake | transient of 313.5 ns, en rising after 13 ns with the LO and a -40 dBm tone running | 35,879 to 36,303 | 197 s |
-| model | the block benches (fit_tnode's transient of 33.3 ns at 3 ps), the conversion bench, the model at -40 and -20 dBm and its two-tone | 29,142 to 31,228 | 291 s |
+| powerup | 280 ns with the LO running after a 20 ns ramp, then 2 us with the LO at rest after a 1 us ramp | 36,677 to 38,415 | 192 s |
+| standby | transients of 16 ns with en low and the LO running, reference off, and reference on at the nominal LO | 3,947 to 7,350 | 35 s |
+| wake | transient of 313.5 ns, en rising after 13 ns with the LO and a -40 dBm tone running | 35,879 to 36,303 | 183 s |
+| model | the block benches (fit_tnode's transient of 33.3 ns at 3 ps), the conversion bench, the model at -40 and -20 dBm and its two-tone | 29,142 to 31,228 | 199 s |
 | servo_offset (signoff/bias.toml) | DC sweep of the servo amplifier's inputs, 30 mismatch samples at typ | 0 | |
 | ifbuf_gain (signoff/ifbuf.toml) | operating point and .ac of the buffer alone | 0 | |
 | current_density (make current-density) | transient of 16 ns with the LO running, then an operating point with en low, schematic, 16 conditions | about 2,800 | |
 
-The whole CI job wrote 1,280,275 transistor-level time points, 80.0% of its budget of 1.6 million (notes/ci-cost.md, `make cost`), against 1,277,473 with the bias block and buffer on their schematic. It took 24 minutes 13 seconds on a fresh clone with an empty HOME, and 141.2 processor-minutes (bash's `times` for the job), against 83.5 processor-minutes for the release before. Each point costs more with three extracted blocks, and the machine was shared, so that figure is an upper bound. On a machine of 2 cores the job needs about 71 minutes of processor time a core, within CI's 120 minutes. The mixer's three faults took 48 s. The block configurations' checks took 30 s (bias), 12 s (core) and 12 s (ifbuf), their layout slips included.
+The whole CI job wrote 1,280,275 transistor-level time points, 80.0% of its budget of 1.6 million (notes/ci-cost.md, `make cost`), against 1,277,473 with the bias block and buffer on their schematic. On the final commit it took 19 minutes 41 seconds on 8 cores on a fresh clone with an empty HOME, and 130.4 processor-minutes (bash's `times` for the job), against 83.5 processor-minutes for the release before, since each point costs more with three extracted blocks. On a machine of 2 cores the job needs about 65 minutes of processor time a core, within CI's 120 minutes. The mixer's three faults took 45 s. The block configurations' checks took 26 s (bias), 14 s (core) and 10 s (ifbuf), their layout slips included.

@@ -8,6 +8,6 @@ All 3 blocks are clean.
 
 | Block | Result | Rules checked | Violations | Deck time (s) |
 |---|---|---|---|---|
-| bias | clean | 31 | 0 | 3.0 |
+| bias | clean | 31 | 0 | 3.3 |
 | core | clean | 31 | 0 | 2.7 |
-| ifbuf | clean | 31 | 0 | 2.5 |
+| ifbuf | clean | 31 | 0 | 3.0 |

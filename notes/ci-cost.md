@@ -24,9 +24,9 @@ The processor time is that of the whole CI job, from bash's `times` in build/ci-
 | Part | User (s) | System (s) |
 |---|---|---|
 | the job's shell | 0.0 | 0.0 |
-| its children | 8419.0 | 53.0 |
+| its children | 7775.4 | 51.0 |
 
-In all 141.2 processor-minutes. They include setup, tests, layout, DRC, LVS, extraction and the runs of the model alone, so the 110 processor-minutes a million time points that they give is an upper bound.
+In all 130.4 processor-minutes. They include setup, tests, layout, DRC, LVS, extraction and the runs of the model alone, so the 102 processor-minutes a million time points that they give is an upper bound.
 
 ## build/signoff/bias
 
