@@ -177,6 +177,11 @@ def standby_currents(vectors, names, path="record"):
 
 def read_straps(path):
     """The pieces of one strap list, each with the list's cell (the file's own, or its name's stem)."""
+    return load_straps(path)[0]
+
+
+def load_straps(path):
+    """(pieces, {device: mA its straps are sized for}) of one strap list, both checked."""
     path = Path(path)
     try:
         data = json.loads(path.read_text())
@@ -195,32 +200,26 @@ def read_straps(path):
         if not isinstance(piece["current"], dict) or not piece["current"]:
             raise DensityError(f"{path}: piece {number} ({piece['piece']}) names no device current")
         piece.setdefault("cell", cell)
-    return pieces
-
-
-def sized_for(paths):
-    """{device: mA} that the straps of every list are sized for, from each list's design_ma."""
     sized = {}
-    for path in paths:
-        data = json.loads(Path(path).read_text())
-        for name, value in (data.get("design_ma") or {}).items():
-            if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
-                raise DensityError(f"{path}: design current {value!r} for {name!r}")
-            sized[name] = float(value)
-    return sized
+    for name, value in (data.get("design_ma") or {}).items():
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+            raise DensityError(f"{path}: design current {value!r} for {name!r}")
+        sized[name] = float(value)
+    return pieces, sized
 
 
 def read_all_straps(paths):
-    """The pieces of every list; a device may be named by one cell's list only."""
-    pieces, owners = [], {}
+    """(pieces, sized) of every list together; a device may be named by one cell's list only."""
+    pieces, sized, owners = [], {}, {}
     for path in paths:
-        found = read_straps(path)
+        found, design = load_straps(path)
         for piece in found:
             for name in piece["current"]:
                 if owners.setdefault(name, piece["cell"]) != piece["cell"]:
                     raise DensityError(f"{path}: device {name!r} is named by cells {owners[name]} and {piece['cell']}")
         pieces += found
-    return pieces
+        sized.update(design)
+    return pieces, sized
 
 
 def devices(pieces):
@@ -292,7 +291,7 @@ def size_text(size):
     return f"{size}" if isinstance(size, int) else f"{size:.2f}"
 
 
-def notes(rows, tables, measured, failed, labels, command, run_folder, pieces):
+def notes(rows, measured, failed, labels, command, run_folder, pieces):
     lines = ["# Current density of the drawn blocks", ""]
     cells = list(dict.fromkeys(piece["cell"] for piece in pieces))
     lines.append(
@@ -369,17 +368,17 @@ def notes(rows, tables, measured, failed, labels, command, run_folder, pieces):
 
 def record(run_folder, straps, limits, notes_path=None, command="python3 -m meas.current_density record"):
     """Read every run of the range, write the notes, and return (rows, failed conditions)."""
-    pieces = read_all_straps(straps)
+    pieces, sized = read_all_straps(straps)
     labels = {}
     for name, corner, level in conditions(corners(limits)):
         labels[name] = describe(corner, level)
         labels[standby_name(name)] = f"{describe(corner, level)}, en low"
     runs_list = [name for name, _, _ in conditions(corners(limits))]
-    measured, failed = read_runs(run_folder, runs_list, devices(pieces), sized_for(straps))
+    measured, failed = read_runs(run_folder, runs_list, devices(pieces), sized)
     tables = {name: table(pieces, currents) for name, currents in measured.items()}
     rows = worst(tables)
     if notes_path:
-        Path(notes_path).write_text(notes(rows, tables, measured, failed, labels, command, run_folder, pieces))
+        Path(notes_path).write_text(notes(rows, measured, failed, labels, command, run_folder, pieces))
     return rows, failed
 
 
@@ -410,10 +409,10 @@ def main(argv=None):
     elif args.command == "levels":
         print(",".join(LO_LEVELS))
     elif args.command == "post":
-        pieces = read_all_straps(args.straps)
+        pieces, sized = read_all_straps(args.straps)
         needed = devices(pieces)
         path = cli.locate(args.raw)
-        currents = device_currents(rawfile.read(path), needed, path=path, sized=sized_for(args.straps))
+        currents = device_currents(rawfile.read(path), needed, path=path, sized=sized)
         standby_path = cli.locate(args.standby_raw)
         standby = standby_currents(rawfile.read(standby_path), needed, path=standby_path)
         rows = table(pieces, currents) + table(pieces, standby)

@@ -54,22 +54,25 @@ def settings(config, limits):
     return result
 
 
-def drawn(data, name):
-    """True when the configuration simulates the cell from a layout: a [[cell]] of its own, or the library's."""
-    if any(cell.get("name") == name and cell.get("layout") for cell in data.get("cell", [])):
-        return True
+def layouts(data):
+    """{cell: layout path} of every cell that the configuration simulates from a layout: the library's cells
+    through its layout pattern, unless a [[cell]] of their own says otherwise, then each [[cell]]'s own."""
     library = data.get("library", {})
-    own = [cell for cell in data.get("cell", []) if cell.get("name") == name]
-    return name in library.get("cells", []) and bool(library.get("layout")) and not own
+    own = {cell.get("name") for cell in data.get("cell", [])}
+    found = {name: library["layout"].replace("{cell}", name) for name in library.get("cells", [])
+             if library.get("layout") and name not in own}
+    found.update({cell["name"]: cell["layout"] for cell in data.get("cell", []) if cell.get("layout")})
+    return found
+
+
+def drawn(data, name):
+    """True when the configuration simulates the cell from a layout."""
+    return name in layouts(data)
 
 
 def drawn_layouts(data):
     """"NAME (path)" of every cell that the configuration simulates from a layout."""
-    library = data.get("library", {})
-    own = {cell.get("name") for cell in data.get("cell", [])}
-    found = [f"{name} ({library['layout'].replace('{cell}', name)})" for name in library.get("cells", [])
-             if library.get("layout") and name not in own]
-    return found + [f"{cell['name']} ({cell['layout']})" for cell in data.get("cell", []) if cell.get("layout")]
+    return [f"{name} ({path})" for name, path in layouts(data).items()]
 
 
 def with_cells(config, limits, name, cells):
