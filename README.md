@@ -87,7 +87,7 @@ The buffer's two followers share one row and its two tails another, each pair AB
 
 Every strap, finger strip, contact group and via group of the three blocks carries at most 80% of its current-density limit (SG13G2 Process Specification, section 2.15) at its worst over ss and ff, -20 and 85 C, 1.08 and 1.32 V, with the LO nominal and 3 dB above, each with en high (16 schematic transients) and with en low and a reference current left on (16 operating points). The worst of the 459 pieces is M1's source strips at 79.0%, at ff, 85 C, 1.32 V with the LO 3 dB above, the PCell's 0.16 um Metal1 (M1's replica is fed 1.25% under four master units to keep them there, notes/density-range.md); in the bias block the worst is 61.7% and in the buffer 73.6% (notes/current-density.md, `make current-density`). signoff has no current-density check, so that record stands in for one and is listed in signoff/pending with its reason. CI runs the antenna, current-density and t-node wiring records after signoff and fails on any violation, a piece over 80% or a t node over 30 fF.
 
-Lg is 3.22 nH a side. With M1 neutralized the gate sees less capacitance, so the extracted match has its minimum at 5.55 GHz at typ and between 5.44 and 5.64 GHz over the corners, with S11 of -13.4 to -17.2 dB at 5.4 GHz (notes/match.md, `make match MATCH_VIEW=extracted`). That costs no row, and the noise figure is 0.23 dB lower at slow_hot than with Lg and Ls retuned to 3.4 and 0.45 nH for a match at 5.4 GHz (notes/t-node.md). The reference string hangs from the loads' own vdd and M1's gate replica takes its source from M1's return, so that drops on the supply wiring between the core and the bias block move the load drop little: with 2 ohm in vdd and vss the drop error moves by 0.14 and 0.21 points at slow_cold and slow_hot, against 2.30 and 2.86 points with the strings in the bias block (schematic, notes/supply-wiring.md, `make supply-wiring`).
+Lg is 3.22 nH a side. With M1 neutralized the gate sees less capacitance, so the extracted match has its minimum at 5.55 GHz at typ and between 5.44 and 5.64 GHz over the corners, with S11 of -13.4 to -17.2 dB at 5.4 GHz (notes/match.md, `make match MATCH_VIEW=extracted`, run on the extracted core before the bias block and buffer were drawn; the CI run reads -13.5 to -16.6 dB at 5.4 GHz on the three extracted blocks). That costs no row, and the noise figure is 0.23 dB lower at slow_hot than with Lg and Ls retuned to 3.4 and 0.45 nH for a match at 5.4 GHz (notes/t-node.md). The reference string hangs from the loads' own vdd and M1's gate replica takes its source from M1's return, so that drops on the supply wiring between the core and the bias block move the load drop little: with 2 ohm in vdd and vss the drop error moves by 0.14 and 0.21 points at slow_cold and slow_hot, against 2.30 and 2.86 points with the strings in the bias block (schematic, notes/supply-wiring.md, `make supply-wiring`).
 
 ## The model
 
