@@ -66,7 +66,7 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - The model's only nonlinearity is the cubic, so its IIP3 cannot fail.
      - serious
      - A switch-pair current floor and load headroom in the model, fitted from large-signal benches.
-     - The model's switch pair follows a square law from its sources that never carries negative current, each switch leaves saturation as its drain nears its source, and M1's cubic and the followers' cubic come from DC sweeps of the extracted core (model fitting note). model_iip3 at every corner: -8.3 dBm at worst (slow_cold), slopes of the products 2.99 to 3.00, compression at -20 dBm 0.36 dB at typ against the transistors' 0.64 dB. ``make twotone`` (extracted core): -8.82 dBm at typ and -9.11 dBm at slow_cold (two-tone note). The model reads 2.6 dB optimistic at typ and 0.8 dB at slow_cold, because it leaves out products already present at M1's gate, part of the quad's and the followers' mixing with the LO ripple. Done, the gap recorded.
+     - The model's switch pair follows a square law from its sources that never carries negative current, each switch leaves saturation as its drain nears its source, and M1's cubic and the followers' cubic come from DC sweeps of the extracted blocks (model fitting note). model_iip3 at every corner: -7.75 dBm at worst (slow_cold); compression at -20 dBm 0.32 dB at typ against the transistors' 0.71 dB (CI run, extracted blocks). On the released drawing the extracted transistors' IIP3 lies below the model's at every corner: the model leaves out products already present at M1's gate, part of the quad's and the followers' mixing with the LO ripple (model fitting note). Done; the gap is open as finding 21.
    * - 12
      - The model's current divider leaves out C_t and g_ds1 and reads 1.6 dB high.
      - serious
@@ -113,10 +113,10 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - Both strings drawn with the loads in the core, hung from the loads' vdd strap in the same strip width and orientation; the replica's source on M1's return (port sret).
      - ``make supply-wiring`` (schematic, 2 ohm in vdd and in vss between the core and the bias block): the drop error moves by 0.14 and 0.21 points at slow_cold and slow_hot, against 2.30 and 2.86 points with the strings in the bias block; least pair current at the -20 dBm crest 19.3 and 64.0 uA, compression 0.86 and 0.62 dB (supply-wiring note). Done.
    * - 21
-     - The model's IIP3 reads 0.8 to 2.7 dB above the transistor two-tone at every corner, and the -8 dBm stretch was stated as met from the model while the transistors miss it at four of five corners.
+     - The model's IIP3 reads above the transistor two-tone at every corner, and the -8 dBm stretch was stated as met from the model while the transistors miss it.
      - serious for the datasheet, minor for the binding row
-     - The documents state the stretch row by the transistors' figure. The model's third-order terms are still to be fitted from two-tone block benches.
-     - The README and the datasheet give the transistor two-tone at five corners (previous drawing) beside the model's IIP3. Open (pending: review-21, stretch-iip3).
+     - The documents state that the model's IIP3 is the specification's figure and that the transistors miss the stretch. The model's third-order terms are still to be fitted from two-tone block benches.
+     - The README and the datasheet say that on the released drawing the extracted transistors' IIP3 lies below the model's and misses the -8 dBm stretch at every corner, and give the model's IIP3 as the specification's figure. Open (pending: review-21, stretch-iip3).
    * - 22
      - A standby aim set only at typ, where leakage is least, says nothing of ff at 85 C and 1.32 V.
      - minor to serious

@@ -19,7 +19,7 @@ Attempt 6 is the one built. The buffer passes an IF that the quad makes 0.3 dB l
 
 ## IIP3
 
-The model's IIP3 is higher than the transistors' two-tone (notes/twotone.md). At typ it reads -6.2 dBm against -8.8 dBm, and at slow_cold -8.3 dBm against -9.1 dBm. A transistor two-tone at typ with the inner nodes saved, set beside the model's at -30 dBm a tone, shows where the products arise. The figures give the worse product below the tones (dBc) at each node.
+The figures of this section were taken on the core's first drawing (M1 in 18 fingers of 5 um, Lg 3.6 nH), with the core alone extracted. The model's IIP3 is higher than the transistors' two-tone (notes/twotone.md). At typ it reads -6.2 dBm against -8.8 dBm, and at slow_cold -8.3 dBm against -9.1 dBm. A transistor two-tone at typ with the inner nodes saved, set beside the model's at -30 dBm a tone, shows where the products arise. The figures give the worse product below the tones (dBc) at each node.
 
 | Node | Transistors | Model |
 |---|---|---|
