@@ -85,7 +85,7 @@ The corners are typ (tt, 1.2 V, 27 C), slow_hot (ss, 1.08 V, 85 C, res bcs with 
 | Servo amplifier's input offset, sigma of 30 samples (mV) | <= 5 | 3.18 | | | | | extracted bias block, signoff/bias.toml |
 | Buffer gain at 300 MHz into the IF load (V/V) | >= 0.6 | 0.652 | 0.642 | 0.661 | 0.656 | 0.629 | extracted buffer, signoff/ifbuf.toml |
 
-The standby, stress and wake rows are the project's own, beside the specification's, and so are the servo offset and buffer gain rows of the bias block's and buffer's own configurations. The LO 3 dB below nominal now costs 0.77 dB of gain at slow_hot and the LO 3 dB above 0.49 dB (0.64 and 0.62 dB with the schematic bias block, where the LO shunt was centred), since the drawn bias block adds its own wiring to the LO gate divider. The servo's phase margin is lowest at fast_cold, 70.6 degrees against 74.4 on the schematic, and with the LO running it moves by at most 0.4 degrees (servo-loop note, schematic at every corner). With the LO running the largest gate-drain, gate-source or gate-bulk voltage of a core device is 1.46 V, a switch's gate-bulk at the LO crest at fast_cold with the LO 3 dB above nominal (conversion bench). The transistor figures come from transients cut to the shortest window and loosest tolerance that agree with a reference run at half the step and a tighter tolerance (run-length note): the conversion gain reads 0.02 to 0.03 dB below such a reference, and the standby and supply currents are read before they settle, as upper bounds. On the released drawing the extracted transistors' IIP3 lies below the model's at every corner, and misses the -8 dBm stretch at every corner. The model's IIP3 is the specification's figure, not a transistor figure. The model leaves out the products that already arise at M1's gate, part of the quad's and the buffer's mixing with the LO ripple (model fitting note). The stretch IIP3 of -8 dBm is met by the model at every corner. The model's compression at -20 dBm (0.32 dB at typ) likewise reads lower than the transistors' 0.71 dB.
+The standby, stress and wake rows are the project's own, beside the specification's, and so are the servo offset and buffer gain rows of the bias block's and buffer's own configurations. The LO 3 dB below nominal now costs 0.77 dB of gain at slow_hot and the LO 3 dB above 0.49 dB (0.64 and 0.62 dB with the schematic bias block, where the LO shunt was centred), since the drawn bias block adds its own wiring to the LO gate divider. The servo's phase margin is lowest at fast_cold, 70.6 degrees against 74.4 on the schematic, and with the LO running it moves by at most 0.4 degrees (servo-loop note, schematic at every corner). With the LO running the largest gate-drain, gate-source or gate-bulk voltage of a core device is 1.46 V, a switch's gate-bulk at the LO crest at fast_cold with the LO 3 dB above nominal (conversion bench). The transistor figures come from transients cut to the shortest window and loosest tolerance that agree with a reference run at half the step and a tighter tolerance (run-length note): the conversion gain reads 0.02 to 0.03 dB below such a reference, and the standby and supply currents are read before they settle, as upper bounds. The stretch IIP3 of -8 dBm is met by the model at every corner. On the released drawing the extracted transistors' IIP3 lies below the model's at every corner, and misses the -8 dBm stretch at every corner. The model's IIP3 is the specification's figure, not a transistor figure. The model leaves out the products that already arise at M1's gate, part of the quad's and the buffer's mixing with the LO ripple (model fitting note). The model's compression at -20 dBm (0.32 dB at typ) likewise reads lower than the transistors' 0.71 dB.
 
 The noise figure is an estimate. ngspice has no periodic noise analysis, so the noise bench takes the RF stage from .noise at 5.4 and 4.8 GHz with the quad held at balance, folds its internal noise to the IF by pi^2/4 (the RF and image bands and the odd LO harmonics of an ideally switched quad, for white noise), counts the source in the signal and image bands at 290 K, takes the IF side from .noise at 300 MHz, and refers both to the output through the conversion gain of a short transient in the same bench.
 
